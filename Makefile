@@ -1,0 +1,47 @@
+# bamboo-bias build and test
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := bias_core startup trim_array mirror_bank cmp_preamp cmp_latch drivers
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists sar unit test signoff calibrate clean
+
+all: netlists sar
+
+# leaf netlists
+# undo_type memory keeps parallel xschem runs from clashing on ~/.xschem
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@
+
+# SAR controller for d_cosim
+# vlnggen names its library after the first .v argument and writes a bare .so for .sv sources, so we rename it
+sar: build/sar/sar_wrap.so
+
+build/sar/sar_wrap.so: rtl/sar_ctrl.sv rtl/sar_wrap.sv
+	@mkdir -p build/sar
+	cd build/sar && rm -f .so && ngspice -b vlnggen -- -Wall --top-module sar_wrap $(abspath $^) && mv .so sar_wrap.so
+
+# unit tests of the project's own code
+unit: all
+	tclsh tests/run.tcl
+
+# sign-off of every configuration
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: unit signoff
+
+# main job: the whole circuit calibrating at the typical corner
+calibrate: all
+	signoff sim signoff/bamboo_bias.toml calibrate --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+// SAR controller for the bias trim. It runs on the falling edge of clk, because the
+// comparator latch evaluates on the rising edge and each trial gets the half period after
+// the falling edge to settle. Once the synchronised run has been high for two samples we wait
+// four cycles, then decide one code bit per cycle from cmp (high means the current is too
+// high, so the trial bit is cleared), MSB first, and finally hold the code, raise ready and
+// drop cal_en. Two low samples of the synchronised run put it back in reset, so a dip of
+// run shorter than about one period is ignored and the trim survives a legal supply step.
+
+module sar_ctrl (
+    input  logic       clk,
+    input  logic       cmp,
+    input  logic       run,
+    output logic [6:0] code,
+    output logic       cal_en,
+    output logic       ready
+);
+
+    localparam logic [6:0] MIDSCALE = 7'b1000000;
+    localparam int SETTLE_CYCLES = 4;
+
+    typedef enum logic [1:0] {
+        IDLE,
+        SETTLE,
+        SEARCH,
+        DONE
+    } state_t;
+
+    logic       run_meta;
+    logic       run_sync;
+    logic       run_last;
+    state_t     state;
+    logic [1:0] settle_count;
+    logic [6:0] trial;
+    logic [6:0] decided;
+
+    assign decided = cmp ? (code & ~trial) : code;
+
+    always_ff @(negedge clk) begin
+        // run synchroniser
+        run_meta <= run;
+        run_sync <= run_meta;
+        run_last <= run_sync;
+
+        if (!run_sync && !run_last) begin
+            state        <= IDLE;
+            settle_count <= '0;
+            trial        <= MIDSCALE;
+            code         <= MIDSCALE;
+            cal_en       <= 1'b1;
+            ready        <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (run_sync && run_last) begin
+                        state        <= SETTLE;
+                        settle_count <= 2'd1;
+                    end
+                end
+
+                SETTLE: begin
+                    if (settle_count == 2'(SETTLE_CYCLES - 1)) begin
+                        state <= SEARCH;
+                    end
+                    settle_count <= settle_count + 2'd1;
+                end
+
+                SEARCH: begin
+                    if (trial[0]) begin
+                        code   <= decided;
+                        state  <= DONE;
+                        ready  <= 1'b1;
+                        cal_en <= 1'b0;
+                    end else begin
+                        code  <= decided | (trial >> 1);
+                        trial <= trial >> 1;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,59 @@
+* bamboo-bias top level (hand-written)
+
+.subckt bamboo_bias vdd vss clk vref rext
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ code0 code1 code2 code3 code4 code5 code6 ready
+
+* bias loop, trim and output copies
+xloop vdd vss code0 code1 code2 code3 code4 code5 code6 cal_en run pg
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 rext bias_loop
+
+* calibration comparator
+xpreamp vdd vss rext vref pg cal_en pre_p pre_m cmp_preamp
+xlatch vdd vss pre_p pre_m clk_buf cal_en cmp cmp_latch
+
+* crossings between logic and analog nets
+xdrivers vdd vss clk clk_buf cal_en_logic cal_en
++ code_logic0 code_logic1 code_logic2 code_logic3 code_logic4 code_logic5 code_logic6
++ code0 code1 code2 code3 code4 code5 code6
++ ready_logic ready cmp cmp_logic run run_logic drivers
+
+* SAR controller in d_cosim
+* The deck defines the model sar_ctrl with the path of the compiled wrapper.
+asar_in [run_logic cmp_logic clk_buf] [run_bit cmp_bit clk_bit] logic_in
+asar [run_bit cmp_bit clk_bit]
++ [ready_bit cal_en_bit code_bit6 code_bit5 code_bit4 code_bit3 code_bit2 code_bit1 code_bit0] sar_ctrl
+asar_out [ready_bit cal_en_bit code_bit6 code_bit5 code_bit4 code_bit3 code_bit2 code_bit1 code_bit0]
++ [ready_logic cal_en_logic code_logic6 code_logic5 code_logic4 code_logic3 code_logic2 code_logic1 code_logic0]
++ logic_out
+
+* The bridges stand for the logic's own cells, whose delay is small next to the
+* 5 us half period, so 1 ns delays with 2 ns edges are set on purpose.
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1e-15 t_rise=2n t_fall=2n
+
+* estimated wiring, dropped net by net as blocks are drawn
+xwires vdd vss pg rext pre_p pre_m cmp clk_buf cal_en run
++ code0 code1 code2 code3 code4 code5 code6 bamboo_bias_wires
+.ends bamboo_bias
+
+.subckt bamboo_bias_wires vdd vss pg rext pre_p pre_m cmp clk_buf cal_en run
++ code0 code1 code2 code3 code4 code5 code6
+* pg and rext run from the core to the preamp and the pad
+cpg pg vss 20f
+crext rext vss 30f
+cpre_p pre_p vss 5f
+cpre_m pre_m vss 5f
+ccmp cmp vss 5f
+cclk clk_buf vss 15f
+ccal cal_en vss 15f
+crun run vss 5f
+ccode0 code0 vss 10f
+ccode1 code1 vss 10f
+ccode2 code2 vss 10f
+ccode3 code3 vss 10f
+ccode4 code4 vss 10f
+ccode5 code5 vss 10f
+ccode6 code6 vss 10f
+.ends bamboo_bias_wires

@@ -1,0 +1,103 @@
+SAR controller through d_cosim against an ideal comparison of its code
+
+* Clock, run and threshold
+* Each phase k starts when run rises at 52 us + k * 200 us, 3 us before a falling clock edge.
+* run drops for 30 us (three falling edges) between phases, while the threshold moves on.
+* Phase 0 has a 5 us dip on run after ready and phase 3 one during the search, each across
+* one falling edge. In phase 5 the threshold drops after ready, and the held code must not move.
+.param vdd=1.8
+vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
+vrun run 0 pwl(0 0 51.99u 0 52u {vdd}
++ 192.49u {vdd} 192.5u 0 197.49u 0 197.5u {vdd}
++ 221.99u {vdd} 222u 0 251.99u 0 252u {vdd}
++ 421.99u {vdd} 422u 0 451.99u 0 452u {vdd}
++ 621.99u {vdd} 622u 0 651.99u 0 652u {vdd}
++ 742.49u {vdd} 742.5u 0 747.49u 0 747.5u {vdd}
++ 821.99u {vdd} 822u 0 851.99u 0 852u {vdd}
++ 1021.99u {vdd} 1022u 0 1051.99u 0 1052u {vdd}
++ 1221.99u {vdd} 1222u 0)
+vthreshold threshold 0 pwl(0 37.5 221.99u 37.5 222u 0.5 421.99u 0.5 422u 127.5
++ 621.99u 127.5 622u 79.5 821.99u 79.5 822u 63.5 1021.99u 63.5 1022u 64.5
++ 1194.99u 64.5 1195u 10.5)
+
+* Bridges
+.model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1n fall_delay=1n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n
+.model latch d_dff clk_delay=1u set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n ic=0
+
+* Controller under test
+* d_cosim takes each vector MSB first.
+.model sar d_cosim simulation="build/sar/sar_wrap.so"
+ain [clk run above] [clk_d run_d above_d] to_logic
+asar [run_d cmp_d clk_d] [ready_d cal_en_d c6 c5 c4 c3 c2 c1 c0] sar
+aout [ready_d cal_en_d c6 c5 c4 c3 c2 c1 c0]
++ [ready cal_en code6 code5 code4 code3 code2 code1 code0] to_analog
+
+* Ideal loop
+* The comparison is latched 1 us after the rising clock edge, like a slow StrongARM.
+bcode code 0 v = (64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3)
++ + 4*v(code2) + 2*v(code1) + v(code0)) / {vdd}
+babove above 0 v = v(code) > v(threshold) ? {vdd} : 0
+alatch above_d clk_d NULL NULL cmp_d NULL latch
+
+.control
+set num_threads=1
+save clk run code ready cal_en
+tran 50n 1.25m 0 1u
+
+* phase 0
+meas tran reset_code0 find v(code) at=57u
+meas tran reset_ready0 find v(ready) at=57u
+meas tran reset_cal_en0 find v(cal_en) at=57u
+meas tran ready_rise0 when v(ready)=0.9 rise=1 td=52u
+meas tran cal_en_fall0 when v(cal_en)=0.9 fall=1 td=52u
+meas tran ready_min0 min v(ready) from=186u to=221u
+meas tran code0 find v(code) at=220u
+
+* phase 1
+meas tran reset_code1 find v(code) at=257u
+meas tran reset_ready1 find v(ready) at=257u
+meas tran reset_cal_en1 find v(cal_en) at=257u
+meas tran ready_rise1 when v(ready)=0.9 rise=1 td=252u
+meas tran cal_en_fall1 when v(cal_en)=0.9 fall=1 td=252u
+meas tran ready_min1 min v(ready) from=386u to=421u
+meas tran code1 find v(code) at=420u
+
+* phase 2
+meas tran reset_code2 find v(code) at=457u
+meas tran reset_ready2 find v(ready) at=457u
+meas tran reset_cal_en2 find v(cal_en) at=457u
+meas tran ready_rise2 when v(ready)=0.9 rise=1 td=452u
+meas tran cal_en_fall2 when v(cal_en)=0.9 fall=1 td=452u
+meas tran ready_min2 min v(ready) from=586u to=621u
+meas tran code2 find v(code) at=620u
+
+* phase 3
+meas tran reset_code3 find v(code) at=657u
+meas tran reset_ready3 find v(ready) at=657u
+meas tran reset_cal_en3 find v(cal_en) at=657u
+meas tran ready_rise3 when v(ready)=0.9 rise=1 td=652u
+meas tran cal_en_fall3 when v(cal_en)=0.9 fall=1 td=652u
+meas tran ready_min3 min v(ready) from=786u to=821u
+meas tran code3 find v(code) at=820u
+
+* phase 4
+meas tran reset_code4 find v(code) at=857u
+meas tran reset_ready4 find v(ready) at=857u
+meas tran reset_cal_en4 find v(cal_en) at=857u
+meas tran ready_rise4 when v(ready)=0.9 rise=1 td=852u
+meas tran cal_en_fall4 when v(cal_en)=0.9 fall=1 td=852u
+meas tran ready_min4 min v(ready) from=986u to=1021u
+meas tran code4 find v(code) at=1020u
+
+* phase 5
+meas tran reset_code5 find v(code) at=1057u
+meas tran reset_ready5 find v(ready) at=1057u
+meas tran reset_cal_en5 find v(cal_en) at=1057u
+meas tran ready_rise5 when v(ready)=0.9 rise=1 td=1052u
+meas tran cal_en_fall5 when v(cal_en)=0.9 fall=1 td=1052u
+meas tran ready_min5 min v(ready) from=1186u to=1221u
+meas tran code5 find v(code) at=1220u
+.endc
+
+.end

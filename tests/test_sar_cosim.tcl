@@ -1,0 +1,114 @@
+# SAR controller in d_cosim against an ideal loop
+
+set sar_root [file dirname [file dirname [file normalize [info script]]]]
+set sar_library [file join $sar_root build sar sar_wrap.so]
+set sar_sources [list [file join $sar_root rtl sar_ctrl.sv] [file join $sar_root rtl sar_wrap.sv]]
+
+# Phases of tests/cases/sar_cosim.sp: start of run (us) and the code the search must find
+set sar_phases {
+    {52 37}
+    {252 0}
+    {452 127}
+    {652 79}
+    {852 63}
+    {1052 64}
+}
+
+# Library, rebuilt when missing or stale
+proc sar_library_status {} {
+    global sar_root sar_library sar_sources
+    set stale [expr {![file exists $sar_library]}]
+    foreach source $sar_sources {
+        if {!$stale && [file mtime $source] > [file mtime $sar_library]} {
+            set stale 1
+        }
+    }
+    if {!$stale} {
+        return ""
+    }
+    if {[catch {exec make -C $sar_root --no-print-directory build/sar/sar_wrap.so 2>@1} message]} {
+        return "build/sar/sar_wrap.so is missing or stale and `make build/sar/sar_wrap.so` failed: [string range $message end-400 end]"
+    }
+    if {![file exists $sar_library]} {
+        return "build/sar/sar_wrap.so is missing after make"
+    }
+    return ""
+}
+
+# Simulation
+set sar_problem [sar_library_status]
+set sar_log ""
+set sar_results [dict create]
+if {$sar_problem eq ""} {
+    set here [pwd]
+    cd $sar_root
+    set failed [catch {exec ngspice -b tests/cases/sar_cosim.sp 2>@1} sar_log]
+    cd $here
+    if {$failed} {
+        set sar_problem "ngspice failed: [string range $sar_log end-400 end]"
+    } elseif {[regexp {failed to load|Cannot open shared library} $sar_log line]} {
+        set sar_problem "d_cosim did not load build/sar/sar_wrap.so"
+    }
+    foreach line [split $sar_log \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set sar_results $name $value
+        }
+    }
+}
+
+proc sar_result {name} {
+    global sar_problem sar_results
+    if {$sar_problem ne ""} {
+        error $sar_problem
+    }
+    if {![dict exists $sar_results $name]} {
+        error "no $name in the ngspice log"
+    }
+    return [dict get $sar_results $name]
+}
+
+proc sar_require {ok message} {
+    if {!$ok} {
+        error $message
+    }
+    return 1
+}
+
+check sar_cosim_runs {
+    sar_require [expr {$sar_problem eq ""}] $sar_problem
+}
+
+# Per-phase checks
+# run rises 3 us before a falling edge, and ready must rise on the 14th falling edge with run
+# high (first synchroniser flop, two synchronised samples, four settling cycles, seven decisions).
+# The dips of phases 0 and 3 and the late threshold step of phase 5 show up in these same checks.
+set phase 0
+foreach entry $sar_phases {
+    lassign $entry start expected
+
+    check sar_cosim_reset_$phase {
+        expr {round([sar_result reset_code$phase]) == 64
+              && [sar_result reset_ready$phase] < 0.1
+              && [sar_result reset_cal_en$phase] > 1.7}
+    }
+
+    check sar_cosim_code_$phase {
+        set code [expr {round([sar_result code$phase])}]
+        sar_require [expr {$code == $expected}] "code $code, expected $expected"
+    }
+
+    check sar_cosim_ready_time_$phase {
+        set delay_us [expr {[sar_result ready_rise$phase] * 1e6 - $start}]
+        sar_require [expr {abs($delay_us - 133.0) < 0.1}] "ready rose $delay_us us after run"
+    }
+
+    check sar_cosim_cal_en_with_ready_$phase {
+        expr {abs([sar_result cal_en_fall$phase] - [sar_result ready_rise$phase]) < 10e-9}
+    }
+
+    check sar_cosim_ready_held_$phase {
+        expr {[sar_result ready_min$phase] > 1.7}
+    }
+
+    incr phase
+}
