@@ -57,8 +57,8 @@ meas tran ready_s when v(ready)=half rise=1
 * ready and run must ride through the supply step
 meas tran ready_low min v(ready) from=300u to=380u
 meas tran run_low min xdut.run from=300u to=380u
-let ready_dips = ready_low < half
-let run_dips = run_low < half
+let ready_dips = ready_low lt half
+let run_dips = run_low lt half
 
 * currents over the last two clock periods, back at the corner's supply
 meas tran isup avg i(vsup) from=360u to=380u
@@ -79,7 +79,7 @@ let ready_us = ready_s * 1e6
 * the supply source's current is negative; the outputs leave through the loads
 let supply_ua = (-isup - 8 * mean(currents)) * 1e6
 
-let code = (v(code0)[end] > half) + 2 * (v(code1)[end] > half) + 4 * (v(code2)[end] > half) + 8 * (v(code3)[end] > half) + 16 * (v(code4)[end] > half) + 32 * (v(code5)[end] > half) + 64 * (v(code6)[end] > half)
+let code = (v(code0)[end] gt half) + 2 * (v(code1)[end] gt half) + 4 * (v(code2)[end] gt half) + 8 * (v(code3)[end] gt half) + 16 * (v(code4)[end] gt half) + 32 * (v(code5)[end] gt half) + 64 * (v(code6)[end] gt half)
 
 let iout0_ua = currents[0] * 1e6
 let iout7_ua = currents[7] * 1e6

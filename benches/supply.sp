@@ -5,6 +5,8 @@
 .include $ROOT/benches/include/trim_search.spice
 
 .control
+* loop vectors live in the constants plot, which every sweep's plot still sees
+setplot const
 let found = $trim_code
 let margin = found - 4
 if 123 - found < margin

@@ -1,12 +1,18 @@
 * trim search: the code whose output 0 lies nearest 10 uA, held in trim_code
 
 .control
-op
-let vhigh = v(vdd)
+* Search vectors are made before the first analysis, so every later plot still sees them.
+let vhigh = @vsup[dc]
 
 * binary search for the highest code at or below 10 uA
 let code = 0
 let bit = 64
+let trial = 0
+let k = 0
+let rest = 0
+let level = 0
+let below = 0
+let above = 0
 dowhile bit >= 1
   let trial = code + bit
   let k = 0
@@ -25,8 +31,6 @@ dowhile bit >= 1
 end
 
 * the next code up may land nearer
-let below = 0
-let above = 0
 let trial = code
 repeat 2
   let k = 0
