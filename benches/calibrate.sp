@@ -81,10 +81,13 @@ let supply_ua = (-isup - 8 * mean(currents)) * 1e6
 
 let code = (v(code0)[end] gt half) + 2 * (v(code1)[end] gt half) + 4 * (v(code2)[end] gt half) + 8 * (v(code3)[end] gt half) + 16 * (v(code4)[end] gt half) + 32 * (v(code5)[end] gt half) + 64 * (v(code6)[end] gt half)
 
-let iout0_ua = currents[0] * 1e6
-let iout7_ua = currents[7] * 1e6
-echo "iout0_ua = $&iout0_ua"
-echo "iout7_ua = $&iout7_ua"
+setcs unit = "_ua"
+let k = 0
+repeat 8
+  let value = currents[k] * 1e6
+  echo "iout$&k$unit = $&value"
+  let k = k + 1
+end
 echo "code = $&code"
 echo "ready_dips = $&ready_dips"
 echo "run_dips = $&run_dips"

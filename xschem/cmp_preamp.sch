@@ -1,0 +1,112 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=inm}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=pg}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=cal_en}
+C {opin.sym} -400 -160 0 0 {name=p7 lab=outp}
+C {opin.sym} -400 -120 0 0 {name=p8 lab=outm}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M1 L=3 W=240 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 280 -200 0 0 {name=l2 lab=tail_gate}
+C {lab_pin.sym} 320 -170 0 1 {name=l3 lab=source}
+C {lab_pin.sym} 320 -200 0 1 {name=l4 lab=vdd}
+T {tail, 240/3 like the core mirror on pg, so 10 uA. Uncascoded, it keeps about 0.12 V at ss_cold} 360 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M2 L=0.5 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=source}
+C {lab_pin.sym} 80 0 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 120 30 0 1 {name=l7 lab=outm}
+C {lab_pin.sym} 120 0 0 1 {name=l8 lab=source}
+T {input, 90 um2 for 0.6 mV sigma. W/L = 360 keeps it in weak inversion and V_SG near 0.93 V at ss_cold. Own n-well on source} -200 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3 L=0.5 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=source}
+C {lab_pin.sym} 480 0 0 0 {name=l10 lab=inm}
+C {lab_pin.sym} 520 30 0 1 {name=l11 lab=outp}
+C {lab_pin.sym} 520 0 0 1 {name=l12 lab=source}
+T {matches M2, own n-well on source} 560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 200 0 0 {name=R1 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 170 0 1 {name=l101 lab=outm}
+C {lab_pin.sym} 120 230 0 1 {name=l102 lab=loadm1}
+C {lab_pin.sym} 100 200 0 0 {name=l103 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 120 300 0 0 {name=R2 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 270 0 1 {name=l104 lab=loadm1}
+C {lab_pin.sym} 120 330 0 1 {name=l105 lab=loadm2}
+C {lab_pin.sym} 100 300 0 0 {name=l106 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 120 400 0 0 {name=R3 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 370 0 1 {name=l107 lab=loadm2}
+C {lab_pin.sym} 120 430 0 1 {name=l108 lab=loadm3}
+C {lab_pin.sym} 100 400 0 0 {name=l109 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 120 500 0 0 {name=R4 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 470 0 1 {name=l110 lab=loadm3}
+C {lab_pin.sym} 120 530 0 1 {name=l111 lab=loadm4}
+C {lab_pin.sym} 100 500 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 120 600 0 0 {name=R5 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 570 0 1 {name=l113 lab=loadm4}
+C {lab_pin.sym} 120 630 0 1 {name=l114 lab=loadm5}
+C {lab_pin.sym} 100 600 0 0 {name=l115 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 120 700 0 0 {name=R6 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 670 0 1 {name=l116 lab=loadm5}
+C {lab_pin.sym} 120 730 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 100 700 0 0 {name=l118 lab=vss}
+T {load, 6 units of 33 kohm. At 5 uA the outputs sit near 1.0 V, which sets the gain near 16 at tt and keeps the latch's NMOS inputs well on} -300 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 200 0 0 {name=R7 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 170 0 1 {name=l119 lab=outp}
+C {lab_pin.sym} 520 230 0 1 {name=l120 lab=loadp1}
+C {lab_pin.sym} 500 200 0 0 {name=l121 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 300 0 0 {name=R8 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 270 0 1 {name=l122 lab=loadp1}
+C {lab_pin.sym} 520 330 0 1 {name=l123 lab=loadp2}
+C {lab_pin.sym} 500 300 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 400 0 0 {name=R9 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 370 0 1 {name=l125 lab=loadp2}
+C {lab_pin.sym} 520 430 0 1 {name=l126 lab=loadp3}
+C {lab_pin.sym} 500 400 0 0 {name=l127 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 500 0 0 {name=R10 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 470 0 1 {name=l128 lab=loadp3}
+C {lab_pin.sym} 520 530 0 1 {name=l129 lab=loadp4}
+C {lab_pin.sym} 500 500 0 0 {name=l130 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=R11 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 570 0 1 {name=l131 lab=loadp4}
+C {lab_pin.sym} 520 630 0 1 {name=l132 lab=loadp5}
+C {lab_pin.sym} 500 600 0 0 {name=l133 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 700 0 0 {name=R12 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 670 0 1 {name=l134 lab=loadp5}
+C {lab_pin.sym} 520 730 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 500 700 0 0 {name=l136 lab=vss}
+T {matches R1 to R6} 560 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=M4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 1 {name=l37 lab=pg}
+C {lab_pin.sym} 880 -200 0 0 {name=l38 lab=cal_en}
+C {lab_pin.sym} 920 -170 0 1 {name=l39 lab=tail_gate}
+C {lab_pin.sym} 920 -200 0 1 {name=l40 lab=vss}
+T {pass gate to pg. Both halves because pg sits mid-rail, where either alone is weak at ss_cold. L = 0.5 for low leakage into pg when off} 960 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l41 lab=pg}
+C {lab_pin.sym} 880 0 0 0 {name=l42 lab=cal_off}
+C {lab_pin.sym} 920 30 0 1 {name=l43 lab=tail_gate}
+C {lab_pin.sym} 920 0 0 1 {name=l44 lab=vdd}
+T {pass gate, PMOS half} 960 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 880 200 0 0 {name=l46 lab=cal_en}
+C {lab_pin.sym} 920 230 0 1 {name=l47 lab=tail_gate}
+C {lab_pin.sym} 920 200 0 1 {name=l48 lab=vdd}
+T {pulls the tail gate to vdd, so the tail draws nothing with cal_en low} 960 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1280 -200 0 0 {name=l50 lab=cal_en}
+C {lab_pin.sym} 1320 -170 0 1 {name=l51 lab=cal_off}
+C {lab_pin.sym} 1320 -200 0 1 {name=l52 lab=vdd}
+T {minimum inverter for the pass gate} 1360 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l53 lab=cal_off}
+C {lab_pin.sym} 1280 0 0 0 {name=l54 lab=cal_en}
+C {lab_pin.sym} 1320 30 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1320 0 0 1 {name=l56 lab=vss}
+T {minimum inverter} 1360 -10 0 0 0.2 0.2 {}
