@@ -11,10 +11,11 @@ GENERATOR = "scripts/loop_schematics.py"
 S = dict(
     wp=240, lp=3, nfp=8, wpc=60, lpc=1, nfpc=4,
     wn=1.5, ln=4, wnc=20, lnc=1, nfnc=2,
-    wnb=0.7, lnb=4, wpb=2, lpb=2,
+    wnb=0.7, lnb=4, wpb=6, lpb=2,
     lu=5.35, nfix=12, wsw=100, wsh=160,
     wpd=120, lpd=1.5, wsink=0.5, nsink=8, winj=0.42, linj=4,
-    wdiv=0.42, ldiv=2, wchk=1, lchk=4, whys=0.5, lhys=4, wref=24, ndly=2, wcap=10,
+    wdiv=0.42, ldiv=2, wchk=0.7, lchk=4, whys=0.5, lhys=4, wref=24, ndly=2, wcap=10,
+    wstp=1, lstp=1, wstn=2, lstn=4, wrefs=6,
 )
 for a in sys.argv[1:]:
     k, v = a.split('='); S[k] = float(v)
@@ -36,7 +37,7 @@ c.mos("M9", "pfet", "a3", "pg", "vdd", "vdd", fmt(s['wp']/2), fmt(s['lp']), int(
 c.mos("M10", "pfet", "nc", "pc", "a3", "vdd", fmt(s['wpc']/2), fmt(s['lpc']), max(1, int(s['nfpc'])//2), "P3c: half of P2c")
 c.mos("M11", "nfet", "nc", "nc", "vss", "vss", fmt(s['wnb']), fmt(s['lnb']), 1, "Nb: 0.7/4 diode in strong inversion, sets nc for N2 saturation at the top of the trim range")
 c.mos("M12", "nfet", "pc", "ng", "vss", "vss", fmt(s['wn']), fmt(s['ln']), 1, "N3: one N1 unit pulls I/2 through Pb")
-c.mos("M13", "pfet", "pc", "pc", "vdd", "vdd", fmt(s['wpb']), fmt(s['lpb']), 1, "Pb: 2/2 diode puts pc about 1.3 V under vdd, leaving 0.2 V on P1 and P2")
+c.mos("M13", "pfet", "pc", "pc", "vdd", "vdd", fmt(s['wpb']), fmt(s['lpb']), 1, "Pb: 6/2 diode keeps pc high enough for N3 and still leaves about 80 mV of margin on P1, P2 and the copies at 1.62 V")
 c.write(os.path.join(ROOT, "xschem/bias_core.sch"), GENERATOR)
 
 # mirror_bank
@@ -104,14 +105,26 @@ mos("nfet", "on", "detb", "vss", "vss", "0.5", "0.15", 1, note="minimum inverter
 mos("pfet", "ng", "on", "vdd", "vdd", fmt(s['winj']), fmt(s['linj']), 1, note="0.42/4 injector into ng, a few uA, never touches pg")
 mos("pfet", "nc", "on", "vdd", "vdd", fmt(s['winj']), fmt(s['linj']), 1, note="0.42/4 injector into nc")
 # supply check
+# Two detectors vote, and the supply counts as good once either one trips. The divider check reads
+# high when the untrimmed current is high (low R), the stack check reads high in the cold, so the
+# lower of the two stays inside the window at every corner with the code held at reset.
 mos("pfet", "mid", "mid", "vdd", "vdd", fmt(s['wdiv']), fmt(s['ldiv']), 1, note="0.42/2 divider top, equal to the bottom device")
 mos("pfet", "vss", "vss", "mid", "mid", fmt(s['wdiv']), fmt(s['ldiv']), 1, note="0.42/2 divider bottom in its own n-well, so mid is exactly vdd/2")
 mos("pfet", "chk", "pg", "vdd", "vdd", fmt(s['wref']), fmt(s['lp']), 1, note="24/3 reference copy, a tenth of the loop current")
-mos("nfet", "chk", "mid", "vss", "vss", fmt(s['wchk']), fmt(s['lchk']), 1, note="1/4 compares mid with the reference; sets the rising threshold near 1.49 V")
-mos("nfet", "chk", "mid", "hx", "vss", fmt(s['whys']), fmt(s['lhys']), 1, note="0.5/4 added while run is high, about 85 mV of hysteresis")
+mos("nfet", "chk", "mid", "vss", "vss", fmt(s['wchk']), fmt(s['lchk']), 1, note="0.7/4 compares mid with the reference; trips near 1.56 V at tt and code 64")
+mos("nfet", "chk", "mid", "hx", "vss", fmt(s['whys']), fmt(s['lhys']), 1, note="0.5/4 added while run is high for the divider check's hysteresis")
 mos("nfet", "hx", "run", "vss", "vss", "1", "0.15", 1, note="1/0.15 hysteresis switch")
-mos("pfet", "okq", "chk", "vdd", "vdd", "1", "0.15", 1, note="minimum inverter")
-mos("nfet", "okq", "chk", "vss", "vss", "0.5", "0.15", 1, note="minimum inverter")
+mos("pfet", "stk", "stk", "vdd", "vdd", fmt(s['wstp']), fmt(s['lstp']), 1, note="1/1 diode, the PMOS V_SG of the stack")
+mos("nfet", "stk", "stk", "vss", "vss", fmt(s['wstn']), fmt(s['lstn']), 1, note="2/4 diode, the NMOS V_GS of the stack")
+mos("nfet", "chks", "stk", "vss", "vss", fmt(s['wstn']), fmt(s['lstn']), 1, note="2/4 mirror of the stack current")
+mos("nfet", "chks", "stk", "hs", "vss", fmt(s['wstn']), fmt(s['lstn']), 1, note="2/4 second mirror while run is high, the stack check's hysteresis")
+mos("nfet", "hs", "run", "vss", "vss", "1", "0.15", 1, note="1/0.15 hysteresis switch")
+mos("pfet", "chks", "pg", "vdd", "vdd", fmt(s['wrefs']), fmt(s['lp']), 1, note="6/3 reference copy, a fortieth of the loop current")
+mos("pfet", "okq", "chk", "vdd", "vdd", "1", "0.15", 1, note="minimum NAND pull-up")
+mos("pfet", "okq", "chks", "vdd", "vdd", "1", "0.15", 1, note="minimum NAND pull-up")
+mos("nfet", "okq", "chk", "ok1", "vss", "1", "0.15", 1, note="minimum NAND pull-down")
+mos("nfet", "ok1", "chks", "vss", "vss", "1", "0.15", 1, note="minimum NAND pull-down")
+
 # hold-off: runb falls slowly once both the loop and the supply check agree
 mos("pfet", "runb", "okq", "vdd", "vdd", "1", "0.15", 1, note="minimum NAND pull-up")
 mos("pfet", "runb", "on", "vdd", "vdd", "1", "0.15", 1, note="minimum NAND pull-up")
