@@ -5,6 +5,8 @@
 // high, so the trial bit is cleared), MSB first, and finally hold the code, raise ready and
 // drop cal_en. Two low samples of the synchronised run put it back in reset, so a dip of
 // run shorter than about one period is ignored and the trim survives a legal supply step.
+// Before ready, a low run also resets at once, so the trim string sits at mid-scale from
+// power-up and the start-up block's supply check sees the mid-scale loop current.
 
 module sar_ctrl (
     input  logic       clk,
@@ -33,15 +35,29 @@ module sar_ctrl (
     logic [6:0] trial;
     logic [6:0] decided;
 
+    logic       restart_n;
+
     assign decided = cmp ? (code & ~trial) : code;
 
-    always_ff @(negedge clk) begin
-        // run synchroniser
-        run_meta <= run;
-        run_sync <= run_meta;
-        run_last <= run_sync;
+    // Only an uncalibrated controller restarts straight from run. Once ready is high the
+    // reset goes through the filter below, and ready falls with it, so the release of this
+    // reset always follows run rising.
+    assign restart_n = run | ready;
 
-        if (!run_sync && !run_last) begin
+    always_ff @(negedge clk or negedge restart_n) begin
+        if (!restart_n) begin
+            run_meta <= 1'b0;
+            run_sync <= 1'b0;
+            run_last <= 1'b0;
+        end else begin
+            run_meta <= run;
+            run_sync <= run_meta;
+            run_last <= run_sync;
+        end
+    end
+
+    always_ff @(negedge clk or negedge restart_n) begin
+        if (!restart_n || (!run_sync && !run_last)) begin
             state        <= IDLE;
             settle_count <= '0;
             trial        <= MIDSCALE;

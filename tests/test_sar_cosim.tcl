@@ -5,11 +5,12 @@ set sar_library [file join $sar_root build sar sar_wrap.so]
 set sar_sources [list [file join $sar_root rtl sar_ctrl.sv] [file join $sar_root rtl sar_wrap.sv]]
 
 # Phases of tests/cases/sar_cosim.sp: start of run (us) and the code the search must find
+# (none where a dip of run restarts the search)
 set sar_phases {
     {52 37}
     {252 0}
     {452 127}
-    {652 79}
+    {652 {}}
     {852 63}
     {1052 64}
 }
@@ -78,6 +79,15 @@ check sar_cosim_runs {
     sar_require [expr {$sar_problem eq ""}] $sar_problem
 }
 
+# Before ready, a low run resets without waiting for the filter.
+check sar_cosim_power_up_reset {
+    expr {round([sar_result power_up_code]) == 64 && [sar_result power_up_cal_en] > 1.7}
+}
+
+check sar_cosim_dip_restarts_search {
+    expr {round([sar_result dip_code3]) == 64 && [sar_result dip_ready_peak3] < 0.1}
+}
+
 # Per-phase checks
 # run rises 3 us before a falling edge, and ready must rise on the 14th falling edge with run
 # high (first synchroniser flop, two synchronised samples, four settling cycles, seven decisions).
@@ -90,6 +100,11 @@ foreach entry $sar_phases {
         expr {round([sar_result reset_code$phase]) == 64
               && [sar_result reset_ready$phase] < 0.1
               && [sar_result reset_cal_en$phase] > 1.7}
+    }
+
+    if {$expected eq ""} {
+        incr phase
+        continue
     }
 
     check sar_cosim_code_$phase {

@@ -3,8 +3,9 @@ SAR controller through d_cosim against an ideal comparison of its code
 * Clock, run and threshold
 * Each phase k starts when run rises at 52 us + k * 200 us, 3 us before a falling clock edge.
 * run drops for 30 us (three falling edges) between phases, while the threshold moves on.
-* Phase 0 has a 5 us dip on run after ready and phase 3 one during the search, each across
-* one falling edge. In phase 5 the threshold drops after ready, and the held code must not move.
+* Phase 0 has a 5 us dip on run after ready, which must be ignored, and phase 3 one during the
+* search, which must restart it at once. In phase 5 the threshold drops after ready, and the
+* held code must not move.
 .param vdd=1.8
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
 vrun run 0 pwl(0 0 51.99u 0 52u {vdd}
@@ -45,6 +46,10 @@ set num_threads=1
 save clk run code ready cal_en
 tran 50n 1.25m 0 1u
 
+* power-up, after the first falling edge and before the filter could act
+meas tran power_up_code find v(code) at=7u
+meas tran power_up_cal_en find v(cal_en) at=7u
+
 * phase 0
 meas tran reset_code0 find v(code) at=57u
 meas tran reset_ready0 find v(ready) at=57u
@@ -78,6 +83,8 @@ meas tran reset_ready3 find v(ready) at=657u
 meas tran reset_cal_en3 find v(cal_en) at=657u
 meas tran ready_rise3 when v(ready)=0.9 rise=1 td=652u
 meas tran cal_en_fall3 when v(cal_en)=0.9 fall=1 td=652u
+meas tran dip_code3 find v(code) at=749u
+meas tran dip_ready_peak3 max v(ready) from=748u to=821u
 meas tran ready_min3 min v(ready) from=786u to=821u
 meas tran code3 find v(code) at=820u
 
