@@ -1,11 +1,12 @@
 bias loop settling after a 1.62 V to 1.98 V supply step and back
 .include $ROOT/spice/bias_loop.spice
 
+* power up at the corner's supply, then settle at 1.62 V before the step
 .param tramp = 10u vlow = 1.62 vhigh = 1.98 tup = 60u tdown = 110u tend = 160u
-vdd vdd 0 pwl(0 0 {tramp} {vlow} {tup} {vlow} {tup + 1u} {vhigh} {tdown} {vhigh} {tdown + 1u} {vlow})
+vdd vdd 0 pwl(0 0 {tramp} {vdd} 30u {vdd} 31u {vlow} {tup} {vlow} {tup + 1u} {vhigh} {tdown} {vhigh} {tdown + 1u} {vlow})
 
 * code 64 from the bench into the drivers, which stand for the logic's output cells
-vc6 c6 0 pwl(0 0 {tramp} {vlow} {tup} {vlow} {tup + 1u} {vhigh} {tdown} {vhigh} {tdown + 1u} {vlow})
+vc6 c6 0 pwl(0 0 {tramp} {vdd} 30u {vdd} 31u {vlow} {tup} {vlow} {tup + 1u} {vhigh} {tdown} {vhigh} {tdown + 1u} {vlow})
 r6 c6 code_in6 1k
 r0 0 code_in0 1k
 r1 0 code_in1 1k
