@@ -40,8 +40,11 @@ signoff: all
 test: unit signoff
 
 # main job: the whole circuit calibrating at the typical corner
+CALIBRATE_LOG := build/signoff/bamboo_bias.sim.calibrate/spec/calibrate/tt/run.log
+
 calibrate: all
-	signoff sim signoff/bamboo_bias.toml calibrate --corner tt
+	signoff sim signoff/bamboo_bias.toml calibrate --corner tt --samples 0
+	@grep -E '^(iout[0-7]_ua|code|ready_us|error_pct|supply_ua) = ' $(CALIBRATE_LOG)
 
 clean:
 	rm -rf build
