@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each failure met while the first circuit was built, with its cause and the fix
+that is now in the design or the benches. Figures are from schematic runs.
+
+Supply sensitivity from the trim switches
+-----------------------------------------
+
+The first trim array had each switch sized at a tenth of its segment, and the
+held-code S came out at 0.084 at tt. The switch gates are driven at vdd, so
+their on-resistance, which is part of R_S, moves with the supply. Every switch
+is now 100/0.15 (about 10 ohm at tt), and S at code 64 dropped to about 0.005.
+
+False zero-current state at ff_hot
+----------------------------------
+
+With pg low and pc high the PMOS cascodes were off, no current flowed, and the
+start-up detector still read the loop as running because its copy on pg
+conducted. The detector copy is now enabled only once ng is up, so pg pulled
+low with the cascodes off reads as no current.
+
+Several run edges at power-up
+-----------------------------
+
+run rose more than once during the supply ramp. The supply check reads "ok"
+while the loop is still off, and the detector tripped on leakage at a low
+supply. A slow hold-off now lets runb fall only when both agree, through two
+0.5/20 NMOS biased from ng against a 10/10 PMOS capacitor to vdd, which gives
+one edge at every corner and crossing that was run.
+
+Long NMOS gates in the fast model load
+--------------------------------------
+
+nfet_01v8 gates longer than 20 um failed to load with the sign-off tool's
+model set, and 0.42 um wide stacks at the ss corner gave NaN. The start-up
+block uses 0.5/20 devices in series where a longer gate was wanted.
+
+Operating points that fell back to transient
+--------------------------------------------
+
+Repeated operating points in the design decks fell back to a transient
+operating point and landed in the loop's off state. The decks that sweep codes
+set ``.option rshunt=1e12``, which leaves a 1 Tohm path on every node and lets
+the operating point converge.
+
+Preamp tail against the real core
+---------------------------------
+
+The first whole-circuit run at tt stopped at code 109 with 14.8 uA on every
+output. The preamp tail was an 80/1 copy on pg, while the core's mirror device
+is 240/3, so the shorter tail carried about 15 uA and drove its input pair into
+triode. Both preamp outputs then sat near 1.73 V, and at code 96 a 196 mV input
+gave a 4 mV output that the latch resolved the wrong way. The tail is now 240/3
+like the core's mirror, and the comparator bench biases pg from a 240/3 diode.
+The calibrated error at tt dropped to 0.50%.
+
+Latch hysteresis from a NAND set-reset latch
+--------------------------------------------
+
+The first latch fed a NAND set-reset latch straight from set_bar and reset_bar,
+whose load changed with the stored state and gave a large hysteresis. Inverter
+buffers now feed a NOR set-reset latch, and the hysteresis at tt is 0.31 mV.
+
+Regeneration stepped over
+-------------------------
+
+At the default trtol, ngspice took steps of more than 1 ns across the latch's
+regeneration and decided a 70 mV input the wrong way. The comparator bench sets
+``.options trtol=1``, and its offset then agrees with a run held to 5 ps steps.
+
+Preamp gain below ten
+---------------------
+
+With four load units a side the preamp gain was 10.3 at tt, because the input
+pair sat in moderate inversion. Six units a side raised the output common mode
+to about 1.0 V and the gain to 14 to 19 over corners.
+
+Comparisons read as redirection in ngspice
+------------------------------------------
+
+In a ``let`` line of a control section, ngspice reads ``<`` and ``>`` as
+redirection and stops with "ambiguous output redirect". The benches use ``lt``
+and ``gt`` there. Conditions of ``if`` and ``while`` are not affected.
+
+Vectors lost after a new analysis
+---------------------------------
+
+A trim search that made its vectors after the first ``op`` lost them at the
+next analysis, because each analysis opens a new plot. The search now makes its
+vectors before any analysis, and the supply bench switches to the constants
+plot before it makes its loop vectors.
+
+Library name from vlnggen
+-------------------------
+
+vlnggen names its library after the first argument ending in ``.v``, so with
+SystemVerilog sources it wrote a bare ``.so``. The make rule renames it to
+``build/sar/sar_wrap.so``.
+
+Missing d_cosim library passes silently
+---------------------------------------
+
+With no library, ngspice printed "d_cosim failed to load" and still exited 0,
+with every logic output at 0. The co-simulation test checks for the library
+and searches the log for that message.
