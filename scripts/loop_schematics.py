@@ -15,6 +15,7 @@ S = dict(
     lu=5.35, nfix=12, wsw=100, wsh=160,
     wpd=120, lpd=1.5, wsink=0.5, nsink=8, winj=0.42, linj=4,
     wdiv=0.42, ldiv=2, wchk=0.7, lchk=4, whys=0.5, lhys=4, wref=24, ndly=2, wcap=10,
+    whc=0.42, lhc=12, whcap=10,
     wstp=1, lstp=1, wstn=2, lstn=4, wrefs=6,
 )
 for a in sys.argv[1:]:
@@ -112,13 +113,13 @@ mos("pfet", "mid", "mid", "vdd", "vdd", fmt(s['wdiv']), fmt(s['ldiv']), 1, note=
 mos("pfet", "vss", "vss", "mid", "mid", fmt(s['wdiv']), fmt(s['ldiv']), 1, note="0.42/2 divider bottom in its own n-well, so mid is exactly vdd/2")
 mos("pfet", "chk", "pg", "vdd", "vdd", fmt(s['wref']), fmt(s['lp']), 1, note="24/3 reference copy, a tenth of the loop current")
 mos("nfet", "chk", "mid", "vss", "vss", fmt(s['wchk']), fmt(s['lchk']), 1, note="0.7/4 compares mid with the reference; trips near 1.56 V at tt and code 64")
-mos("nfet", "chk", "mid", "hx", "vss", fmt(s['whys']), fmt(s['lhys']), 1, note="0.5/4 added while run is high for the divider check's hysteresis")
-mos("nfet", "hx", "run", "vss", "vss", "1", "0.15", 1, note="1/0.15 hysteresis switch")
+mos("nfet", "chk", "mid", "hx", "vss", fmt(s['whys']), fmt(s['lhys']), 1, note="0.5/4 added while hys is high, the divider check's hysteresis")
+mos("nfet", "hx", "hys", "vss", "vss", "1", "0.15", 1, note="1/0.15 hysteresis switch")
 mos("pfet", "stk", "stk", "vdd", "vdd", fmt(s['wstp']), fmt(s['lstp']), 1, note="1/1 diode, the PMOS V_SG of the stack")
 mos("nfet", "stk", "stk", "vss", "vss", fmt(s['wstn']), fmt(s['lstn']), 1, note="2/4 diode, the NMOS V_GS of the stack")
 mos("nfet", "chks", "stk", "vss", "vss", fmt(s['wstn']), fmt(s['lstn']), 1, note="2/4 mirror of the stack current")
-mos("nfet", "chks", "stk", "hs", "vss", fmt(s['wstn']), fmt(s['lstn']), 1, note="2/4 second mirror while run is high, the stack check's hysteresis")
-mos("nfet", "hs", "run", "vss", "vss", "1", "0.15", 1, note="1/0.15 hysteresis switch")
+mos("nfet", "chks", "stk", "hs", "vss", fmt(s['wstn']), fmt(s['lstn']), 1, note="2/4 second mirror while hys is high, the stack check's hysteresis")
+mos("nfet", "hs", "hys", "vss", "vss", "1", "0.15", 1, note="1/0.15 hysteresis switch")
 mos("pfet", "chks", "pg", "vdd", "vdd", fmt(s['wrefs']), fmt(s['lp']), 1, note="6/3 reference copy, a fortieth of the loop current")
 mos("pfet", "okq", "chk", "vdd", "vdd", "1", "0.15", 1, note="minimum NAND pull-up")
 mos("pfet", "okq", "chks", "vdd", "vdd", "1", "0.15", 1, note="minimum NAND pull-up")
@@ -136,4 +137,16 @@ for q in range(nd):
 mos("pfet", "vdd", "runb", "vdd", "vdd", fmt(s['wcap']), fmt(s['wcap']), 1, note="10/10 gate to vdd, holds runb high through the ramp and sets the hold-off")
 mos("pfet", "run", "runb", "vdd", "vdd", "1", "0.15", 1, note="output inverter")
 mos("nfet", "run", "runb", "vss", "vss", "0.5", "0.15", 1, note="output inverter")
+
+# hysteresis delay
+# The hysteresis is switched in only after run has been high for 13 to 28 us. At a supply that
+# stalls below the threshold the check reads ok while the loop current is still rising, and
+# hysteresis added at once would then keep run high after the current arrives.
+mos("pfet", "hdly", "pg", "vdd", "vdd", fmt(s['whc']), fmt(s['lhc']), 1, note="0.42/12 copy on pg, a few nA that track the loop current, negligible load on pg")
+mos("nfet", "hdly", "runb", "vss", "vss", "1", "0.15", 1, note="1/0.15 keeps the delay cleared while run is low")
+mos("pfet", "vdd", "hdly", "vdd", "vdd", fmt(s['whcap']), fmt(s['whcap']), 1, note="10/10 gate to vdd, inverted while hdly is low, sets the delay with the pg copy")
+mos("pfet", "hdlyb", "hdly", "vdd", "vdd", "1", "0.15", 1, note="minimum inverter")
+mos("nfet", "hdlyb", "hdly", "vss", "vss", "0.5", "0.15", 1, note="minimum inverter")
+mos("pfet", "hys", "hdlyb", "vdd", "vdd", "1", "0.15", 1, note="minimum inverter")
+mos("nfet", "hys", "hdlyb", "vss", "vss", "0.5", "0.15", 1, note="minimum inverter")
 u.write(os.path.join(ROOT, "xschem/startup.sch"), GENERATOR)
