@@ -1,4 +1,4 @@
-* calibrate_stalled_ramp: the supply stops at 1.4 V, where ready must stay low
+* stalled_ramp: the supply stops at 1.4 V, where ready must stay low
 
 vsup vdd 0 pwl(0 0 10u 1.4)
 .include $ROOT/benches/include/whole_fixture.spice
