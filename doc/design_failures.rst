@@ -104,3 +104,44 @@ Missing d_cosim library passes silently
 With no library, ngspice printed "d_cosim failed to load" and still exited 0,
 with every logic output at 0. The co-simulation test checks for the library
 and searches the log for that message.
+
+Supply check threshold followed the untrimmed current
+-----------------------------------------------------
+
+The first supply check compared vdd/2 with a tenth of the loop current, so its
+threshold moved with R and code. At ss with low R and 85 C it rose at 1.641 V,
+above the lowest legal supply, and at ff with high R and 0 C at 1.398 V. A
+second check, a PMOS and NMOS diode stack against a fortieth of the loop
+current, now votes with the divider check, and the supply counts as good when
+either trips. Each one's error falls at the other's good corners, and at code
+64 the rising threshold is 1.44 to 1.57 V over the five corners and four
+crossings. At codes 0 and 127 it still leaves that window.
+
+N3 out of saturation
+--------------------
+
+N3, which feeds the pc diode, sat 19 to 61 mV out of saturation at the
+calibrated codes. The pc diode went from 2/2 to 6/2, which raises pc by about
+100 mV. P1, P2 and the copies keep 78 to 95 mV of margin.
+
+Stalled supply latched run
+--------------------------
+
+With the supply stopped at 1.4 V, ready rose at ff_hot. The supply check read
+"ok" while the loop current was still rising, run rose, and the run-switched
+hysteresis then lowered the thresholds enough to hold run once the current
+arrived. The hysteresis switches are now driven by a delayed copy of run, about
+13 to 27 us late, so the check reads "not ok" and run falls before the
+hysteresis can latch it. A first delay used an NMOS capacitor to vss, which
+sits depleted and gave only 1 to 3 us, so the delay uses a 10/10 PMOS gate to
+vdd.
+
+A whole-circuit run that depended on its folder
+-----------------------------------------------
+
+An intermediate start-up block (a longer hold-off and sixteen 0.5/20 devices on
+ng) failed the calibrate bench at tt and ff_cold in two run folders, ending at
+code 67 with ready low, while identical decks in other folders passed with
+code 69. That version was dropped and the final block adds nothing on ng. The
+cause was not found, so some decision of the search may sit close to a
+knife edge. It stands in signoff/pending.

@@ -28,6 +28,28 @@ in about 0.5 V at 1.62 V. The trim string spans 9.1 to 21.0 kohm at tt (ratio 2.
 covers the untrimmed current at the five corners and at the crossings of process, resistor
 and temperature with every calibrated code between 21 and 97.
 
+## Ports
+
+The top level is the subcircuit `bamboo_bias` in `spice/bamboo_bias.spice`.
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| clk | input | 100 kHz calibration clock |
+| vref | input | 0.5 V reference for the comparator |
+| rext | output | calibration copy into the off-chip 50 kohm resistor (10 pF of pad) |
+| iout0 to iout7 | output | 10 uA each, sourced into 0 V to 0.9 V |
+| code0 to code6 | output | trim code, high bit shorts its segment, so a higher code gives more current |
+| ready | output | high once calibration is done and the code is held |
+
+The SAR samples cmp and steps the trial on the falling edge of clk, and the
+latch decides on the rising edge, so each trial gets half a period to settle.
+ready rises on the 14th falling edge after the first one that samples run high
+(a synchroniser flop, two synchronised high samples, four settling cycles and
+seven decisions). A low
+run shorter than two clock samples is ignored once ready is high, so a legal
+supply step does not erase the trim.
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from `signoff run
@@ -37,10 +59,10 @@ signoff/bamboo_bias.toml` unless the row says otherwise. The limits are the spec
 |---|---|---|---|
 | calibrated output error, typical | 4% | 0.50% | tt |
 | calibrated output error, every corner | 4% | 0.50% worst | tt (0.008% at ss_cold) |
-| calibrated error with mismatch, 20 samples | 4% | 1.86% worst | tt |
+| calibrated error with mismatch, 20 samples | 4% | 2.00% worst | tt |
 | stretch: calibrated error, every corner | 2% | 0.50% worst | tt |
 | supply sensitivity S, held code | 0.06 | 0.0125 worst | ss_hot |
-| copy mismatch, 30 samples | 1% sigma | 0.68% worst | tt |
+| copy mismatch, 30 samples | 1% sigma | 0.50% worst | tt |
 | output compliance, 0 to 0.9 V | 1% | 0.038% | ss_cold |
 | time to ready from a 10 us ramp | 300 us | 160 us worst | ss_cold |
 | core start-up | 50 us | 20.5 us worst | ss_cold |
@@ -48,6 +70,14 @@ signoff/bamboo_bias.toml` unless the row says otherwise. The limits are the spec
 | supply current after calibration, less outputs | 60 uA | 33.5 uA | tt |
 | comparator offset, 30 samples | 2.5 mV sigma | 0.92 mV | tt |
 | model agreement, logic bench, reset test, flow | | not built yet | see signoff/pending |
+
+Three rows of the project's own hold the cases that the design review added:
+
+| row | limit | figure | where |
+|---|---|---|---|
+| trim code inside the usable codes 4 to 123 | margin of at least 0 codes | 28 codes least | ff_hot (code 32) |
+| ready held through the 1.98 V to 1.62 V step in 1 us | no dip | none | all corners |
+| ready while the supply stalls at 1.4 V | at most 0.7 V | 36 uV worst | ff_hot |
 
 The whole circuit at tt, from `make calibrate` (one ngspice run of about 15 s of CPU on this
 machine, whole circuit on transistors with the SAR in d_cosim):
