@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the first circuit was built, with its cause and the fix
-that is now in the design or the benches. Figures are from schematic runs.
+that is now in the design or the benches. Every figure here is from a schematic
+netlist, and the run that made it is named beside it. "Scratch run" means a
+deck that was run once while designing and is not kept.
 
 Supply sensitivity from the trim switches
 -----------------------------------------
@@ -10,7 +12,9 @@ Supply sensitivity from the trim switches
 The first trim array had each switch sized at a tenth of its segment, and the
 held-code S came out at 0.084 at tt. The switch gates are driven at vdd, so
 their on-resistance, which is part of R_S, moves with the supply. Every switch
-is now 100/0.15 (about 10 ohm at tt), and S at code 64 dropped to about 0.005.
+is now 100/0.15 (about 10 ohm at tt), and S at code 64 dropped to about 0.005
+(scratch run at tt). The supply bench now gives 0.0084 to 0.0125 over the five
+corners at their trim codes.
 
 False zero-current state at ff_hot
 ----------------------------------
@@ -47,20 +51,21 @@ the operating point converge.
 Preamp tail against the real core
 ---------------------------------
 
-The first whole-circuit run at tt stopped at code 109 with 14.8 uA on every
-output. The preamp tail was an 80/1 copy on pg, while the core's mirror device
+The first whole-circuit run (calibrate bench, tt) stopped at code 109 with
+14.8 uA on every output. The preamp tail was an 80/1 copy on pg, while the core's mirror device
 is 240/3, so the shorter tail carried about 15 uA and drove its input pair into
 triode. Both preamp outputs then sat near 1.73 V, and at code 96 a 196 mV input
 gave a 4 mV output that the latch resolved the wrong way. The tail is now 240/3
 like the core's mirror, and the comparator bench biases pg from a 240/3 diode.
-The calibrated error at tt dropped to 0.50%.
+The calibrated error at tt dropped to 0.50% in the same bench.
 
 Latch hysteresis from a NAND set-reset latch
 --------------------------------------------
 
 The first latch fed a NAND set-reset latch straight from set_bar and reset_bar,
 whose load changed with the stored state and gave a large hysteresis. Inverter
-buffers now feed a NOR set-reset latch, and the hysteresis at tt is 0.31 mV.
+buffers now feed a NOR set-reset latch, and the hysteresis at tt is 0.31 mV
+(comparator bench, searched from both sides).
 
 Regeneration stepped over
 -------------------------
@@ -74,7 +79,8 @@ Preamp gain below ten
 
 With four load units a side the preamp gain was 10.3 at tt, because the input
 pair sat in moderate inversion. Six units a side raised the output common mode
-to about 1.0 V and the gain to 14 to 19 over corners.
+to about 1.0 V and the gain to 14 to 19 over corners (design run
+``cmp_headroom``).
 
 Comparisons read as redirection in ngspice
 ------------------------------------------
@@ -114,24 +120,26 @@ above the lowest legal supply, and at ff with high R and 0 C at 1.398 V. A
 second check, a PMOS and NMOS diode stack against a fortieth of the loop
 current, now votes with the divider check, and the supply counts as good when
 either trips. Each one's error falls at the other's good corners, and at code
-64 the rising threshold is 1.44 to 1.57 V over the five corners and four
-crossings. At codes 0 and 127 it still leaves that window.
+64 the rising threshold is 1.44 to 1.57 V over the five corners and the
+crossings (design run ``supply_check``). At codes 0 and 127 it still leaves
+that window (scratch runs).
 
 N3 out of saturation
 --------------------
 
 N3, which feeds the pc diode, sat 19 to 61 mV out of saturation at the
-calibrated codes. The pc diode went from 2/2 to 6/2, which raises pc by about
-100 mV. P1, P2 and the copies keep 78 to 95 mV of margin.
+calibrated codes (design run ``headroom`` at 1.62 V). The pc diode went from
+2/2 to 6/2, which raises pc by about 100 mV. N3 now keeps 55 to 124 mV, and P1,
+P2 and the copies keep 78 to 95 mV of margin in the same run.
 
 Stalled supply latched run
 --------------------------
 
-With the supply stopped at 1.4 V, ready rose at ff_hot. The supply check read
+With the supply stopped at 1.4 V, ready rose at ff_hot (stalled_ramp bench). The supply check read
 "ok" while the loop current was still rising, run rose, and the run-switched
 hysteresis then lowered the thresholds enough to hold run once the current
 arrived. The hysteresis switches are now driven by a delayed copy of run, about
-13 to 27 us late, so the check reads "not ok" and run falls before the
+13 to 27 us late (scratch run of the startup bench), so the check reads "not ok" and run falls before the
 hysteresis can latch it. A first delay used an NMOS capacitor to vss, which
 sits depleted and gave only 1 to 3 us, so the delay uses a 10/10 PMOS gate to
 vdd.

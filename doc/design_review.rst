@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reviewers who
-had only the requirements and the plan. Each finding below came with a failing
-case. The table gives the fix that is in the design now and the test or run
+The plan went through two reviews, each of which worked concrete cases through
+it from the requirements and the plan alone. Each finding below came with a
+failing case. The table gives the fix that is in the design now and the test or run
 that covers it, with its result. All results are from schematic netlists
 (no block is drawn yet). "Sign-off" means ``signoff run signoff/bamboo_bias.toml``
 and "design run" means ``signoff sim benches/design/runs.toml BENCH``, which adds

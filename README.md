@@ -42,6 +42,16 @@ The top level is the subcircuit `bamboo_bias` in `spice/bamboo_bias.spice`.
 | code0 to code6 | output | trim code, high bit shorts its segment, so a higher code gives more current |
 | ready | output | high once calibration is done and the code is held |
 
+Inside, every net that crosses between the logic and the analog blocks passes a
+non-inverting pair of inverters in `drivers`, so each keeps the level below.
+
+| net | from, to | active level and meaning |
+|---|---|---|
+| code0 to code6 | SAR to trim_array | high shorts the bit's segment, so the current rises with the code |
+| cal_en | SAR to comparator, mirror_bank and trim_array | high while calibrating: comparator, ical and the half-LSB segment on |
+| cmp | cmp_latch to SAR | high when rext is above vref, that is, the current is too high |
+| run | startup to SAR | high when the loop conducts and the supply has headroom; low resets the SAR |
+
 The SAR samples cmp and steps the trial on the falling edge of clk, and the
 latch decides on the rising edge, so each trial gets half a period to settle.
 ready rises on the 14th falling edge after the first one that samples run high
