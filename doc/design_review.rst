@@ -89,8 +89,9 @@ First review
      - high
      - The supply bench finds the corner's code with a DC trim search, then
        sweeps the supply at that code and 8 codes either side.
-     - Sign-off ``supply``: codes 69, 90, 71, 56, 32; S 0.0108, 0.0113, 0.0125,
-       0.0092, 0.0084 at tt, ss_cold, ss_hot, ff_cold, ff_hot. Copies at the
+     - Sign-off ``supply`` finds codes 69, 90, 71, 56 and 32 and gives S of
+       0.0108, 0.0113, 0.0125, 0.0092 and 0.0084 at tt, ss_cold, ss_hot,
+       ff_cold and ff_hot. Copies at the
        ff_hot code keep 95 mV of V_DS - V_DSAT (``headroom``).
    * - 7
      - The ±25% string has no margin once corners are counted.
@@ -106,8 +107,8 @@ First review
        Switches are equal 100/0.15 devices, resistor units 2.85 um wide.
      - Design run ``carry``: steps at the 15/16, 31/32 and 63/64 carries are
        1.3 to 1.7 LSB at tt, ss_cold, ss_hot and ff_hot, so the string is
-       monotonic. Sign-off ``calibrate`` with 20 mismatch samples at tt: worst
-       error 2.00%. The carries with mismatch were not run.
+       monotonic. Sign-off ``calibrate`` with 20 mismatch samples at tt gives a
+       worst error of 2.00%. The carries with mismatch were not run.
    * - 9
      - One trim slope cannot meet the model row.
      - medium
@@ -139,7 +140,7 @@ Second review
      - high
      - The string ratio is 2.31 instead of 1.93. The supply bench's trim search
        prints its distance from the usable codes 4 to 123.
-     - Design run ``code_sweep`` at the crossings: codes 21 and 97. Own
+     - Design run ``code_sweep`` at the crossings gives codes 21 and 97. Own
        sign-off row ``trim_inside_range`` (supply.trim_margin at least 0):
        28 (ff_hot) to 54 (tt).
    * - 12
@@ -152,7 +153,8 @@ Second review
        in 1 us and back after ready, and the own row
        ``trim_held_through_supply_step`` (ready_dips at most 0) holds at the
        five corners. Design run ``supply_check`` with 10 mismatch samples at
-       tt: rising 1.546 to 1.570 V, falling 1.424 to 1.456 V.
+       tt gives rising thresholds of 1.546 to 1.570 V and falling ones of
+       1.424 to 1.456 V.
 
 Open after this build
 ---------------------

@@ -48,9 +48,9 @@ non-inverting pair of inverters in `drivers`, so each keeps the level below.
 | net | from, to | active level and meaning |
 |---|---|---|
 | code0 to code6 | SAR to trim_array | high shorts the bit's segment, so the current rises with the code |
-| cal_en | SAR to comparator, mirror_bank and trim_array | high while calibrating: comparator, ical and the half-LSB segment on |
+| cal_en | SAR to comparator, mirror_bank and trim_array | high while calibrating, which turns on the comparator, ical and the half-LSB segment |
 | cmp | cmp_latch to SAR | high when rext is above vref, that is, the current is too high |
-| run | startup to SAR | high when the loop conducts and the supply has headroom; low resets the SAR |
+| run | startup to SAR | high when the loop conducts and the supply has headroom, and low resets the SAR |
 
 The SAR samples cmp and steps the trial on the falling edge of clk, and the
 latch decides on the rising edge, so each trial gets half a period to settle.
@@ -70,7 +70,7 @@ signoff/bamboo_bias.toml` unless the row says otherwise. The limits are the spec
 | calibrated output error, typical | 4% | 0.50% | tt |
 | calibrated output error, every corner | 4% | 0.50% worst | tt (0.008% at ss_cold) |
 | calibrated error with mismatch, 20 samples | 4% | 2.00% worst | tt |
-| stretch: calibrated error, every corner | 2% | 0.50% worst | tt |
+| calibrated error, every corner (stretch) | 2% | 0.50% worst | tt |
 | supply sensitivity S, held code | 0.06 | 0.0125 worst | ss_hot |
 | copy mismatch, 30 samples | 1% sigma | 0.50% worst | tt |
 | output compliance, 0 to 0.9 V | 1% | 0.038% | ss_cold |
@@ -111,8 +111,8 @@ Two commands do all the set-up work:
 
 `.ci/run` installs the Debian packages the build uses and calls `make test`.
 
-The project needs these tools, which the machine image provides: ngspice 45 with
-Verilator's `vlnggen`, xschem, Verilator, and `signoff`, the sign-off command. `signoff`
+The project needs ngspice 45 with its `vlnggen` script, xschem, Verilator, and
+`signoff`, the sign-off command, all of which the machine image provides. `signoff`
 judges every row of the specification over corners and mismatch. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which is the list of open items.
