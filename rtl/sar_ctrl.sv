@@ -36,12 +36,14 @@ module sar_ctrl (
     logic [6:0] decided;
 
     logic       restart_n;
+    logic       run_low;
 
     assign decided = cmp ? (code & ~trial) : code;
+    assign run_low = !run_sync && !run_last;
 
     // Only an uncalibrated controller restarts straight from run. Once ready is high the
-    // reset goes through the filter below, and ready falls with it, so the release of this
-    // reset always follows run rising.
+    // restart goes through the filter, because ready stays out of this reset and falls
+    // only on two low samples.
     assign restart_n = run | ready;
 
     always_ff @(negedge clk or negedge restart_n) begin
@@ -57,13 +59,18 @@ module sar_ctrl (
     end
 
     always_ff @(negedge clk or negedge restart_n) begin
-        if (!restart_n || (!run_sync && !run_last)) begin
+        if (!restart_n) begin
             state        <= IDLE;
             settle_count <= '0;
             trial        <= MIDSCALE;
             code         <= MIDSCALE;
             cal_en       <= 1'b1;
-            ready        <= 1'b0;
+        end else if (run_low) begin
+            state        <= IDLE;
+            settle_count <= '0;
+            trial        <= MIDSCALE;
+            code         <= MIDSCALE;
+            cal_en       <= 1'b1;
         end else begin
             case (state)
                 IDLE: begin
@@ -84,7 +91,6 @@ module sar_ctrl (
                     if (trial[0]) begin
                         code   <= decided;
                         state  <= DONE;
-                        ready  <= 1'b1;
                         cal_en <= 1'b0;
                     end else begin
                         code  <= decided | (trial >> 1);
@@ -94,6 +100,15 @@ module sar_ctrl (
 
                 default: ;
             endcase
+        end
+    end
+
+    // ready gates the restart above, so it takes only the filtered reset
+    always_ff @(negedge clk) begin
+        if (run_low) begin
+            ready <= 1'b0;
+        end else if (state == SEARCH && trial[0]) begin
+            ready <= 1'b1;
         end
     end
 
