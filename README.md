@@ -58,7 +58,8 @@ ready rises on the 14th falling edge after the first one that samples run high
 (a synchroniser flop, two synchronised high samples, four settling cycles and
 seven decisions). A low
 run shorter than two clock samples is ignored once ready is high, so a legal
-supply step does not erase the trim.
+supply step does not erase the trim. Before ready, a low run restarts the
+search at once and holds the code at 64, so the loop starts from mid-scale.
 
 ## Results
 
