@@ -154,7 +154,8 @@ Second review
        ``trim_held_through_supply_step`` (ready_dips at most 0) holds at the
        five corners. Design run ``supply_check`` with 10 mismatch samples at
        tt gives rising thresholds of 1.546 to 1.570 V and falling ones of
-       1.424 to 1.456 V.
+       1.424 to 1.456 V (a run made before the hysteresis delay was added,
+       which moved the thresholds at code 64 by 3 mV or less).
 
 Open after this build
 ---------------------
