@@ -8,9 +8,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sar unit test signoff calibrate clean
+.PHONY: all netlists sar layout unit test signoff calibrate clean
 
-all: netlists sar
+all: netlists sar layout
 
 # leaf netlists
 # undo_type memory keeps parallel xschem runs from clashing on ~/.xschem
@@ -20,6 +20,19 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@
+
+# layout of the drawn blocks, one Magic run a block
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := bias_core startup trim_array mirror_bank
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/draw.tcl $(wildcard layout/*.tcl)
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && BLOCKS=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/draw.tcl) > draw.log 2>&1
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/draw.log; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # SAR controller for d_cosim
 # vlnggen names its library after the first .v argument and writes a bare .so for .sv sources, so we rename it

@@ -1,4 +1,10 @@
 * bamboo-bias loop: core, start-up, trim string and output mirrors
+* Leaf netlists; signoff replaces each one that a configuration lists with its own view.
+.include $ROOT/build/xschem/bias_core.spice
+.include $ROOT/build/xschem/startup.spice
+.include $ROOT/build/xschem/trim_array.spice
+.include $ROOT/build/xschem/mirror_bank.spice
+.include $ROOT/build/xschem/drivers.spice
 
 .subckt bias_loop vdd vss code0 code1 code2 code3 code4 code5 code6 cal_en run pg
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 ical
