@@ -7,6 +7,9 @@
 // run shorter than about one period is ignored and the trim survives a legal supply step.
 // Before ready, a low run also resets at once, so the trim string sits at mid-scale from
 // power-up and the start-up block's supply check sees the mid-scale loop current.
+// A search that ends at code 0 or 127 has failed (an open or shorted calibration pin), since
+// every corner calibrates well inside the range: ready stays low, the code goes back to
+// mid-scale and cal_en falls, until run falls and a new search starts.
 
 module sar_ctrl (
     input  logic       clk,
@@ -20,11 +23,12 @@ module sar_ctrl (
     localparam logic [6:0] MIDSCALE = 7'b1000000;
     localparam int SETTLE_CYCLES = 4;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
         SETTLE,
         SEARCH,
-        DONE
+        DONE,
+        FAILED
     } state_t;
 
     logic       run_meta;
@@ -37,8 +41,10 @@ module sar_ctrl (
 
     logic       restart_n;
     logic       run_low;
+    logic       at_end;
 
     assign decided = cmp ? (code & ~trial) : code;
+    assign at_end  = (decided == 7'd0) || (decided == 7'd127);
     assign run_low = !run_sync && !run_last;
 
     // Only an uncalibrated controller restarts straight from run. Once ready is high the
@@ -89,8 +95,8 @@ module sar_ctrl (
 
                 SEARCH: begin
                     if (trial[0]) begin
-                        code   <= decided;
-                        state  <= DONE;
+                        code   <= at_end ? MIDSCALE : decided;
+                        state  <= at_end ? FAILED : DONE;
                         cal_en <= 1'b0;
                     end else begin
                         code  <= decided | (trial >> 1);
@@ -107,7 +113,7 @@ module sar_ctrl (
     always_ff @(negedge clk) begin
         if (run_low) begin
             ready <= 1'b0;
-        end else if (state == SEARCH && trial[0]) begin
+        end else if (state == SEARCH && trial[0] && !at_end) begin
             ready <= 1'b1;
         end
     end

@@ -8,7 +8,8 @@
 
 .subckt bias_loop vdd vss code0 code1 code2 code3 code4 code5 code6 cal_en run pg
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 ical
-xcore vdd vss pg pc ng nc rs bias_core
+* pg and nc close the core's loops here, where a loop-gain probe can break them
+xcore vdd vss pg pg pc ng nc nc rs bias_core
 xstart vdd vss pg ng nc run startup
 xtrim rs vss code0 code1 code2 code3 code4 code5 code6 cal_en vdd trim_array
 xbank vdd vss pg pc cal_en iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 ical mirror_bank

@@ -5,11 +5,11 @@ set sar_library [file join $sar_root build sar sar_wrap.so]
 set sar_sources [list [file join $sar_root rtl sar_ctrl.sv] [file join $sar_root rtl sar_wrap.sv]]
 
 # Phases of tests/cases/sar_cosim.sp: start of run (us) and the code the search must find
-# (none where a dip of run restarts the search)
+# (none where a dip of run restarts the search, failed where it ends at code 0 or 127)
 set sar_phases {
     {52 37}
-    {252 0}
-    {452 127}
+    {252 failed}
+    {452 failed}
     {652 {}}
     {852 63}
     {1052 64}
@@ -103,6 +103,20 @@ foreach entry $sar_phases {
     }
 
     if {$expected eq ""} {
+        incr phase
+        continue
+    }
+
+    # A failed search keeps ready low, parks the code at 64 and drops cal_en when it ends.
+    if {$expected eq "failed"} {
+        check sar_cosim_failed_search_$phase {
+            set code [expr {round([sar_result code$phase])}]
+            set decided_us [expr {[sar_result cal_en_fall$phase] * 1e6 - $start}]
+            sar_require [expr {$code == 64 && [sar_result ready_peak$phase] < 0.1
+                               && [sar_result cal_en_end$phase] < 0.1
+                               && abs($decided_us - 133.0) < 0.1}] \
+                "code $code, ready peak [sar_result ready_peak$phase] V, cal_en [sar_result cal_en_end$phase] V, decided $decided_us us after run"
+        }
         incr phase
         continue
     }

@@ -5,7 +5,8 @@ SAR controller through d_cosim against an ideal comparison of its code
 * run drops for 30 us (three falling edges) between phases, while the threshold moves on.
 * Phase 0 has a 5 us dip on run after ready, which must be ignored, and phase 3 one during the
 * search, which must restart it at once. In phase 5 the threshold drops after ready, and the
-* held code must not move.
+* held code must not move. The searches of phases 1 and 2 end at code 0 and 127, so they fail:
+* ready stays low and the code returns to 64 with cal_en low.
 .param vdd=1.8
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
 vrun run 0 pwl(0 0 51.99u 0 52u {vdd}
@@ -63,18 +64,18 @@ meas tran code0 find v(code) at=220u
 meas tran reset_code1 find v(code) at=257u
 meas tran reset_ready1 find v(ready) at=257u
 meas tran reset_cal_en1 find v(cal_en) at=257u
-meas tran ready_rise1 when v(ready)=0.9 rise=1 td=252u
 meas tran cal_en_fall1 when v(cal_en)=0.9 fall=1 td=252u
-meas tran ready_min1 min v(ready) from=386u to=421u
+meas tran ready_peak1 max v(ready) from=257u to=421u
+meas tran cal_en_end1 find v(cal_en) at=421u
 meas tran code1 find v(code) at=420u
 
 * phase 2
 meas tran reset_code2 find v(code) at=457u
 meas tran reset_ready2 find v(ready) at=457u
 meas tran reset_cal_en2 find v(cal_en) at=457u
-meas tran ready_rise2 when v(ready)=0.9 rise=1 td=452u
 meas tran cal_en_fall2 when v(cal_en)=0.9 fall=1 td=452u
-meas tran ready_min2 min v(ready) from=586u to=621u
+meas tran ready_peak2 max v(ready) from=457u to=621u
+meas tran cal_en_end2 find v(cal_en) at=621u
 meas tran code2 find v(code) at=620u
 
 * phase 3

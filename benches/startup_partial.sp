@@ -1,4 +1,4 @@
-bias loop start-up from pc high with ng high, supply at its final value
+startup_partial: bias loop start-up from pc high with ng high, supply at its final value
 .include $ROOT/spice/bias_loop.spice
 
 .param tramp = 10u
@@ -43,6 +43,9 @@ cext ical 0 10p
 .ic v(xdut.pc)={vdd} v(xdut.ng)={vdd}
 
 .control
+* Gear, because trapezoidal integration leaves an undamped error of about 2% in the
+* ammeter currents after the release of the .ic nodes, which reads as a slow creep.
+option method=gear
 save vdd run i(vm0) @m.xdut.xstart.xm18.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xm19.msky130_fd_pr__pfet_01v8[id]
 tran 20n 100u 0 50n
 
