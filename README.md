@@ -122,7 +122,7 @@ failed is listed in `signoff/pending`, which is the list of open items.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics, one block a file (the loop's four are typed out by `scripts/loop_schematics.py`, the drivers by `scripts/gen_drivers.tcl`) |
+| `xschem/` | leaf schematics, one block a file (bias_core and startup are kept by hand as columns from vdd to vss; mirror_bank and trim_array are typed out by `xschem/regular_schematics.py` beside them, the drivers by `scripts/gen_drivers.tcl`) |
 | `spice/` | hand-written levels above the leaves: `bias_loop.spice` and the top level `bamboo_bias.spice` |
 | `rtl/` | the SAR controller and its d_cosim wrapper |
 | `benches/` | the sign-off benches, with shared fixtures in `benches/include/` and design runs in `benches/design/` |
