@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sar layout unit test signoff calibrate clean
+.PHONY: all netlists sar layout plots unit test signoff calibrate clean
 
 all: netlists sar layout
 
@@ -33,6 +33,13 @@ build/layout/%.gds: layout/draw.tcl $(wildcard layout/*.tcl)
 	cd build/layout/$* && BLOCKS=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/draw.tcl) > draw.log 2>&1
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/draw.log; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# layout plots in doc/, committed; the klayout module is in the machine's PYTHON_EXE
+PYTHON_EXE ?= python3
+plots: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py $*
 
 # SAR controller for d_cosim
 # vlnggen names its library after the first .v argument and writes a bare .so for .sv sources, so we rename it

@@ -153,3 +153,39 @@ code 67 with ready low, while identical decks in other folders passed with
 code 69. That version was dropped and the final block adds nothing on ng. The
 cause was not found, so some decision of the search may sit close to a
 knife edge. It stands in signoff/pending.
+
+Creep of the partial-state start-up
+-----------------------------------
+
+The start-up from pc high and ng high at ss_cold with a 1.98 V supply seemed
+to creep from 6.63 to 6.76 uA over 300 us, so the output never stayed within
+10% and core_us read 100 us. The node voltages had settled within a few
+microseconds. The creep was in the ammeter currents only, where trapezoidal
+integration left an undamped error of about 2% after the .ic nodes were
+released. The bench now runs with Gear integration, and the sign-off row
+``startup_from_partial_state`` gives core_us = 1.98 us at that corner and
+supply.
+
+Via enclosure in the trim array
+-------------------------------
+
+The layout helper ``via`` paints only the cut and lets Magic grow the metals.
+Magic's full rules then flagged the metal enclosure of via1 and via2 on the
+trim array's switch stripes, where the grown metal met only the one-edge
+minimum. The trim array places its vias with ``trim_via``, which grows both
+metals to the two-edge enclosure (0.085 um beyond the cut for via1).
+
+Latch-up spacing in the wide mirrors
+------------------------------------
+
+The 240/3 mirror devices drawn as 30 um fingers broke the kit's latch-up rule
+(LU.3), because the middle of each finger lay more than 15 um from the
+guard ring's taps. Every copy is now 16 fingers of 15/3, and LVS merges them
+back into one device.
+
+A body joined only through the substrate
+----------------------------------------
+
+The trim array's inverter NMOS (M10) sits in a guard ring of its own, which
+reached vss only through the p-substrate, and LVS read it as a separate net.
+That ring is now strapped in metal1 to the ring of the top resistor row.
