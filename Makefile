@@ -28,7 +28,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/draw.tcl $(wildcard layout/*.tcl)
+build/layout/%.gds: layout/draw.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && BLOCKS=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/draw.tcl) > draw.log 2>&1
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/draw.log; exit 1; }

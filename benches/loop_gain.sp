@@ -13,7 +13,6 @@ ibias 0 bias_drive dc 0 ac 0
 xstart vdd 0 core_drive ng bias_load run startup
 xtrim rs 0 code0 code1 code2 code3 code4 code5 code6 cal_en vdd trim_array
 xbank vdd 0 core_drive pc cal_en iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 rext mirror_bank
-xwires 0 core_drive pc ng bias_load rs code0 code1 code2 code3 code4 code5 code6 cal_en run bias_loop_wires
 
 rext rext 0 50k
 cpad rext 0 10p

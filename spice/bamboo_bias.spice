@@ -33,27 +33,13 @@ asar_out [ready_bit cal_en_bit code_bit6 code_bit5 code_bit4 code_bit3 code_bit2
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1e-15 t_rise=2n t_fall=2n
 
-* estimated wiring, dropped net by net as blocks are drawn
-xwires vdd vss pg rext pre_p pre_m cmp clk_buf cal_en run
-+ code0 code1 code2 code3 code4 code5 code6 bamboo_bias_wires
+* estimated wiring of the comparator and the drivers, which are not drawn
+xwires vss pre_p pre_m cmp clk_buf bamboo_bias_wires
 .ends bamboo_bias
 
-.subckt bamboo_bias_wires vdd vss pg rext pre_p pre_m cmp clk_buf cal_en run
-+ code0 code1 code2 code3 code4 code5 code6
-* pg and rext run from the core to the preamp and the pad
-cpg pg vss 20f
-crext rext vss 30f
+.subckt bamboo_bias_wires vss pre_p pre_m cmp clk_buf
 cpre_p pre_p vss 5f
 cpre_m pre_m vss 5f
 ccmp cmp vss 5f
 cclk clk_buf vss 15f
-ccal cal_en vss 15f
-crun run vss 5f
-ccode0 code0 vss 10f
-ccode1 code1 vss 10f
-ccode2 code2 vss 10f
-ccode3 code3 vss 10f
-ccode4 code4 vss 10f
-ccode5 code5 vss 10f
-ccode6 code6 vss 10f
 .ends bamboo_bias_wires
