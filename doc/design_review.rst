@@ -4,8 +4,9 @@ Design review
 The plan went through two reviews, each of which worked concrete cases through
 it from the requirements and the plan alone. Each finding below came with a
 failing case. The table gives the fix that is in the design now and the test or run
-that covers it, with its result. All results are from schematic netlists
-(no block is drawn yet). "Sign-off" means ``signoff run signoff/bamboo_bias.toml``
+that covers it, with its result. The results of the first two tables are from
+schematic netlists, run before any block was drawn, and the third table names
+the view of each run. "Sign-off" means ``signoff run signoff/bamboo_bias.toml``
 and "design run" means ``signoff sim benches/design/runs.toml BENCH``, which adds
 the crossing corners ss_lowr_hot (ss, low R and C, 85 C, 1.62 V), ff_highr_cold
 (ff, high R and C, 0 C, 1.98 V), ff_hot_lv (ff_hot at 1.62 V) and ss_cold_hv
@@ -156,6 +157,135 @@ Second review
        tt gives rising thresholds of 1.546 to 1.570 V and falling ones of
        1.424 to 1.456 V (a run made before the hysteresis delay was added,
        which moved the thresholds at code 64 by 3 mV or less).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms and run at cases outside
+CI. Each finding came from a simulation of the whole circuit or of its loop on
+the schematic. The runs below are on the schematic unless they say
+"extracted", in which case the four drawn blocks are simulated from their
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 13
+     - A failed search still raised ready. With the calibration pin open the
+       search ended at code 0 with ready high and 4.9 uA on each output at tt.
+       With the pin shorted to ground through 10 ohm it ended at code 127 with
+       ready high, 28 uA on each output and 89 uA of supply current.
+     - high
+     - Every corner and crossing calibrates between codes 21 and 97, so the
+       SAR treats a search that ends at 0 or 127 as failed. ready stays low,
+       the code returns to 64 and cal_en falls, until run falls and a new
+       search starts.
+     - Benches ``pin_open`` and ``pin_shorted`` with six rows of the project's
+       own (ready's peak at most 0.5 V, code 64, cal_en low at the end).
+       Schematic, five corners: ready never rises above 83 uV and the code
+       ends at 64 in both benches. cal_en ends low everywhere except
+       ``pin_shorted`` at ss_cold, where the search restarts every 90 us
+       (finding 18), so that row stands in signoff/pending.
+   * - 14
+     - The stability row showed no dynamics. A 20% supply step moves no output
+       by 0.5%, so settle_us was 0 at every corner whatever the loop does.
+     - medium
+     - Bench ``loop_gain`` breaks the core's loop at the gate of P1 and the
+       bias branch at the nc diode with Tian's probe, at the corner's trim
+       code. The supply-step row stays as it was.
+     - Rows of the project's own: core loop peak at most -3 dB, and 60 degrees
+       of phase margin for any loop that crosses 0 dB. Schematic, five
+       corners: core peak -3.44 dB (ss_cold) to -3.15 dB (ss_hot, ff_hot),
+       never crossing 0 dB. The bias branch peaks at 41 to 43 dB with 85.0
+       to 86.5 degrees of margin.
+   * - 15
+     - The partial-state start-up (pc high, ng high) at ss_cold and 1.98 V
+       crept from 6.63 to 6.76 uA over 300 us, so core_us was 100.
+     - high
+     - The node voltages had settled. The creep was an undamped error of
+       trapezoidal integration in the ammeter currents after the release of
+       the .ic nodes, and the bench now runs with Gear integration (see the
+       design failure notes).
+     - Own rows ``startup_from_partial_state`` (at most 50 us) and
+       ``startup_from_partial_state_run_edges`` (exactly one) at ss_cold with
+       1.98 V. Schematic: core_us = 1.98 us with one run edge.
+   * - 16
+     - The trim step is 1.37% of the current at tt (codes 69 to 70), coarser
+       than the 0.8% first planned, because the string was widened to a ratio
+       of 2.31 to cover the crossings.
+     - low
+     - None is needed for the 4% and 2% rows. Quantization is within ±0.7%
+       once the half-LSB segment leaves.
+     - The record of the trim law over all 128 codes at the five corners comes
+       with the behavioural model, which is not built yet (signoff/pending).
+   * - 17
+     - An intermediate start-up block made the calibrate bench end at code 67
+       in two run folders and at 69 in others, so a decision of the search
+       could sit near a knife edge.
+     - medium
+     - That block was dropped, and the final one adds nothing on ng.
+     - Design run ``calibrate`` at tt in three separate clone folders: code 69,
+       10.05 uA and 0.5002% in each, identical to the last digit. Sign-off at
+       the five corners: codes 69, 90, 71, 56 and 32 (errors 0.50, 0.008,
+       0.27, 0.11 and 0.016%, ready after 150 to 160 us).
+   * - 18
+     - The start-up block's supply check rises at 1.385 V at code 0 (ss_hot,
+       ff_hot, ff with high R at 0 C) and at 1.641 to 1.778 V at code 127,
+       outside the window of 1.40 to 1.62 V, because its threshold follows
+       the loop current.
+     - medium
+     - None yet. After finding 13 the ends of the range are held only at the
+       end of a failed search, which returns the code to 64, where the check
+       rises at 1.44 to 1.57 V at every corner and crossing. The trial codes
+       on the way still move the threshold.
+     - ``pin_shorted`` at ss_cold (1.62 V), rerun with run and the code
+       saved: the search holds 64, tries 96 and then 112, where run drops for
+       about 1 us, and the SAR restarts at 64, every 90 us. A search that tries code 112 at the lowest
+       supply restarts in the same way, so the item stays in signoff/pending.
+
+Corners and mismatch closed
+---------------------------
+
+These runs close the corners and mismatch outside CI. Each uses seed 1, one
+thread and the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Result
+   * - ``calibrate``, 6 mismatch samples at ss_cold
+     - Nominal code 90 (0.008%). Samples end at codes 88 to 91 with errors of
+       0.40 to 1.98% (limit 4%), ready after 160.01 us, supply current 31.7 to
+       32.2 uA, and ready never dips in the supply step.
+   * - ``calibrate``, 6 mismatch samples at ff_hot
+     - Nominal code 32 (0.016%). Samples end at codes 31 to 33 with errors of
+       0.64 to 1.59%, ready after 150.01 us, supply current 37.4 to 38.2 uA,
+       and ready never dips.
+   * - ``comparator``, 10 mismatch samples at ss_cold
+     - Offset sigma 0.83 mV (limit 2.5 mV), samples from -0.36 to 2.39 mV.
+       Delay from the rising clock edge 1.14 to 1.76 ns.
+   * - ``comparator``, 10 mismatch samples at ff_hot
+     - Offset sigma 0.84 mV, samples from -0.54 to 2.28 mV. Delay 0.61 to
+       1.00 ns.
+   * - ``mirror`` at the four crossings
+     - 30 mismatch samples at each. Copy mismatch sigma 0.16 to 0.51%
+       (ss_lowr_hot, codes 16 to 24), 0.20 to 0.63% (ff_highr_cold, codes 94
+       to 99), 0.16 to 0.51% (ff_hot_lv, codes 28 to 35) and 0.20 to 0.62%
+       (ss_cold_hv, codes 86 to 92), against the 1% limit. Mean output 9.95 to
+       10.23 uA.
+   * - ``carry``, 10 mismatch samples at tt
+     - The string spans 20,944 to 21,037 ohm at code 0 and 9,068 to 9,150
+       ohm at code 127, with an LSB of 93.4 to 93.7 ohm. The steps at the
+       carries are 1.20 to 1.53 LSB (15 to 16), 1.24 to 1.73 LSB (31 to 32)
+       and 1.12 to 2.00 LSB (63 to 64), so every sample stays monotonic.
 
 Open after this build
 ---------------------
