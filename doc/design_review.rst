@@ -246,8 +246,11 @@ layout.
        on the way still move the threshold.
      - ``pin_shorted`` at ss_cold (1.62 V), rerun with run and the code
        saved: the search holds 64, tries 96 and then 112, where run drops for
-       about 1 us, and the SAR restarts at 64, every 90 us. A search that tries code 112 at the lowest
-       supply restarts in the same way, so the item stays in signoff/pending.
+       about 1 us, and the SAR restarts at 64, every 90 us. Design run
+       ``calibrate`` at ff with high R, 0 C and 1.62 V, the highest code at
+       the lowest supply: code 97, and 20 mismatch samples end at codes 95 to
+       99 with errors of 0.45 to 2.00%, so a search that tries 112 there
+       completes. The item stays in signoff/pending.
 
 Corners and mismatch closed
 ---------------------------
@@ -292,5 +295,8 @@ Open after this build
 
 The supply check still follows the loop current. It holds 1.44 to 1.57 V at
 the reset code 64 at every corner and crossing, and the SAR holds code 64 from
-power-up, but at codes 0 and 127 the rising threshold leaves the window of
-1.40 to 1.62 V. This stands in signoff/pending with the other open items.
+power-up, but the trial codes of a search move it too. At ss_cold with the
+calibration pin shorted the search reaches code 112, the check drops run, and
+the search restarts every 90 us with cal_en high. ready stays low throughout,
+so the integrator still sees a failed calibration. Both items stand in
+signoff/pending with the other open ones.
