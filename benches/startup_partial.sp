@@ -46,7 +46,7 @@ cext ical 0 10p
 * Gear, because trapezoidal integration leaves an undamped error of about 2% in the
 * ammeter currents after the release of the .ic nodes, which reads as a slow creep.
 option method=gear
-save vdd run i(vm0) @m.xdut.xstart.xm18.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xm19.msky130_fd_pr__pfet_01v8[id]
+save vdd run i(vm0)
 tran 20n 100u 0 50n
 
 meas tran ifin find i(vm0) at=99u
@@ -57,12 +57,8 @@ echo "core_us = $&core_us"
 let ifin_ua = ifin * 1e6
 echo "ifin_ua = $&ifin_ua"
 
-let leak = abs(@m.xdut.xstart.xm18.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xstart.xm19.msky130_fd_pr__pfet_01v8[id])
-let n = length(leak)
-let inj_na = leak[n-1] * 1e9
-echo "inj_leak_na = $&inj_na"
-
 let high = (v(run) gt (0.5 * v(vdd))) * (v(vdd) gt 0.9)
+let n = length(high)
 let rises = (high[1,n-1] - high[0,n-2]) gt 0
 let run_edges = floor(mean(rises) * (n - 1) + 0.5)
 echo "run_edges = $&run_edges"

@@ -203,7 +203,8 @@ layout.
        of phase margin for any loop that crosses 0 dB. Schematic, five
        corners: core peak -3.44 dB (ss_cold) to -3.15 dB (ss_hot, ff_hot),
        never crossing 0 dB. The bias branch peaks at 41 to 43 dB with 85.0
-       to 86.5 degrees of margin.
+       to 86.5 degrees of margin. Extracted sign-off: core peak -3.13 dB
+       (ss_hot) at worst, bias branch margin 85.5 to 86.6 degrees.
    * - 15
      - The partial-state start-up (pc high, ng high) at ss_cold and 1.98 V
        crept from 6.63 to 6.76 uA over 300 us, so core_us was 100.
@@ -214,7 +215,8 @@ layout.
        design failure notes).
      - Own rows ``startup_from_partial_state`` (at most 50 us) and
        ``startup_from_partial_state_run_edges`` (exactly one) at ss_cold with
-       1.98 V. Schematic: core_us = 1.98 us with one run edge.
+       1.98 V. Schematic: core_us = 1.98 us with one run edge. Extracted:
+       2.02 us with one run edge.
    * - 16
      - The trim step is 1.37% of the current at tt (codes 69 to 70), coarser
        than the 0.8% first planned, because the string was widened to a ratio
