@@ -189,3 +189,14 @@ A body joined only through the substrate
 The trim array's inverter NMOS (M10) sits in a guard ring of its own, which
 reached vss only through the p-substrate, and LVS read it as a separate net.
 That ring is now strapped in metal1 to the ring of the top resistor row.
+
+A bench that read device currents by name
+-----------------------------------------
+
+The partial-state start-up bench printed the injector's leakage from the
+currents of M18 and M19, addressed by their schematic names. The extracted
+start-up block names its devices differently, so the first sign-off run on the
+layout gave no value for either of its rows. The bench now reads only node
+voltages and its own ammeters, and gives core_us = 2.02 us on the extracted
+block. The leakage is still printed by the design run ``startup_ncpg``, which
+runs on the schematic.
