@@ -200,3 +200,15 @@ layout gave no value for either of its rows. The bench now reads only node
 voltages and its own ammeters, and gives core_us = 2.02 us on the extracted
 block. The leakage is still printed by the design run ``startup_ncpg``, which
 runs on the schematic.
+
+Endless restart with the calibration pin shorted
+------------------------------------------------
+
+With the pin shorted at ss_cold (1.62 V) the first sign-off run of
+``pin_shorted`` ended with cal_en high. The search kept every bit, and at the
+trial of code 112 the loop current raised the start-up block's supply check
+above the supply, so run dropped for about 1 us. Before ready a low run
+restarts the search at once, so the search began again every 90 us and never
+reached code 127. The SAR now counts searches cut off at a trial of 112 or
+more, and the second one in a row ends like a failed search. cal_en then falls
+240 us after the start of the ramp (extracted run).

@@ -188,10 +188,9 @@ layout.
        search starts.
      - Benches ``pin_open`` and ``pin_shorted`` with six rows of the project's
        own (ready's peak at most 0.5 V, code 64, cal_en low at the end).
-       Schematic, five corners: ready never rises above 83 uV and the code
-       ends at 64 in both benches. cal_en ends low everywhere except
-       ``pin_shorted`` at ss_cold, where the search restarts every 90 us
-       (finding 18), so that row stands in signoff/pending.
+       Extracted sign-off, five corners: ready never rises above 83 uV, the
+       code ends at 64 and cal_en ends low in both benches. With the pin
+       shorted at ss_cold the search needs the cut-off rule of finding 18.
    * - 14
      - The stability row showed no dynamics. A 20% supply step moves no output
        by 0.5%, so settle_us was 0 at every corner whatever the loop does.
@@ -240,19 +239,25 @@ layout.
      - The start-up block's supply check rises at 1.385 V at code 0 (ss_hot,
        ff_hot, ff with high R at 0 C) and at 1.641 to 1.778 V at code 127,
        outside the window of 1.40 to 1.62 V, because its threshold follows
-       the loop current.
+       the loop current. At ss_cold with the pin shorted the search holds 64,
+       tries 96 and then 112, where run drops for about 1 us, and the SAR
+       restarted at 64 every 90 us with cal_en high.
      - medium
-     - None yet. After finding 13 the ends of the range are held only at the
-       end of a failed search, which returns the code to 64, where the check
-       rises at 1.44 to 1.57 V at every corner and crossing. The trial codes
-       on the way still move the threshold.
-     - ``pin_shorted`` at ss_cold (1.62 V), rerun with run and the code
-       saved: the search holds 64, tries 96 and then 112, where run drops for
-       about 1 us, and the SAR restarts at 64, every 90 us. Design run
+     - After finding 13 the ends of the range are held only at the end of a
+       failed search, which returns the code to 64, where the check rises at
+       1.44 to 1.57 V at every corner and crossing. Two searches in a row cut
+       off by run at a trial of 112 or more now fail like one that ends at 0
+       or 127. No corner or crossing calibrates above 99, so only a search
+       for 96 to 99 tries 112, once. The check itself still follows the code.
+     - SAR unit test ``sar_cosim_cut_search_6`` (two 1 us dips during the
+       trial of 112). Extracted ``pin_shorted`` at ss_cold: cuts at 115 and
+       205 us, cal_en low from 240 us, code 64, ready low. Extracted
        ``calibrate`` at ff with high R, 0 C and 1.62 V, the highest code at
-       the lowest supply: code 97, and 20 mismatch samples end at codes 95 to
-       99 with errors of 0.45 to 2.00%, so a search that tries 112 there
-       completes. The item stays in signoff/pending.
+       the lowest supply: code 97 (0.31%), and on the schematic 20 mismatch
+       samples end at codes 95 to 99 with errors of 0.45 to 2.00%.
+       Extracted design run ``calibrate_slow_ramp`` (1 ms ramp) at ff with
+       high R and 0 C and at ss_cold: codes 97 and 91, the same as after a
+       10 us ramp. The item stays in signoff/pending for the threshold itself.
 
 Corners and mismatch closed
 ---------------------------
@@ -297,8 +302,8 @@ Open after this build
 
 The supply check still follows the loop current. It holds 1.44 to 1.57 V at
 the reset code 64 at every corner and crossing, and the SAR holds code 64 from
-power-up, but the trial codes of a search move it too. At ss_cold with the
-calibration pin shorted the search reaches code 112, the check drops run, and
-the search restarts every 90 us with cal_en high. ready stays low throughout,
-so the integrator still sees a failed calibration. Both items stand in
+power-up, but the trial codes of a search move it too. The SAR now gives up
+after two searches cut off at a trial of 112 or more, which covers the shorted
+pin. A slow supply ramp at a corner that calibrates to 96 or more could meet
+the same rule, and only the 1 ms ramp has been run. The item stands in
 signoff/pending with the other open ones.

@@ -9,7 +9,11 @@
 // power-up and the start-up block's supply check sees the mid-scale loop current.
 // A search that ends at code 0 or 127 has failed (an open or shorted calibration pin), since
 // every corner calibrates well inside the range: ready stays low, the code goes back to
-// mid-scale and cal_en falls, until run falls and a new search starts.
+// mid-scale and cal_en falls, until run falls and a new search starts. So have two searches
+// in a row that a dip of run cut off at a trial of 112 or more, a code that no corner
+// calibrates to: the start-up block's supply check follows the trial code and drops run there
+// at the lowest supply when the pin is shorted, which would otherwise restart the search for
+// ever. Only a low run seen on two samples clears that count.
 
 module sar_ctrl (
     input  logic       clk,
@@ -42,6 +46,12 @@ module sar_ctrl (
     logic       restart_n;
     logic       run_low;
     logic       at_end;
+
+    logic       run_raw_meta;
+    logic       run_raw;
+    logic       run_raw_last;
+    logic       high_trial;
+    logic [1:0] cut_count;
 
     assign decided = cmp ? (code & ~trial) : code;
     assign at_end  = (decided == 7'd0) || (decided == 7'd127);
@@ -80,7 +90,10 @@ module sar_ctrl (
         end else begin
             case (state)
                 IDLE: begin
-                    if (run_sync && run_last) begin
+                    if (run_sync && run_last && cut_count == 2'd2) begin
+                        state  <= FAILED;
+                        cal_en <= 1'b0;
+                    end else if (run_sync && run_last) begin
                         state        <= SETTLE;
                         settle_count <= 2'd1;
                     end
@@ -106,6 +119,21 @@ module sar_ctrl (
 
                 default: ;
             endcase
+        end
+    end
+
+    // searches cut off by a dip of run at a high trial
+    // These flops stay out of the restart, because the restart is what they count. A search
+    // that set a trial of 112 or more at the last edge and is idle now was cut off there.
+    always_ff @(negedge clk) begin
+        run_raw_meta <= run;
+        run_raw      <= run_raw_meta;
+        run_raw_last <= run_raw;
+        high_trial   <= (state == SEARCH) && !trial[0] && ((decided | (trial >> 1)) >= 7'd112);
+        if (!run_raw && !run_raw_last) begin
+            cut_count <= 2'd0;
+        end else if (high_trial && state == IDLE && cut_count != 2'd2) begin
+            cut_count <= cut_count + 2'd1;
         end
     end
 

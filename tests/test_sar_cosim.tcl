@@ -5,7 +5,8 @@ set sar_library [file join $sar_root build sar sar_wrap.so]
 set sar_sources [list [file join $sar_root rtl sar_ctrl.sv] [file join $sar_root rtl sar_wrap.sv]]
 
 # Phases of tests/cases/sar_cosim.sp: start of run (us) and the code the search must find
-# (none where a dip of run restarts the search, failed where it ends at code 0 or 127)
+# (none where a dip of run restarts the search, failed where it ends at code 0 or 127,
+# cut where two dips cut off two searches in a row)
 set sar_phases {
     {52 37}
     {252 failed}
@@ -13,6 +14,7 @@ set sar_phases {
     {652 {}}
     {852 63}
     {1052 64}
+    {1252 cut}
 }
 
 # Library, rebuilt when missing or stale
@@ -115,6 +117,21 @@ foreach entry $sar_phases {
             sar_require [expr {$code == 64 && [sar_result ready_peak$phase] < 0.1
                                && [sar_result cal_en_end$phase] < 0.1
                                && abs($decided_us - 133.0) < 0.1}] \
+                "code $code, ready peak [sar_result ready_peak$phase] V, cal_en [sar_result cal_en_end$phase] V, decided $decided_us us after run"
+        }
+        incr phase
+        continue
+    }
+
+    # Two searches cut off by dips fail like one that ends at 0 or 127. The second dip
+    # ends at 1433.5 us, and the controller is idle again with run synchronised at 1465 us.
+    if {$expected eq "cut"} {
+        check sar_cosim_cut_search_$phase {
+            set code [expr {round([sar_result code$phase])}]
+            set decided_us [expr {[sar_result cal_en_fall$phase] * 1e6 - $start}]
+            sar_require [expr {$code == 64 && [sar_result ready_peak$phase] < 0.1
+                               && [sar_result cal_en_end$phase] < 0.1
+                               && abs($decided_us - 213.0) < 0.1}] \
                 "code $code, ready peak [sar_result ready_peak$phase] V, cal_en [sar_result cal_en_end$phase] V, decided $decided_us us after run"
         }
         incr phase

@@ -6,7 +6,9 @@ SAR controller through d_cosim against an ideal comparison of its code
 * Phase 0 has a 5 us dip on run after ready, which must be ignored, and phase 3 one during the
 * search, which must restart it at once. In phase 5 the threshold drops after ready, and the
 * held code must not move. The searches of phases 1 and 2 end at code 0 and 127, so they fail:
-* ready stays low and the code returns to 64 with cal_en low.
+* ready stays low and the code returns to 64 with cal_en low. In phase 6 two dips of 1 us,
+* each between two clock edges and during the trial of code 112, cut off two searches in a
+* row, which fails the same way.
 .param vdd=1.8
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
 vrun run 0 pwl(0 0 51.99u 0 52u {vdd}
@@ -17,10 +19,12 @@ vrun run 0 pwl(0 0 51.99u 0 52u {vdd}
 + 742.49u {vdd} 742.5u 0 747.49u 0 747.5u {vdd}
 + 821.99u {vdd} 822u 0 851.99u 0 852u {vdd}
 + 1021.99u {vdd} 1022u 0 1051.99u 0 1052u {vdd}
-+ 1221.99u {vdd} 1222u 0)
++ 1221.99u {vdd} 1222u 0 1251.99u 0 1252u {vdd}
++ 1342.49u {vdd} 1342.5u 0 1343.49u 0 1343.5u {vdd}
++ 1432.49u {vdd} 1432.5u 0 1433.49u 0 1433.5u {vdd})
 vthreshold threshold 0 pwl(0 37.5 221.99u 37.5 222u 0.5 421.99u 0.5 422u 127.5
 + 621.99u 127.5 622u 79.5 821.99u 79.5 822u 63.5 1021.99u 63.5 1022u 64.5
-+ 1194.99u 64.5 1195u 10.5)
++ 1194.99u 64.5 1195u 10.5 1236.99u 10.5 1237u 115.5)
 
 * Bridges
 .model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1n fall_delay=1n
@@ -45,7 +49,7 @@ alatch above_d clk_d NULL NULL cmp_d NULL latch
 .control
 set num_threads=1
 save clk run code ready cal_en
-tran 50n 1.25m 0 1u
+tran 50n 1.52m 0 1u
 
 * power-up, after the first falling edge and before the filter could act
 meas tran power_up_code find v(code) at=7u
@@ -106,6 +110,15 @@ meas tran ready_rise5 when v(ready)=0.9 rise=1 td=1052u
 meas tran cal_en_fall5 when v(cal_en)=0.9 fall=1 td=1052u
 meas tran ready_min5 min v(ready) from=1186u to=1221u
 meas tran code5 find v(code) at=1220u
+
+* phase 6
+meas tran reset_code6 find v(code) at=1257u
+meas tran reset_ready6 find v(ready) at=1257u
+meas tran reset_cal_en6 find v(cal_en) at=1257u
+meas tran ready_peak6 max v(ready) from=1257u to=1515u
+meas tran cal_en_fall6 when v(cal_en)=0.9 fall=1 td=1434u
+meas tran cal_en_end6 find v(cal_en) at=1515u
+meas tran code6 find v(code) at=1515u
 .endc
 
 .end

@@ -65,7 +65,10 @@ A search that ends at code 0 or 127 has failed, because every corner and
 crossing calibrates between codes 21 and 97. This happens when the calibration
 pin is open or shorted. ready then stays low, the code returns to 64 and cal_en
 falls, so the comparator and ical are off, until run falls and a new search
-starts. The eight outputs carry the untrimmed mid-scale current (9.4 uA at tt),
+starts. Two searches in a row that a dip of run cuts off at a trial of code 112
+or more fail in the same way, because the start-up block's supply check drops
+run there at 1.62 V when the pin is shorted. Only a low run seen on two clock
+samples clears that count. The eight outputs carry the untrimmed mid-scale current (9.4 uA at tt),
 which can be off by the full trim range, so the chip should treat ready low
 after the search time as a board fault and not rely on the bias accuracy.
 
@@ -107,13 +110,14 @@ Rows of the project's own hold the cases that the design reviews added:
 | phase margin of any loop that crosses 0 dB | at least 60 degrees | 85.5 degrees (bias branch) | ff_cold |
 | ready with the calibration pin open or shorted | at most 0.5 V | 83 uV worst | ff_hot |
 | code after a failed search | 64 | 64 | all corners |
-| cal_en after a failed search | at most 0.5 V | low, except 1.62 V with the pin shorted at ss_cold | see signoff/pending |
+| cal_en after a failed search | at most 0.5 V | 83 uV worst | ff_hot |
 | start-up from pc and ng high at 1.98 V | 50 us, one run edge | 2.02 us, one edge | ss_cold |
 
 The core's loop never reaches 0 dB, so its phase margin is reported as 180
-degrees. With the pin shorted at ss_cold the search restarts every 90 us,
-because the start-up block's supply check drops run at code 112 at 1.62 V (see
-the design review). ready stays low, as it must.
+degrees. With the pin shorted at ss_cold the supply check cuts off two
+searches at code 112 before the controller gives up, so cal_en falls 240 us
+after the start of the supply ramp (run rises at 22 us, the cuts come at 115
+and 205 us).
 
 The whole circuit at tt, from `make calibrate` (one ngspice run of about 100 s on this
 machine, whole circuit on transistors with the four drawn blocks extracted and the SAR in d_cosim):
