@@ -56,9 +56,8 @@ The SAR samples cmp and steps the trial on the falling edge of clk, and the
 latch decides on the rising edge, so each trial gets half a period to settle.
 ready rises on the 14th falling edge after the first one that samples run high
 (a synchroniser flop, two synchronised high samples, four settling cycles and
-seven decisions). A low
-run shorter than two clock samples is ignored once ready is high, so a legal
-supply step does not erase the trim. Before ready, a low run restarts the
+seven decisions). A low run shorter than two clock samples is ignored once
+ready is high, so a legal supply step does not erase the trim. Before ready, a low run restarts the
 search at once and holds the code at 64, so the loop starts from mid-scale.
 
 A search that ends at code 0 or 127 has failed, because every corner and
@@ -68,9 +67,12 @@ falls, so the comparator and ical are off, until run falls and a new search
 starts. Two searches in a row that a dip of run cuts off at a trial of code 112
 or more fail in the same way, because the start-up block's supply check drops
 run there at 1.62 V when the pin is shorted. Only a low run seen on two clock
-samples clears that count. The eight outputs carry the untrimmed mid-scale current (9.4 uA at tt),
-which can be off by the full trim range, so the chip should treat ready low
-after the search time as a board fault and not rely on the bias accuracy.
+samples clears that count.
+
+After a failed search the eight outputs carry the untrimmed mid-scale current
+(9.4 uA at tt), which can be off by the full trim range. The chip should treat
+ready still low after the search time as a board fault and not rely on the
+bias accuracy.
 
 ## Results
 
