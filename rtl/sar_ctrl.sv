@@ -42,6 +42,7 @@ module sar_ctrl (
     logic [1:0] settle_count;
     logic [6:0] trial;
     logic [6:0] decided;
+    logic [6:0] next_trial;
 
     logic       restart_n;
     logic       run_low;
@@ -53,9 +54,10 @@ module sar_ctrl (
     logic       high_trial;
     logic [1:0] cut_count;
 
-    assign decided = cmp ? (code & ~trial) : code;
-    assign at_end  = (decided == 7'd0) || (decided == 7'd127);
-    assign run_low = !run_sync && !run_last;
+    assign decided    = cmp ? (code & ~trial) : code;
+    assign next_trial = decided | (trial >> 1);
+    assign at_end     = (decided == 7'd0) || (decided == 7'd127);
+    assign run_low    = !run_sync && !run_last;
 
     // Only an uncalibrated controller restarts straight from run. Once ready is high the
     // restart goes through the filter, because ready stays out of this reset and falls
@@ -90,12 +92,14 @@ module sar_ctrl (
         end else begin
             case (state)
                 IDLE: begin
-                    if (run_sync && run_last && cut_count == 2'd2) begin
-                        state  <= FAILED;
-                        cal_en <= 1'b0;
-                    end else if (run_sync && run_last) begin
-                        state        <= SETTLE;
-                        settle_count <= 2'd1;
+                    if (run_sync && run_last) begin
+                        if (cut_count == 2'd2) begin
+                            state  <= FAILED;
+                            cal_en <= 1'b0;
+                        end else begin
+                            state        <= SETTLE;
+                            settle_count <= 2'd1;
+                        end
                     end
                 end
 
@@ -112,7 +116,7 @@ module sar_ctrl (
                         state  <= at_end ? FAILED : DONE;
                         cal_en <= 1'b0;
                     end else begin
-                        code  <= decided | (trial >> 1);
+                        code  <= next_trial;
                         trial <= trial >> 1;
                     end
                 end
@@ -129,7 +133,7 @@ module sar_ctrl (
         run_raw_meta <= run;
         run_raw      <= run_raw_meta;
         run_raw_last <= run_raw;
-        high_trial   <= (state == SEARCH) && !trial[0] && ((decided | (trial >> 1)) >= 7'd112);
+        high_trial   <= (state == SEARCH) && !trial[0] && (next_trial >= 7'd112);
         if (!run_raw && !run_raw_last) begin
             cut_count <= 2'd0;
         end else if (high_trial && state == IDLE && cut_count != 2'd2) begin

@@ -109,29 +109,18 @@ foreach entry $sar_phases {
         continue
     }
 
-    # A failed search keeps ready low, parks the code at 64 and drops cal_en when it ends.
-    if {$expected eq "failed"} {
-        check sar_cosim_failed_search_$phase {
+    # A failed search keeps ready low, parks the code at 64 and drops cal_en when it ends,
+    # 133 us after run for a search that ends at code 0 or 127. Two searches cut off by dips
+    # fail the same way at 213 us: the second dip ends at 1433.5 us, and the controller is
+    # idle again with run synchronised at 1465 us.
+    set failure_us {failed 133.0 cut 213.0}
+    if {[dict exists $failure_us $expected]} {
+        check sar_cosim_${expected}_search_$phase {
             set code [expr {round([sar_result code$phase])}]
             set decided_us [expr {[sar_result cal_en_fall$phase] * 1e6 - $start}]
             sar_require [expr {$code == 64 && [sar_result ready_peak$phase] < 0.1
                                && [sar_result cal_en_end$phase] < 0.1
-                               && abs($decided_us - 133.0) < 0.1}] \
-                "code $code, ready peak [sar_result ready_peak$phase] V, cal_en [sar_result cal_en_end$phase] V, decided $decided_us us after run"
-        }
-        incr phase
-        continue
-    }
-
-    # Two searches cut off by dips fail like one that ends at 0 or 127. The second dip
-    # ends at 1433.5 us, and the controller is idle again with run synchronised at 1465 us.
-    if {$expected eq "cut"} {
-        check sar_cosim_cut_search_$phase {
-            set code [expr {round([sar_result code$phase])}]
-            set decided_us [expr {[sar_result cal_en_fall$phase] * 1e6 - $start}]
-            sar_require [expr {$code == 64 && [sar_result ready_peak$phase] < 0.1
-                               && [sar_result cal_en_end$phase] < 0.1
-                               && abs($decided_us - 213.0) < 0.1}] \
+                               && abs($decided_us - [dict get $failure_us $expected]) < 0.1}] \
                 "code $code, ready peak [sar_result ready_peak$phase] V, cal_en [sar_result cal_en_end$phase] V, decided $decided_us us after run"
         }
         incr phase
