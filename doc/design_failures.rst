@@ -3,7 +3,7 @@ Design failures
 
 Each failure met while the first circuit was built, with its cause and the fix
 that is now in the design or the benches. Every figure here is from a schematic
-netlist, and the run that made it is named beside it. "Scratch run" means a
+netlist unless it says extracted, and the run that made it is named beside it. "Scratch run" means a
 deck that was run once while designing and is not kept.
 
 Supply sensitivity from the trim switches
@@ -211,4 +211,5 @@ above the supply, so run dropped for about 1 us. Before ready a low run
 restarts the search at once, so the search began again every 90 us and never
 reached code 127. The SAR now counts searches cut off at a trial of 112 or
 more, and the second one in a row ends like a failed search. cal_en then falls
-240 us after the start of the ramp (extracted run).
+240 us after the start of the ramp (the extracted ``pin_shorted`` deck at
+ss_cold, rerun with run saved).

@@ -70,7 +70,8 @@ run there at 1.62 V when the pin is shorted. Only a low run seen on two clock
 samples clears that count.
 
 After a failed search the eight outputs carry the untrimmed mid-scale current
-(9.4 uA at tt), which can be off by the full trim range. The chip should treat
+(9.42 uA at tt in the schematic design run `code_sweep`), which can be off by the
+full trim range. The chip should treat
 ready still low after the search time as a board fault and not rely on the
 bias accuracy.
 
@@ -119,7 +120,7 @@ The core's loop never reaches 0 dB, so its phase margin is reported as 180
 degrees. With the pin shorted at ss_cold the supply check cuts off two
 searches at code 112 before the controller gives up, so cal_en falls 240 us
 after the start of the supply ramp (run rises at 22 us, the cuts come at 115
-and 205 us).
+and 205 us, in the extracted `pin_shorted` deck rerun with run saved).
 
 The whole circuit at tt, from `make calibrate` (one ngspice run of about 100 s on this
 machine, whole circuit on transistors with the four drawn blocks extracted and the SAR in d_cosim):
