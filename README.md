@@ -70,10 +70,9 @@ run there at 1.62 V when the pin is shorted. Only a low run seen on two clock
 samples clears that count.
 
 After a failed search the eight outputs carry the untrimmed mid-scale current
-(9.42 uA at tt in the schematic design run `code_sweep`), which can be off by the
-full trim range. The chip should treat
-ready still low after the search time as a board fault and not rely on the
-bias accuracy.
+(9.42 uA at tt in the schematic design run `code_sweep`), which can be off by
+the full trim range. The chip should treat ready still low after the search
+time as a board fault and not rely on the bias accuracy.
 
 ## Results
 
