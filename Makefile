@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sar layout plots unit test signoff calibrate clean
+.PHONY: all netlists sar layout plots unit test signoff calibrate model-params clean
 
 all: netlists sar layout
 
@@ -65,6 +65,17 @@ CALIBRATE_LOG := build/signoff/bamboo_bias.sim.calibrate/spec/calibrate/tt/run.l
 calibrate: all
 	signoff sim signoff/bamboo_bias.toml calibrate --corner tt --samples 0
 	@grep -E '^(iout[0-7]_ua|code|ready_us|error_pct|supply_ua) = ' $(CALIBRATE_LOG)
+
+# model parameters for the logic bench and the model's records, one model bench run a corner
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+model-params: all
+	@mkdir -p model/params
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/bamboo_bias.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	  { echo "# $$corner: written by make model-params from the model bench (scripts/model_bench.tcl) on the loop with its drawn blocks extracted"; \
+	    cat build/model/$$corner/spec/model/$$corner/model_params.txt; } > model/params/$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ vsup vdd 0 pwl(0 0 10u {vdd} 300u {vdd} 301u 1.98 320u 1.98 321u 1.62 340u 1.62 
 
 .control
 save vdd ready xdut.run rext code0 code1 code2 code3 code4 code5 code6 xdut.cal_en i(vsup) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
+save xdut.cmp
 tran 20n 380u 0 100n
 
 let end = length(vdd) - 1
@@ -53,5 +54,10 @@ echo "cal_en_end = $&cal_end"
 echo "ready_us = $&ready_us"
 echo "error_pct = $&error_pct"
 echo "supply_ua = $&supply_ua"
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata calibrate_wave.txt vdd rext xdut.cmp ready xdut.cal_en code0 code1 code2 code3 code4 code5 code6
 .endc
 .end

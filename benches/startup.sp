@@ -56,6 +56,15 @@ foreach k 0 1 2 3 4 5 6 7
   meas tran t90_$k when i(vm$k)=$&target rise=1
   let worst = max(worst, t90_$k)
 end
+
+* A loop still in its zero state has no final current to rise to, so the window's end stands for it.
+let dead = 0
+foreach k 0 1 2 3 4 5 6 7
+  let dead = dead + (ifin$k lt 1u)
+end
+if dead > 0
+  let worst = 100u
+end
 let core_us = worst * 1e6
 echo "core_us = $&core_us"
 
@@ -70,5 +79,10 @@ if n > 1
 end
 let run_edges = floor(edges + 0.5)
 echo "run_edges = $&run_edges"
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt vdd run i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 .endc
 .end

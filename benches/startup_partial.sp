@@ -53,6 +53,10 @@ meas tran ifin find i(vm0) at=99u
 * last time the output is more than 10% away from its final current
 let away = abs(i(vm0) - ifin) gt (0.1 * ifin)
 let core_us = vecmax(time * away) * 1e6
+* A loop still in its zero state has no final current to settle to, so the window's end stands for it.
+if ifin < 1u
+  let core_us = 100
+end
 echo "core_us = $&core_us"
 let ifin_ua = ifin * 1e6
 echo "ifin_ua = $&ifin_ua"

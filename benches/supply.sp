@@ -35,7 +35,7 @@ repeat 3
     alter vcode$&k dc = $&level
     let k = k + 1
   end
-  dc vsup 1.62 1.98 0.01
+  dc vsup 1.62 1.98 0.03
   wrdata supply_code$&trial$suffix i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
   let index = index + 1
 end

@@ -3,8 +3,8 @@
 // the falling edge to settle. Once the synchronised run has been high for two samples we wait
 // four cycles, then decide one code bit per cycle from cmp (high means the current is too
 // high, so the trial bit is cleared), MSB first, and finally hold the code, raise ready and
-// drop cal_en. Two low samples of the synchronised run put it back in reset, so a dip of
-// run shorter than about one period is ignored and the trim survives a legal supply step.
+// drop cal_en. Two low samples of run put it back in reset, so a dip of run shorter than
+// about one period is ignored and the trim survives a legal supply step.
 // Before ready, a low run also resets at once, so the trim string sits at mid-scale from
 // power-up and the start-up block's supply check sees the mid-scale loop current.
 // A search that ends at code 0 or 127 has failed (an open or shorted calibration pin), since
@@ -113,7 +113,7 @@ module sar_ctrl (
                 SEARCH: begin
                     if (trial[0]) begin
                         code   <= at_end ? MIDSCALE : decided;
-                        state  <= at_end ? FAILED : DONE;
+                        state  <= state_t'(at_end ? FAILED : DONE);
                         cal_en <= 1'b0;
                     end else begin
                         code  <= next_trial;
@@ -141,9 +141,12 @@ module sar_ctrl (
         end
     end
 
-    // ready gates the restart above, so it takes only the filtered reset
+    // ready gates the restart above, so it stays out of it and clears itself on two low
+    // samples of run. The second sample is taken straight from run, so that ready, and
+    // through it the restart, is known two falling edges after power-up. run_low still
+    // clears it, in case ready and the synchroniser resolve a dip that ends at an edge apart.
     always_ff @(negedge clk) begin
-        if (run_low) begin
+        if (run_low || (!run && !run_raw_meta)) begin
             ready <= 1'b0;
         end else if (state == SEARCH && trial[0] && !at_end) begin
             ready <= 1'b1;

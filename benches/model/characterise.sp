@@ -1,0 +1,68 @@
+* model characterisation: core current against R_S, supply sensitivity and supply check
+.include $ROOT/spice/bias_loop.spice
+.include $ROOT/benches/include/loop_fixture.spice
+.include $ROOT/benches/include/loop_loads.spice
+
+.control
+let vhigh = @vsup[dc]
+
+* output current at the knots, mean of the eight outputs, at the corner's supply and at 1.98 V
+* Codes 0, 64 and 127 are left out, because the model is checked there.
+foreach code 8 24 40 56 72 88 104 120
+  let rest = $code
+  let k = 0
+  repeat 7
+    let level = vhigh * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    alter vcode$&k dc = $&level
+    let k = k + 1
+  end
+  op
+  let total = 0
+  let k = 0
+  repeat 8
+    let total = total + abs(i(vm$&k))
+    let k = k + 1
+  end
+  let average = total / 8
+  echo "i_code$code = $&average"
+  if vhigh < 1.979
+    alter vsup dc = 1.98
+    op
+    let total = 0
+    let k = 0
+    repeat 8
+      let total = total + abs(i(vm$&k))
+      let k = k + 1
+    end
+    let average = total / 8
+    alter vsup dc = $&vhigh
+  end
+  echo "i_high_code$code = $&average"
+end
+
+* supply sweep at code 72
+alter vcode3 dc = $&vhigh
+alter vcode4 dc = 0
+alter vcode5 dc = 0
+alter vcode6 dc = $&vhigh
+dc vsup 1.62 1.98 0.18
+let low = abs(i(vm0)[0])
+let high = abs(i(vm0)[2])
+let middle = abs(i(vm0)[1])
+echo "i_supply_low = $&low"
+echo "i_supply_mid = $&middle"
+echo "i_supply_high = $&high"
+
+* supply check at code 72, falling and rising
+dc vsup 1.98 1.0 -0.005
+let ratio = v(run) / v(vdd)
+meas dc check_fall when ratio=0.5 fall=1
+set fall = "$&check_fall"
+dc vsup 1.0 1.98 0.005
+let ratio = v(run) / v(vdd)
+meas dc check_rise when ratio=0.5 rise=1
+echo "check_fall = $fall"
+echo "check_rise = $&check_rise"
+.endc
+.end

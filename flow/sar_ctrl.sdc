@@ -1,0 +1,29 @@
+# SAR trim controller at 100 kHz
+
+current_design sar_ctrl
+
+set clk_period 10000
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty 0.2 [get_clocks clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks clk]
+}
+
+# ports
+# The comparator latch evaluates on the rising edge and cmp settles within 1 us, so both
+# inputs count from that edge. run comes from the start-up block with no clock of its own,
+# and we give it the same window, so the restart that it releases keeps its recovery and
+# removal checks at the falling edge.
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {cmp run}]
+set_input_delay -clock clk -max 1000.0 [get_ports {cmp run}]
+set_input_delay -clock clk -min 0.0 [get_ports {cmp run}]
+
+# The trim string and rext need almost all of the half period after the falling edge, so
+# the outputs must settle within 100 ns of it.
+set_load 0.01 [all_outputs]
+set_output_delay -clock clk -max [expr {$clk_period / 2 - 100.0}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# derates
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

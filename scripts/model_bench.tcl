@@ -1,0 +1,260 @@
+#!/usr/bin/env tclsh
+# Model bench: characterise the blocks at one corner, write the model's parameters, then check the model against the loop
+
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "model bench: $name is not set"
+        exit 1
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+set vdd $env(SIGNOFF_VDD)
+set temperature $env(SIGNOFF_TEMP)
+
+# ngspice reads ROOT from the environment in nested includes
+set env(ROOT) $root
+
+proc fail {message} {
+    puts stderr "model bench ($::corner): $message"
+    exit 1
+}
+
+proc read_file {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# loop cells: the configuration's leaf views under the loop's own subcircuit
+# The loop's leaf includes are dropped, as signoff drops them from a deck, so the extracted views serve.
+set loop_cells "* loop cells for the model bench\n.include $env(SIGNOFF_NETLIST)\n"
+foreach line [split [read_file [file join $root spice bias_loop.spice]] \n] {
+    if {![string match -nocase .include* $line]} {
+        append loop_cells $line \n
+    }
+}
+write_file [file join $dir loop_cells.spice] $loop_cells
+write_file [file join $dir .spiceinit] "set num_threads=1\n"
+
+# deck from a bench: title, corner header, loop cells, then the bench less its loop include
+proc bench_deck {source name} {
+    global root dir env
+    set lines [split [read_file [file join $root $source]] \n]
+    set deck "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include [file join $dir loop_cells.spice]\n"
+    foreach line [lrange $lines 1 end] {
+        if {[string match {.include $ROOT/spice/bias_loop.spice} [string trim $line]]} {
+            continue
+        }
+        append deck [string map [list {$ROOT} $root] $line] \n
+    }
+    set path [file join $dir $name.sp]
+    write_file $path $deck
+    return $path
+}
+
+# one ngspice run; its log must hold no error and every figure that is asked for
+proc run_deck {source name figures} {
+    global dir
+    set deck [bench_deck $source $name]
+    set log [file join $dir $name.log]
+    set status [catch {exec ngspice -b -o $log $deck 2>@1} message]
+    set text [read_file $log]
+    if {$status} {
+        fail "ngspice failed on $name: [string range $message 0 300]"
+    }
+    if {[regexp -line -nocase {^.*(error|fatal|singular matrix|timestep too small).*$} $text found]} {
+        fail "ngspice reported on $name: [string trim $found]"
+    }
+    set values [dict create]
+    foreach {all key value} [regexp -all -inline -line {^([A-Za-z_0-9 ]+?) = (\S+)\s*$} $text] {
+        if {![string is double -strict $value]} {
+            fail "$name printed $key = $value"
+        }
+        dict set values $key $value
+    }
+    foreach figure $figures {
+        if {![dict exists $values $figure]} {
+            fail "$name did not print $figure"
+        }
+    }
+    return $values
+}
+
+cd $dir
+
+# trim string alone
+set trim [run_deck benches/model/trim.sp trim {r_code1 r_code2 r_code3 r_code4 r_code8 r_code16 r_code32 r_code96 r_code1_cal}]
+dict with trim {
+    set r_zero [expr {$r_code1 + $r_code2 - $r_code3}]
+    set r_step [list [expr {$r_zero - $r_code1}] [expr {$r_zero - $r_code2}] [expr {$r_zero - $r_code4}] \
+        [expr {$r_zero - $r_code8}] [expr {$r_zero - $r_code16}] [expr {$r_zero - $r_code32}] [expr {$r_code32 - $r_code96}]]
+    set r_half [expr {$r_code1_cal - $r_code1}]
+}
+foreach step $r_step {
+    if {$step <= 0} {
+        fail "a trim step is not positive: $r_step"
+    }
+}
+
+proc string_resistance {code} {
+    global r_zero r_step
+    set resistance $r_zero
+    for {set bit 0} {$bit < 7} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set resistance [expr {$resistance - [lindex $r_step $bit]}]
+        }
+    }
+    return $resistance
+}
+
+# core current against R_S at the knots, supply sensitivity, supply check
+set knots {8 24 40 56 72 88 104 120}
+set knot_supply 1.98
+set figures {i_supply_low i_supply_mid i_supply_high check_fall check_rise}
+foreach code $knots {
+    lappend figures i_code$code i_high_code$code
+}
+set core [run_deck benches/model/characterise.sp characterise $figures]
+dict with core {
+    set sensitivity [expr {($i_supply_high - $i_supply_low) / $i_supply_mid / ((1.98 - 1.62) / 1.8)}]
+}
+set knot_r {}
+set knot_i {}
+foreach code $knots {
+    lappend knot_r [string_resistance $code]
+    lappend knot_i [dict get $core i_high_code$code]
+}
+
+# headroom limit at the corner's supply, from the two top knots
+# Each knot's current at the corner's supply over the law's (the 1.98 V knot moved by S) is
+# kept = (1 + (I / knee)^n)^(-1/n). Two knots fix n and the knee; bisection finds n.
+proc kept_share {index} {
+    global core knots knot_i sensitivity vdd knot_supply
+    set law [expr {[lindex $knot_i $index] * (1 + $sensitivity * ($vdd - $knot_supply) / 1.8)}]
+    return [list $law [expr {[dict get $core i_code[lindex $knots $index]] / $law}]]
+}
+lassign [kept_share 6] law_low kept_low
+lassign [kept_share 7] law_high kept_high
+set compression_n 0
+set compression_knee 0
+if {1 - $kept_low > 2e-4 && 1 - $kept_high > 2 * (1 - $kept_low)} {
+    proc knee_mismatch {n} {
+        upvar #0 law_low law_low kept_low kept_low law_high law_high kept_high kept_high
+        return [expr {log(($kept_low ** -$n - 1) / ($kept_high ** -$n - 1)) - $n * log($law_low / $law_high)}]
+    }
+    set low 0.5
+    set high 40.0
+    if {[knee_mismatch $low] * [knee_mismatch $high] > 0} {
+        fail "no compression exponent between $low and $high fits kept shares $kept_low and $kept_high"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[knee_mismatch $middle] * [knee_mismatch $low] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set compression_n [expr {($low + $high) / 2}]
+    set compression_knee [expr {$law_high / ($kept_high ** -$compression_n - 1) ** (1 / $compression_n)}]
+}
+
+# start-up time from the start-up bench
+set startup [run_deck benches/startup.sp startup {core_us}]
+set t_start_us [dict get $startup core_us]
+
+# parameters
+set params "corner = $corner\nvdd = $vdd\ntemp = $temperature\nr_zero = $r_zero\nr_step = $r_step\nr_half = $r_half\n"
+append params "knot_code = $knots\nknot_r = $knot_r\nknot_i = $knot_i\nknot_supply = $knot_supply\n"
+append params "compression_n = $compression_n\ncompression_knee = $compression_knee\n"
+append params "s = $sensitivity\nt_start_us = $t_start_us\n"
+append params "check_fall = [dict get $core check_fall]\ncheck_rise = [dict get $core check_rise]\n"
+write_file model_params.txt $params
+
+# model's law in Icarus
+set sources [list [file join $root model bias_model.sv] [file join $root benches model model_law_tb.sv]]
+if {[catch {exec iverilog -g2012 -o model_law.vvp {*}$sources 2>@1} message]} {
+    fail "iverilog failed: $message"
+}
+if {[catch {exec vvp -n model_law.vvp 2>@1} output]} {
+    fail "the model's run failed: $output"
+}
+set law [dict create]
+set rows "code,r_ohm,i_model_ua\n"
+foreach {all code resistance current} [regexp -all -inline -line {^law (\d+) (\S+) (\S+)$} $output] {
+    dict set law $code $current
+    append rows [format "%d,%.1f,%.5f\n" $code $resistance [expr {$current * 1e6}]]
+}
+if {[dict size $law] != 128} {
+    fail "the model printed [dict size $law] codes, not 128"
+}
+write_file law.csv $rows
+
+# loop at the checked codes, every output against the model
+set figures {}
+foreach code {0 64 127} {
+    for {set output 0} {$output < 8} {incr output} {
+        lappend figures "check $code $output"
+    }
+}
+set check [run_deck benches/model/check.sp check $figures]
+set error_pct 0
+set rows "code,role,i_transistor_ua,i_model_ua,error_pct\n"
+foreach code $knots {
+    set model [dict get $law $code]
+    set transistor [dict get $core i_code$code]
+    append rows [format "%d,fit,%.5f,%.5f,%.4f\n" $code [expr {$transistor * 1e6}] [expr {$model * 1e6}] \
+        [expr {100 * ($model / $transistor - 1)}]]
+}
+foreach code {0 64 127} {
+    set model [dict get $law $code]
+    set worst 0
+    set total 0
+    for {set output 0} {$output < 8} {incr output} {
+        set transistor [dict get $check "check $code $output"]
+        set total [expr {$total + $transistor}]
+        set error [expr {100 * ($model / $transistor - 1)}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    append rows [format "%d,check,%.5f,%.5f,%.4f\n" $code [expr {$total / 8 * 1e6}] [expr {$model * 1e6}] $worst]
+    set error_pct [expr {max($error_pct, abs($worst))}]
+}
+write_file checks.csv $rows
+
+# loop against temperature at code 64, the model at the corner's own temperature
+set rows "temp_c,i_transistor_ua,i_model_ua\n"
+set count 0
+foreach line [lrange [split [read_file model_temp.txt] \n] 1 end] {
+    if {[llength $line] != 2} {
+        continue
+    }
+    lassign $line sweep current
+    set model ""
+    if {abs($sweep - $temperature) < 0.01} {
+        set model [format %.5f [expr {[dict get $law 64] * 1e6}]]
+    }
+    append rows [format "%g,%.5f,%s\n" $sweep [expr {$current * 1e6}] $model]
+    incr count
+}
+if {$count != 18} {
+    fail "model_temp.txt holds $count temperatures, not 18"
+}
+write_file temp.csv $rows
+
+puts "i64_ua = [format %.4f [expr {[dict get $law 64] * 1e6}]]"
+puts "s = [format %.5f $sensitivity]"
+puts "t_start_us = [format %.3f $t_start_us]"
+puts "error_pct = [format %.4f $error_pct]"
