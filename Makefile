@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sar layout plots unit test signoff calibrate model-params clean
+.PHONY: all netlists sar layout plots unit test signoff datasheet calibrate model-params sar-reset flow clean
 
 all: netlists sar layout
 
@@ -54,10 +54,26 @@ unit: all
 	tclsh tests/run.tcl
 
 # sign-off of every configuration
-signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# The drawn blocks' configurations run beside the whole circuit's on two cores each, to fill
+# the cores that its longest runs leave idle; their logs are printed after it.
+BLOCK_CONFIGS := $(filter-out signoff/bamboo_bias.toml,$(CONFIGS))
 
-test: unit signoff
+signoff: all
+	@mkdir -p build/signoff
+	@status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run -j 2 $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/bamboo_bias.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
+
+# datasheet and its plots in doc/, from the last full sign-off
+datasheet:
+	/usr/bin/python3 scripts/datasheet.py build/signoff doc
+
+test: unit signoff datasheet
 
 # main job: the whole circuit calibrating at the typical corner
 CALIBRATE_LOG := build/signoff/bamboo_bias.sim.calibrate/spec/calibrate/tt/run.log
@@ -65,6 +81,13 @@ CALIBRATE_LOG := build/signoff/bamboo_bias.sim.calibrate/spec/calibrate/tt/run.l
 calibrate: all
 	signoff sim signoff/bamboo_bias.toml calibrate --corner tt --samples 0
 	@grep -E '^(iout[0-7]_ua|code|ready_us|error_pct|supply_ua) = ' $(CALIBRATE_LOG)
+
+# logic checks outside signoff, in build/logic and build/flow
+sar-reset:
+	tclsh scripts/sar_reset.tcl
+
+flow:
+	tclsh scripts/flow.tcl
 
 # model parameters for the logic bench and the model's records, one model bench run a corner
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot

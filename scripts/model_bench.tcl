@@ -16,6 +16,8 @@ set temperature $env(SIGNOFF_TEMP)
 # ngspice reads ROOT from the environment in nested includes
 set env(ROOT) $root
 
+source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
+
 proc fail {message} {
     puts stderr "model bench ($::corner): $message"
     exit 1
@@ -95,28 +97,15 @@ cd $dir
 
 # trim string alone
 set trim [run_deck benches/model/trim.sp trim {r_code1 r_code2 r_code3 r_code4 r_code8 r_code16 r_code32 r_code96 r_code1_cal}]
-dict with trim {
-    set r_zero [expr {$r_code1 + $r_code2 - $r_code3}]
-    set r_step [list [expr {$r_zero - $r_code1}] [expr {$r_zero - $r_code2}] [expr {$r_zero - $r_code4}] \
-        [expr {$r_zero - $r_code8}] [expr {$r_zero - $r_code16}] [expr {$r_zero - $r_code32}] [expr {$r_code32 - $r_code96}]]
-    set r_half [expr {$r_code1_cal - $r_code1}]
+set resistance [dict create]
+foreach code {1 2 3 4 8 16 32 96} {
+    dict set resistance $code [dict get $trim r_code$code]
 }
-foreach step $r_step {
-    if {$step <= 0} {
-        fail "a trim step is not positive: $r_step"
-    }
+if {[catch {trim_steps $resistance} string]} {
+    fail $string
 }
-
-proc string_resistance {code} {
-    global r_zero r_step
-    set resistance $r_zero
-    for {set bit 0} {$bit < 7} {incr bit} {
-        if {($code >> $bit) & 1} {
-            set resistance [expr {$resistance - [lindex $r_step $bit]}]
-        }
-    }
-    return $resistance
-}
+lassign $string r_zero r_step
+set r_half [expr {[dict get $trim r_code1_cal] - [dict get $trim r_code1]}]
 
 # core current against R_S at the knots, supply sensitivity, supply check
 set knots {8 24 40 56 72 88 104 120}
@@ -132,43 +121,21 @@ dict with core {
 set knot_r {}
 set knot_i {}
 foreach code $knots {
-    lappend knot_r [string_resistance $code]
+    lappend knot_r [string_resistance $r_zero $r_step $code]
     lappend knot_i [dict get $core i_high_code$code]
 }
 
 # headroom limit at the corner's supply, from the two top knots
-# Each knot's current at the corner's supply over the law's (the 1.98 V knot moved by S) is
-# kept = (1 + (I / knee)^n)^(-1/n). Two knots fix n and the knee; bisection finds n.
-proc kept_share {index} {
-    global core knots knot_i sensitivity vdd knot_supply
+# Each knot's current at the corner's supply is set against its 1.98 V knot moved by S.
+set shares {}
+foreach index {6 7} {
     set law [expr {[lindex $knot_i $index] * (1 + $sensitivity * ($vdd - $knot_supply) / 1.8)}]
-    return [list $law [expr {[dict get $core i_code[lindex $knots $index]] / $law}]]
+    lappend shares $law [expr {[dict get $core i_code[lindex $knots $index]] / $law}]
 }
-lassign [kept_share 6] law_low kept_low
-lassign [kept_share 7] law_high kept_high
-set compression_n 0
-set compression_knee 0
-if {1 - $kept_low > 2e-4 && 1 - $kept_high > 2 * (1 - $kept_low)} {
-    proc knee_mismatch {n} {
-        upvar #0 law_low law_low kept_low kept_low law_high law_high kept_high kept_high
-        return [expr {log(($kept_low ** -$n - 1) / ($kept_high ** -$n - 1)) - $n * log($law_low / $law_high)}]
-    }
-    set low 0.5
-    set high 40.0
-    if {[knee_mismatch $low] * [knee_mismatch $high] > 0} {
-        fail "no compression exponent between $low and $high fits kept shares $kept_low and $kept_high"
-    }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {[knee_mismatch $middle] * [knee_mismatch $low] > 0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set compression_n [expr {($low + $high) / 2}]
-    set compression_knee [expr {$law_high / ($kept_high ** -$compression_n - 1) ** (1 / $compression_n)}]
+if {[catch {compression_fit {*}$shares} compression]} {
+    fail $compression
 }
+lassign $compression compression_n compression_knee
 
 # start-up time from the start-up bench
 set startup [run_deck benches/startup.sp startup {core_us}]
@@ -219,16 +186,14 @@ foreach code $knots {
 }
 foreach code {0 64 127} {
     set model [dict get $law $code]
-    set worst 0
-    set total 0
+    set transistors {}
     for {set output 0} {$output < 8} {incr output} {
-        set transistor [dict get $check "check $code $output"]
-        set total [expr {$total + $transistor}]
-        set error [expr {100 * ($model / $transistor - 1)}]
-        if {abs($error) > abs($worst)} {
-            set worst $error
-        }
+        lappend transistors [dict get $check "check $code $output"]
     }
+    if {[catch {worst_error $model $transistors} worst]} {
+        fail "code $code: $worst"
+    }
+    set total [tcl::mathop::+ {*}$transistors]
     append rows [format "%d,check,%.5f,%.5f,%.4f\n" $code [expr {$total / 8 * 1e6}] [expr {$model * 1e6}] $worst]
     set error_pct [expr {max($error_pct, abs($worst))}]
 }

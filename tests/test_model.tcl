@@ -1,0 +1,128 @@
+# Model fitting steps and the real-number model on known laws
+
+set model_root [file dirname [file dirname [file normalize [info script]]]]
+set model_out [file join $model_root build tests model]
+source [file join $model_root scripts model_fit.tcl]
+file delete -force $model_out
+file mkdir $model_out
+
+# trim string with known steps
+set model_zero 21000.0
+set model_steps {90 180 370 740 1500 3000 6000}
+set model_resistance [dict create]
+foreach code {1 2 3 4 8 16 32 96} {
+    dict set model_resistance $code [string_resistance $model_zero $model_steps $code]
+}
+
+check model_trim_steps_known {
+    lassign [trim_steps $model_resistance] zero steps
+    set worst [expr {abs($zero - $model_zero)}]
+    foreach step $steps expected $model_steps {
+        set worst [expr {max($worst, abs($step - $expected))}]
+    }
+    expr {$worst < 1e-6}
+}
+
+check model_trim_steps_bad_input_fails {
+    set backwards [dict replace $model_resistance 96 [expr {[dict get $model_resistance 32] + 100}]]
+    expr {[catch {trim_steps $backwards}] && [catch {trim_steps [dict remove $model_resistance 96]}]}
+}
+
+# headroom limit with known exponent and knee
+proc model_kept {current n knee} {
+    expr {(1 + ($current / $knee) ** $n) ** (-1.0 / $n)}
+}
+
+check model_compression_known {
+    lassign [compression_fit 17e-6 [model_kept 17e-6 5.0 30e-6] 24e-6 [model_kept 24e-6 5.0 30e-6]] n knee
+    expr {abs($n - 5.0) < 1e-6 && abs($knee / 30e-6 - 1) < 1e-6}
+}
+
+check model_compression_none {
+    expr {[compression_fit 17e-6 1.0 24e-6 0.99999] eq {0 0} && [compression_fit 17e-6 0.99 24e-6 0.995] eq {0 0}}
+}
+
+# worst error, either order, and bad inputs
+check model_worst_error_both_orders {
+    set first [worst_error 10.0 {10.1 9.9}]
+    set second [worst_error 10.0 {9.9 10.1}]
+    set expected [expr {100 * (10.0 / 9.9 - 1)}]
+    expr {abs($first - $expected) < 1e-9 && abs($second - $expected) < 1e-9}
+}
+
+check model_worst_error_bad_input_fails {
+    expr {[catch {worst_error 10.0 {}}] && [catch {worst_error 10.0 {9.9 0}}] && [catch {worst_error 10.0 {9.9 x}}]}
+}
+
+# real-number model against a pure power law, with S and a headroom limit
+# I = 10 uA (R / 15 kohm)^-2 at the knots, so the model's segments all carry exponent 2.
+proc model_params {path args} {
+    global model_zero model_steps
+    set knot_r {}
+    set knot_i {}
+    foreach code {8 24 40 56 72 88 104 120} {
+        set resistance [string_resistance $model_zero $model_steps $code]
+        lappend knot_r $resistance
+        lappend knot_i [expr {10e-6 * ($resistance / 15000.0) ** -2}]
+    }
+    set values [dict create vdd 1.8 r_zero $model_zero r_step $model_steps r_half 45 knot_r $knot_r \
+        knot_i $knot_i knot_supply 1.98 compression_n 0 compression_knee 0 s 0 t_start_us 20 \
+        check_fall 1.45 check_rise 1.5]
+    foreach {name value} $args {
+        if {$value eq "drop"} {
+            dict unset values $name
+        } else {
+            dict set values $name $value
+        }
+    }
+    set channel [open $path w]
+    dict for {name value} $values {
+        puts $channel "$name = $value"
+    }
+    close $channel
+}
+
+proc model_law {folder args} {
+    global model_root model_out
+    set work [file join $model_out $folder]
+    file mkdir $work
+    model_params [file join $work model_params.txt] {*}$args
+    set image [file join $work law.vvp]
+    exec iverilog -g2012 -o $image [file join $model_root model bias_model.sv] \
+        [file join $model_root benches model model_law_tb.sv] 2>@1
+    set here [pwd]
+    cd $work
+    set failed [catch {exec vvp -n $image 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "vvp: [string range $output end-300 end]"
+    }
+    set law [dict create]
+    foreach {all code resistance current} [regexp -all -inline -line {^law (\d+) (\S+) (\S+)$} $output] {
+        dict set law $code [list $resistance $current]
+    }
+    return $law
+}
+
+check model_power_law_known {
+    set law [model_law power]
+    set worst 0
+    foreach code {0 64 127} {
+        lassign [dict get $law $code] resistance current
+        set expected [expr {10e-6 * ([string_resistance $model_zero $model_steps $code] / 15000.0) ** -2}]
+        set worst [expr {max($worst, abs($current / $expected - 1))}]
+    }
+    expr {[dict size $law] == 128 && $worst < 1e-6}
+}
+
+check model_supply_and_headroom_known {
+    set law [model_law limited s 0.05 compression_n 4 compression_knee 20e-6]
+    lassign [dict get $law 127] resistance current
+    set free [expr {10e-6 * ($resistance / 15000.0) ** -2 * (1 + 0.05 * (1.8 - 1.98) / 1.8)}]
+    set expected [expr {$free * [model_kept $free 4.0 20e-6]}]
+    expr {abs($current / $expected - 1) < 1e-6}
+}
+
+check model_missing_parameter_fails {
+    expr {[catch {model_law missing knot_supply drop}] && [catch {model_law garbled r_zero twenty}]}
+}
