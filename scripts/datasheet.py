@@ -22,7 +22,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = "bamboo_bias"
 BLOCKS = ["bias_core", "startup", "trim_array", "mirror_bank"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-MODEL_CODES = [0, 32, 64, 96, 127]
+KNOTS = [8, 24, 40, 56, 72, 88, 104, 120]
+MODEL_CODES = [0, 64, 127]
 CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple",
                   "ff_cold": "tab:green", "ff_hot": "tab:red"}
 LOGIC_BENCHES = {"sar_bench": "RTL around the model", "sar_reset": "RTL in Icarus",
@@ -420,12 +421,14 @@ def plot_temperature(model, corners, path):
         setting = corners[corner]
         resistor = f", {setting['res']} R" if "res" in setting else ""
         label = f"{corner} ({setting['process']}{resistor}, {setting['vdd']} V)"
-        axis.plot([row["temp_c"] for row in rows], [row["i_model_ua"] for row in rows],
-                  color=colour, linewidth=1.2, label=label)
         axis.plot([row["temp_c"] for row in rows], [row["i_transistor_ua"] for row in rows],
-                  linestyle="none", marker="o", markersize=4, markerfacecolor="white", markeredgecolor=colour)
-    axis.plot([], [], linestyle="none", marker="o", markerfacecolor="white", markeredgecolor="grey",
-              label="transistors")
+                  color=colour, linewidth=1.2, label=label)
+        fitted = [row for row in rows if row["i_model_ua"] is not None]
+        axis.plot([row["temp_c"] for row in fitted], [row["i_model_ua"] for row in fitted],
+                  linestyle="none", marker="s", markersize=5, markerfacecolor="white", markeredgecolor=colour)
+    axis.plot([], [], color="grey", label="transistors")
+    axis.plot([], [], linestyle="none", marker="s", markerfacecolor="white", markeredgecolor="grey",
+              label="model, at its corner's temperature")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("output current at code 64 (uA)")
     axis.set_title("Output current against temperature at code 64 (bamboo_bias, bench model)", fontsize=10)
@@ -498,16 +501,24 @@ def load_model(build):
         for rows, path in ((law, "law.csv"), (checks, "checks.csv"), (temp, "temp.csv")):
             for row in rows:
                 for key in row:
-                    if key != "role":
-                        row[key] = number(row[key], f"{shown(folder / path)} {key}")
+                    # the model is fitted at the corner's own temperature only, so temp.csv
+                    # leaves its other rows without a model current
+                    if key == "role" or (path == "temp.csv" and key == "i_model_ua" and row[key] == ""):
+                        row[key] = None if key != "role" else row[key]
+                        continue
+                    row[key] = number(row[key], f"{shown(folder / path)} {key}")
+        if sum(row["i_model_ua"] is not None for row in temp) != 1:
+            raise InputError(f"{shown(folder / 'temp.csv')} must give the model's current at exactly "
+                             f"one temperature, the corner's")
 
         if [row["code"] for row in law] != list(range(128)):
             raise InputError(f"{shown(folder / 'law.csv')} must hold codes 0 to 127 in order")
         roles = {int(row["code"]): row["role"] for row in checks}
-        expected = {0: "check", 32: "fit", 64: "check", 96: "fit", 127: "check"}
+        expected = {code: "fit" for code in KNOTS}
+        expected.update({0: "check", 64: "check", 127: "check"})
         if roles != expected or len(checks) != len(expected):
-            raise InputError(f"{shown(folder / 'checks.csv')} must hold codes 32 and 96 as fit "
-                             f"and 0, 64 and 127 as check, once each")
+            raise InputError(f"{shown(folder / 'checks.csv')} must hold codes {', '.join(map(str, KNOTS))} "
+                             f"as fit and 0, 64 and 127 as check, once each")
         if len(temp) < 2:
             raise InputError(f"{shown(folder / 'temp.csv')} holds fewer than two temperatures")
 
@@ -776,7 +787,7 @@ def write(build, out):
     add("![output current against code](datasheet_code.png)")
     add("")
     add("The lines are the real-number model's law at the five corners and the points are the "
-        "transistor circuit at the same corner, filled where the model was fitted (codes 32 and 96) "
+        "transistor circuit at the same corner, filled where the model was fitted (its knots, codes 8 to 120 in steps of 16) "
         "and open where it is checked (codes 0, 64 and 127). Run: bamboo_bias, bench model, corners "
         f"{', '.join(CORNERS)}, files `law.csv` and `checks.csv` in {run_folder_text(build, TOP, 'model')}. "
         f"The points simulate {sentence('model')}.")

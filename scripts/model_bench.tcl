@@ -200,22 +200,34 @@ foreach code {0 64 127} {
 write_file checks.csv $rows
 
 # loop against temperature at code 64, the model at the corner's own temperature
-set rows "temp_c,i_transistor_ua,i_model_ua\n"
-set count 0
+# The corner's temperature comes from the check at code 64 where the sweep misses it.
+set sweep {}
 foreach line [lrange [split [read_file model_temp.txt] \n] 1 end] {
-    if {[llength $line] != 2} {
-        continue
+    if {[llength $line] == 2} {
+        lappend sweep [lindex $line 0] [lindex $line 1]
     }
-    lassign $line sweep current
-    set model ""
-    if {abs($sweep - $temperature) < 0.01} {
-        set model [format %.5f [expr {[dict get $law 64] * 1e6}]]
-    }
-    append rows [format "%g,%.5f,%s\n" $sweep [expr {$current * 1e6}] $model]
-    incr count
 }
-if {$count != 18} {
-    fail "model_temp.txt holds $count temperatures, not 18"
+if {[llength $sweep] != 36} {
+    fail "model_temp.txt holds [expr {[llength $sweep] / 2}] temperatures, not 18"
+}
+set model64 [format %.5f [expr {[dict get $law 64] * 1e6}]]
+set rows "temp_c,i_transistor_ua,i_model_ua\n"
+set placed 0
+foreach {point current} $sweep {
+    if {!$placed && $temperature < $point - 0.01} {
+        set average [expr {[tcl::mathop::+ {*}[lmap output {0 1 2 3 4 5 6 7} {dict get $check "check 64 $output"}]] / 8}]
+        append rows [format "%g,%.5f,%s\n" $temperature [expr {$average * 1e6}] $model64]
+        set placed 1
+    }
+    set model ""
+    if {abs($point - $temperature) < 0.01} {
+        set model $model64
+        set placed 1
+    }
+    append rows [format "%g,%.5f,%s\n" $point [expr {$current * 1e6}] $model]
+}
+if {!$placed} {
+    fail "corner temperature $temperature lies outside the sweep"
 }
 write_file temp.csv $rows
 
