@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sar layout plots unit test signoff datasheet calibrate model-params sar-reset flow clean
+.PHONY: all netlists sar layout plots unit test signoff datasheet calibrate model-params records sar-reset flow clean
 
 all: netlists sar layout
 
@@ -88,6 +88,10 @@ sar-reset:
 
 flow:
 	tclsh scripts/flow.tcl
+
+# records too long for CI, from the model: trim law and calibration yield at every corner
+records:
+	tclsh scripts/model_records.tcl
 
 # model parameters for the logic bench and the model's records, one model bench run a corner
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot

@@ -213,3 +213,42 @@ reached code 127. The SAR now counts searches cut off at a trial of 112 or
 more, and the second one in a row ends like a failed search. cal_en then falls
 240 us after the start of the ramp (the extracted ``pin_shorted`` deck at
 ss_cold, rerun with run saved).
+
+A start-up bench that passed a dead loop
+----------------------------------------
+
+The start-up bench takes the time at which each output first reaches 90% of
+its current at 99 us. While the planted start-up fault was being built, a loop
+that never left its zero state (about 60 pA an output) met that level at once,
+and the bench printed core_us = 0, which met the row. The bench now prints the
+window's end, 100 us, when any output ends below 1 uA, and so does the
+partial-state bench. With the start-up block's nc pin wired to ng the loop stays
+off and core_startup fails at tt (scratch copy of the project, ``startup`` at
+tt and ss_cold).
+
+A power law that missed code 127 at low supply
+-----------------------------------------------
+
+The model's first law joined eight knots taken at the corner's own supply, each
+segment a power law, and extended the end segments to codes 0 and 127. At
+ss_hot (1.62 V) code 127 came out 2.1% above the transistors (27.47 uA against
+26.90 uA), because the loop's devices leave saturation there and the current
+bends over within the last seven codes. The knots are now taken at 1.98 V, where
+the loop has headroom, and a soft limit fitted from the two top knots at the
+corner's supply carries the compression down to code 127. The error at ss_hot
+is now 0.23% (model bench, ss_hot).
+
+Reset that left ready unknown
+-----------------------------
+
+The reset test in Icarus found all nine outputs unknown after run had been low
+for two falling edges. ready had no reset of its own, and it gates the
+asynchronous restart (run or ready), so an unknown ready kept the whole
+controller unknown. The logic bench then showed that two falling edges are more
+than the fast corners give: the model's loop starts 14.0 us (ff_hot) into the
+supply ramp, so run rises before the second falling edge, and a controller that
+powers up with ready high is never reset. In silicon it would hold a random
+code as calibrated. run is now also sampled on the rising edge, and a low run
+seen at two edges in a row, of either order, clears ready, the cut count and
+the search. The reset test then finds no unknown output, and the logic bench
+passes at every corner (``sar_reset`` and ``sar_bench``).

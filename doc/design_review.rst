@@ -223,8 +223,10 @@ layout.
      - low
      - None is needed for the 4% and 2% rows. Quantization is within ±0.7%
        once the half-LSB segment leaves.
-     - The record of the trim law over all 128 codes at the five corners comes
-       with the behavioural model, which is not built yet (signoff/pending).
+     - The model's record of the trim law over all 128 codes at the five
+       corners (doc/model_records.rst, ``make records``): monotonic at every
+       corner, steps of 1.0% to 1.7% of current next to the calibrated codes
+       and 0.73% to 2.80% over the whole range.
    * - 17
      - An intermediate start-up block made the calibrate bench end at code 67
        in two run folders and at 69 in others, so a decision of the search
@@ -297,6 +299,54 @@ thread and the schematic netlists.
        carries are 1.20 to 1.53 LSB (15 to 16), 1.24 to 1.73 LSB (31 to 32)
        and 1.12 to 2.00 LSB (63 to 64), so every sample stays monotonic.
 
+Review of the model and the logic
+---------------------------------
+
+The model, the logic bench, the reset test and the planted start-up fault were
+built against the extracted loop. These findings came from their first runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 19
+     - The SAR's flops power up at random. At ff_cold and ff_hot the loop
+       starts about 14 us into a 10 us supply ramp, so run rises before the
+       second falling edge of clk, and a controller that powers up with ready
+       high is never reset. It would report a random code as calibrated.
+     - high
+     - run is also sampled on the rising edge, and a low run seen at two
+       edges in a row clears ready, the cut count and the search. A dip that
+       only one edge sees still leaves a calibrated trim alone.
+     - Reset test ``sar_reset`` (9 unknown outputs before any fix, 0 now) and
+       logic bench ``sar_bench`` (126 failed checks at ff_cold and ff_hot
+       before the change, 0 at every corner now).
+   * - 20
+     - A piecewise power law through knots at the corner's own supply missed
+       code 127 by 2.1% at ss_hot (1.62 V), where several loop devices leave
+       saturation and the current bends over within the last seven codes.
+     - medium
+     - The knots are taken at 1.98 V, and a soft limit fitted from the two
+       top knots at the corner's supply carries the compression. The design
+       keeps its headroom as it is, since no corner calibrates above code 97.
+     - Model bench at the five corners: error 0.15% (ff_cold) to 0.81%
+       (ss_cold) against the 1% row, at codes 0, 64 and 127 (``make
+       model-params``).
+   * - 21
+     - The start-up bench passed a loop that never started. Each output
+       reached 90% of its final current, about 60 pA, at once, so core_us was
+       0.
+     - high
+     - The bench prints the window's end, 100 us, when any output ends below
+       1 uA, and so does the partial-state bench.
+     - Planted fault ``startup_nc_on_ng`` (the start-up block's nc pin wired
+       to ng) must fail ``core_startup``. Scratch copy at tt: 100 us.
+
 Open after this build
 ---------------------
 
@@ -306,4 +356,10 @@ power-up, but the trial codes of a search move it too. The SAR now gives up
 after two searches cut off at a trial of 112 or more, which covers the shorted
 pin. A slow supply ramp at a corner that calibrates to 96 or more could meet
 the same rule, and only the 1 ms ramp has been run. The item stands in
-signoff/pending with the other open ones.
+signoff/pending.
+
+The power-up reset of finding 19 relies on the clock running while the supply
+ramps. The fast corners leave about 10 us between the logic coming alive and
+run rising, so two edges of a 100 kHz clock fall inside it. A slower clock, or
+one that starts late, would need run held low for longer by the start-up
+block.

@@ -3,8 +3,9 @@
 // the falling edge to settle. Once the synchronised run has been high for two samples we wait
 // four cycles, then decide one code bit per cycle from cmp (high means the current is too
 // high, so the trial bit is cleared), MSB first, and finally hold the code, raise ready and
-// drop cal_en. Two low samples of run put it back in reset, so a dip of run shorter than
-// about one period is ignored and the trim survives a legal supply step.
+// drop cal_en. A low run seen at two clock edges in a row, rising or falling, puts it back
+// in reset, so a dip of run shorter than half a period is ignored and the trim survives a
+// legal supply step.
 // Before ready, a low run also resets at once, so the trim string sits at mid-scale from
 // power-up and the start-up block's supply check sees the mid-scale loop current.
 // A search that ends at code 0 or 127 has failed (an open or shorted calibration pin), since
@@ -54,10 +55,15 @@ module sar_ctrl (
     logic       high_trial;
     logic [1:0] cut_count;
 
+    logic       run_at_rise;
+    logic       rise_fall_low;
+    logic       low_twice;
+
     assign decided    = cmp ? (code & ~trial) : code;
     assign next_trial = decided | (trial >> 1);
     assign at_end     = (decided == 7'd0) || (decided == 7'd127);
     assign run_low    = !run_sync && !run_last;
+    assign low_twice  = (!run_raw_meta && !run_at_rise) || rise_fall_low;
 
     // Only an uncalibrated controller restarts straight from run. Once ready is high the
     // restart goes through the filter, because ready stays out of this reset and falls
@@ -83,7 +89,7 @@ module sar_ctrl (
             trial        <= MIDSCALE;
             code         <= MIDSCALE;
             cal_en       <= 1'b1;
-        end else if (run_low) begin
+        end else if (run_low || low_twice) begin
             state        <= IDLE;
             settle_count <= '0;
             trial        <= MIDSCALE;
@@ -134,19 +140,31 @@ module sar_ctrl (
         run_raw      <= run_raw_meta;
         run_raw_last <= run_raw;
         high_trial   <= (state == SEARCH) && !trial[0] && (next_trial >= 7'd112);
-        if (!run_raw && !run_raw_last) begin
+        if ((!run_raw && !run_raw_last) || low_twice) begin
             cut_count <= 2'd0;
         end else if (high_trial && state == IDLE && cut_count != 2'd2) begin
             cut_count <= cut_count + 2'd1;
         end
     end
 
-    // ready gates the restart above, so it stays out of it and clears itself on two low
-    // samples of run. The second sample is taken straight from run, so that ready, and
-    // through it the restart, is known two falling edges after power-up. run_low still
-    // clears it, in case ready and the synchroniser resolve a dip that ends at an edge apart.
+    // low run on two edges in a row
+    // Flops power up at random, and with ready high the restart above is blocked, while at
+    // the fast corners run rises about 14 us into the supply ramp, before a second falling
+    // edge. So run is also sampled on the rising edge, and a low run seen at two edges in a
+    // row, of either order, clears ready, the cut count and the search. A dip that only one
+    // edge sees still leaves a calibrated trim alone. rise_fall_low takes run straight at the
+    // falling edge into one flop, which has the next half period to settle.
+    always_ff @(posedge clk) begin
+        run_at_rise <= run;
+    end
+
     always_ff @(negedge clk) begin
-        if (run_low || (!run && !run_raw_meta)) begin
+        rise_fall_low <= !run_at_rise && !run;
+    end
+
+    // ready gates the restart above, so it takes only the filtered reset
+    always_ff @(negedge clk) begin
+        if (run_low || low_twice) begin
             ready <= 1'b0;
         end else if (state == SEARCH && trial[0] && !at_end) begin
             ready <= 1'b1;

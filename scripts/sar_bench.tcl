@@ -1,0 +1,110 @@
+#!/usr/bin/env tclsh
+# Self-checking SAR bench over the model's corners, prints failures; an optional argument names another parameter folder
+
+proc fail {message} {
+    puts stderr "sar_bench: $message"
+    exit 1
+}
+
+set root [pwd]
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set work $env(SIGNOFF_DIR)
+} else {
+    set work [file join $root build logic sar_bench]
+}
+if {[llength $argv] > 1} {
+    fail "usage: tclsh scripts/sar_bench.tcl ?parameter folder?"
+}
+set params [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root model params]}]]
+file mkdir $work
+set log [file join $work sar_bench.log]
+set channel [open $log w]
+
+foreach tool {iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+set sources [list [file join $root model bias_model.sv] [file join $root rtl sar_ctrl.sv] \
+    [file join $root benches logic sar_bench.sv]]
+
+# cases: label and plusargs
+set cases {}
+foreach offset {-7.5 0 7.5} {
+    foreach resistor {49500 50000 50500} {
+        lappend cases [list "offset $offset mV, [expr {$resistor / 1000.0}] kohm" \
+            [list +offset_mv=$offset +r_ohm=$resistor]]
+    }
+}
+lappend cases {"pin open" {+r_ohm=0}}
+lappend cases {"pin shorted, 10 ohm" {+r_ohm=10}}
+lappend cases {"latch delay 4 us" {+latch_us=4}}
+lappend cases {"clock stopped low mid-search" {+case=clock_stop_low}}
+lappend cases {"clock stopped high mid-search" {+case=clock_stop_high}}
+lappend cases {"run dip during the search" {+case=search_dip}}
+lappend cases {"short run dip after ready" {+case=short_dip}}
+lappend cases {"long run dip after ready" {+case=long_dip}}
+lappend cases {"two searches cut at trial 112, then a long dip" {+case=cut_twice}}
+
+set failed {}
+set runs 0
+foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+    set path [file join $params $corner.txt]
+    if {![file readable $path]} {
+        lappend failed "$corner: no parameter file $path"
+        continue
+    }
+
+    # compile
+    set image [file join $work sar_bench_$corner.vvp]
+    file delete -force $image
+    if {[catch {exec iverilog -g2012 -s sar_bench "-DMODEL_PARAMS=\"$path\"" -o $image {*}$sources 2>@1} message]} {
+        fail "iverilog failed at $corner: $message"
+    }
+
+    # simulate
+    foreach case $cases {
+        lassign $case label plusargs
+        set name "$corner, $label"
+        if {[catch {exec vvp -n $image {*}$plusargs 2>@1} output]} {
+            puts $channel $output
+            close $channel
+            fail "vvp failed on $name, see $log"
+        }
+        puts $channel "# $name\n$output"
+        incr runs
+
+        set checks 0
+        set wrong 0
+        set printed ""
+        set finished 0
+        foreach line [split $output \n] {
+            if {[regexp {^check (\S+) (pass|fail) expected (\S+) got (\S+)$} $line -> what verdict expected actual]} {
+                incr checks
+                if {$verdict eq "fail"} {
+                    incr wrong
+                    lappend failed "$name: $what expected $expected, got $actual"
+                }
+            } elseif {[regexp {^failures = (\d+)$} $line -> printed]} {
+            } elseif {[regexp {\$finish called} $line]} {
+                set finished 1
+            } elseif {![regexp {^(case |ready rose at )} $line] && [string trim $line] ne ""} {
+                close $channel
+                fail "unexpected line on $name: $line"
+            }
+        }
+        if {!$finished || $checks == 0 || $printed ne $wrong} {
+            close $channel
+            fail "$name did not run to its end, see $log"
+        }
+    }
+}
+
+# result
+foreach line $failed {
+    puts stderr "sar_bench failed: $line"
+    puts $channel "failed: $line"
+}
+puts $channel "failures = [llength $failed] in $runs runs"
+close $channel
+puts "failures = [llength $failed]"
