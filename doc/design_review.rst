@@ -259,7 +259,7 @@ layout.
        samples end at codes 95 to 99 with errors of 0.45 to 2.00%.
        Extracted design run ``calibrate_slow_ramp`` (1 ms ramp) at ff with
        high R and 0 C and at ss_cold: codes 97 and 91, the same as after a
-       10 us ramp. The item stays in signoff/pending for the threshold itself.
+       10 us ramp. Finding 22 closes the slow ramp that this rule left open.
 
 Corners and mismatch closed
 ---------------------------
@@ -346,17 +346,33 @@ built against the extracted loop. These findings came from their first runs.
        1 uA, and so does the partial-state bench.
      - Planted fault ``startup_nc_on_ng`` (the start-up block's nc pin wired
        to ng) must fail ``core_startup``. Scratch copy at tt: 100 us.
+   * - 22
+     - The supply check's thresholds follow the trial code (model bench: at
+       ss_cold the falling threshold is 1.50 V at code 72 and 1.67 V at code
+       120). On a supply ramp much slower than 1 ms, a search for a code of
+       96 or more is cut off at trial 112 while the supply is still low, and
+       after two such cuts the SAR gave up until run fell, which a ramp that
+       keeps rising never does.
+     - medium
+     - A failed search is tried again 256 clock periods (2.56 ms) later, so
+       the search ends once the supply clears the highest trial. With the pin
+       open or shorted the comparator and ical are then on for one search in
+       every 2.7 ms or so. The model's supply check now follows the code too,
+       from thresholds at codes 72 and 120.
+     - Logic bench case ``slow_ramp`` (20 ms ramp, the model's code at 118):
+       ready at 17.9 ms (tt), 18.5 ms (ss_hot), 19.1 ms (ff_cold) and 15.2 ms
+       (ff_hot) with code 118. At ss_cold the check trips at trial 112 even at
+       1.62 V, so ready never rises there, as the model predicts. No
+       transistor run of a 20 ms ramp was made.
 
 Open after this build
 ---------------------
 
-The supply check still follows the loop current. It holds 1.44 to 1.57 V at
-the reset code 64 at every corner and crossing, and the SAR holds code 64 from
-power-up, but the trial codes of a search move it too. The SAR now gives up
-after two searches cut off at a trial of 112 or more, which covers the shorted
-pin. A slow supply ramp at a corner that calibrates to 96 or more could meet
-the same rule, and only the 1 ms ramp has been run. The item stands in
-signoff/pending.
+The supply check still follows the loop current, so a code of about 110 or
+more cannot be calibrated at 1.62 V at ss_cold, and there a dip of run after
+calibration at code 91 only ends once the SAR has gone back to code 64 and
+searches again. No corner or crossing that has been run calibrates above code
+97, and run does not dip in the legal supply step at any corner.
 
 The power-up reset of finding 19 relies on the clock running while the supply
 ramps. The fast corners leave about 10 us between the logic coming alive and

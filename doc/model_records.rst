@@ -106,24 +106,46 @@ run dip of 25 us during the search                 code 64 and ready low during 
 run dip of 4 us across one falling edge            ready and code held through it
 run dip of 40 us after ready                       ready falls, then a new search
 two searches cut at trial 112, then a 40 us dip    the controller gives up (code 64, ready and cal_en low)
+supply ramp of 20 ms, answer at code 118           the search ends once the supply clears the highest trial
 =================================================  =========================================================
 
 The offsets are 3 sigma of the specification's 2.5 mV bound, and the latch
 delay is 4 us against at most 0.0013 us in the sign-off comparator run. The
-supply dips take the model's supply 0.1 V below its falling threshold. In the
-last case the resistor is chosen so that the model's code is 118, and each cut
-is a 4 us dip seen by one falling edge, as the start-up block's supply check
-gives with the pin shorted at 1.62 V. After giving up, the 40 us dip clears
-the count and the next search must reach code 118.
+supply dips take the model's supply 0.1 V below the lowest falling threshold
+of its supply check.
+
+The model's supply check follows the loop current, as the start-up block's
+does, with its thresholds taken at codes 72 and 120 by the model bench. At
+ss_cold the falling threshold is 1.625 V at trial 112 with cal_en high and 1.67 V
+at code 120, so a search for a code of 112 or more is cut off there whatever
+the ramp, and
+after a dip the check comes back at the held code 91 only above 1.65 V. The
+bench works out from the model alone whether the check holds through the
+highest trial of the search at the full supply, and where it does not, it
+expects ready never to rise. Likewise a short dip after ready is expected to
+restart the search where the held code's rising threshold lies above the
+supply.
+
+In the last two cases the resistor is chosen so that the model's code is 118.
+In the first, each cut is a 4 us dip seen by one falling edge, as the start-up
+block's supply check gives with the pin shorted at 1.62 V, and after giving up
+the 40 us dip clears the count and the next search must reach code 118. At
+ss_cold the model's own check cuts the search at trial 112, and the bench adds
+no dips of its own. In the second, the supply ramps to its full value over
+20 ms. The check cuts the high trials off while the supply is still low, the
+controller gives up after two cuts at 112 or more and tries again 256 periods
+later, and the search must end at code 118 once the supply clears the highest
+trial (17.9 ms at tt, 18.5 ms at ss_hot, 19.1 ms at ff_cold and 15.2 ms at
+ff_hot). At ss_cold it never does.
 
 ==========  ===========================  ======  ======
 corner      code at 50 kohm, no offset   checks  failed
 ==========  ===========================  ======  ======
-tt          69                           81      0
+tt          69                           84      0
 ss_cold     91                           81      0
-ss_hot      72                           81      0
-ff_cold     55                           81      0
-ff_hot      31                           81      0
+ss_hot      72                           84      0
+ff_cold     55                           84      0
+ff_hot      31                           84      0
 ==========  ===========================  ======  ======
 
 The bench prints ``failures = 0``. Its first run found 126 failures, every one

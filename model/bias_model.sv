@@ -4,7 +4,8 @@
 // with the supply at 1.98 V, each segment with its own exponent, and the supply moves it by S.
 // At the top codes and low supply the loop's devices run out of headroom, so the current then
 // bends over a soft limit fitted at the corner's supply. The loop conducts t_start after the
-// supply comes up, and run follows the supply check's thresholds.
+// supply comes up, and run follows the supply check, whose thresholds rise with the loop
+// current and so with the trial code.
 
 `timescale 1ns / 1ps
 
@@ -34,6 +35,8 @@ module bias_model #(
     real t_start_us;
     real check_fall;
     real check_rise;
+    real check_fall_top;
+    real check_rise_top;
 
     initial load_params(PARAMS);
 
@@ -80,6 +83,10 @@ module bias_model #(
                     count = $sscanf(line, "%s = %f", name, check_fall);
                 else if (name == "check_rise")
                     count = $sscanf(line, "%s = %f", name, check_rise);
+                else if (name == "check_fall_top")
+                    count = $sscanf(line, "%s = %f", name, check_fall_top);
+                else if (name == "check_rise_top")
+                    count = $sscanf(line, "%s = %f", name, check_rise_top);
                 else begin
                     known--;
                     count = 2;
@@ -87,7 +94,7 @@ module bias_model #(
                 if (count != 2) $fatal(1, "bias_model: bad line in %s: %s", path, line);
             end
             $fclose(file);
-            if (known != 13) $fatal(1, "bias_model: %s holds %0d of the 13 parameters", path, known);
+            if (known != 15) $fatal(1, "bias_model: %s holds %0d of the 15 parameters", path, known);
         end
     endtask
 
@@ -129,7 +136,19 @@ module bias_model #(
                           * (1.0 + supply_sensitivity * (supply - knot_supply) / 1.8));
     endfunction
 
+    // supply check thresholds at a trial, straight in the core current between codes 72 and 120
+    function automatic real check_level(input logic [6:0] trim, input logic half, input logic rising);
+        real share;
+        share = (core_current(string_resistance(trim, half)) - knot_i[4]) / (knot_i[7] - knot_i[4]);
+        return rising ? check_rise + share * (check_rise_top - check_rise)
+                      : check_fall + share * (check_fall_top - check_fall);
+    endfunction
+
     // start-up and supply check
+    // run comes back 1 us after the supply clears the rising threshold, about as long as the
+    // start-up block's dip when a high trial trips its check.
+    localparam real CHECK_RECOVERY_NS = 1000.0;
+
     logic powered = 1'b0;
     logic conducting = 1'b0;
     logic supply_ok = 1'b0;
@@ -137,8 +156,11 @@ module bias_model #(
     always @(vdd) begin
         if (vdd > 0.1 && !powered) powered = 1'b1;
         if (vdd <= 0.1) powered = 1'b0;
-        if (vdd < check_fall) supply_ok = 1'b0;
-        else if (vdd > check_rise) supply_ok = 1'b1;
+    end
+
+    always @(vdd or code or cal_en) begin
+        if (vdd < check_level(code, cal_en, 1'b0)) supply_ok = 1'b0;
+        else if (!supply_ok && vdd > check_level(code, cal_en, 1'b1)) supply_ok <= #(CHECK_RECOVERY_NS) 1'b1;
     end
 
     always @(posedge powered) begin

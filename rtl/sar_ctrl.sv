@@ -5,16 +5,15 @@
 // high, so the trial bit is cleared), MSB first, and finally hold the code, raise ready and
 // drop cal_en. A low run seen at two clock edges in a row, rising or falling, puts it back
 // in reset, so a dip of run shorter than half a period is ignored and the trim survives a
-// legal supply step.
-// Before ready, a low run also resets at once, so the trim string sits at mid-scale from
-// power-up and the start-up block's supply check sees the mid-scale loop current.
+// legal supply step. Before ready, a low run also resets at once, so the trim string sits at
+// mid-scale from power-up and the start-up block's supply check sees the mid-scale current.
 // A search that ends at code 0 or 127 has failed (an open or shorted calibration pin), since
 // every corner calibrates well inside the range: ready stays low, the code goes back to
-// mid-scale and cal_en falls, until run falls and a new search starts. So have two searches
-// in a row that a dip of run cut off at a trial of 112 or more, a code that no corner
-// calibrates to: the start-up block's supply check follows the trial code and drops run there
-// at the lowest supply when the pin is shorted, which would otherwise restart the search for
-// ever. Only a low run seen on two samples clears that count.
+// mid-scale and cal_en falls, until run falls or the search is tried again 256 periods
+// later. So have two searches in a row that a dip of run cut off at a trial of 112 or more,
+// a code that no corner calibrates to: the start-up block's supply check follows the trial
+// code and drops run there at the lowest supply when the pin is shorted, which would
+// otherwise restart the search every 90 us. A low run seen at two edges clears that count.
 
 module sar_ctrl (
     input  logic       clk,
@@ -27,6 +26,7 @@ module sar_ctrl (
 
     localparam logic [6:0] MIDSCALE = 7'b1000000;
     localparam int SETTLE_CYCLES = 4;
+    localparam int RETRY_CYCLES  = 256;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -41,6 +41,8 @@ module sar_ctrl (
     logic       run_last;
     state_t     state;
     logic [1:0] settle_count;
+    logic [7:0] retry_count;
+    logic       retry;
     logic [6:0] trial;
     logic [6:0] decided;
     logic [6:0] next_trial;
@@ -64,6 +66,7 @@ module sar_ctrl (
     assign at_end     = (decided == 7'd0) || (decided == 7'd127);
     assign run_low    = !run_sync && !run_last;
     assign low_twice  = (!run_raw_meta && !run_at_rise) || rise_fall_low;
+    assign retry      = (state == FAILED) && (retry_count == 8'(RETRY_CYCLES - 1));
 
     // Only an uncalibrated controller restarts straight from run. Once ready is high the
     // restart goes through the filter, because ready stays out of this reset and falls
@@ -86,12 +89,14 @@ module sar_ctrl (
         if (!restart_n) begin
             state        <= IDLE;
             settle_count <= '0;
+            retry_count  <= '0;
             trial        <= MIDSCALE;
             code         <= MIDSCALE;
             cal_en       <= 1'b1;
         end else if (run_low || low_twice) begin
             state        <= IDLE;
             settle_count <= '0;
+            retry_count  <= '0;
             trial        <= MIDSCALE;
             code         <= MIDSCALE;
             cal_en       <= 1'b1;
@@ -100,8 +105,9 @@ module sar_ctrl (
                 IDLE: begin
                     if (run_sync && run_last) begin
                         if (cut_count == 2'd2) begin
-                            state  <= FAILED;
-                            cal_en <= 1'b0;
+                            state       <= FAILED;
+                            cal_en      <= 1'b0;
+                            retry_count <= '0;
                         end else begin
                             state        <= SETTLE;
                             settle_count <= 2'd1;
@@ -118,12 +124,24 @@ module sar_ctrl (
 
                 SEARCH: begin
                     if (trial[0]) begin
-                        code   <= at_end ? MIDSCALE : decided;
-                        state  <= state_t'(at_end ? FAILED : DONE);
-                        cal_en <= 1'b0;
+                        code        <= at_end ? MIDSCALE : decided;
+                        state       <= state_t'(at_end ? FAILED : DONE);
+                        cal_en      <= 1'b0;
+                        retry_count <= '0;
                     end else begin
                         code  <= next_trial;
                         trial <= trial >> 1;
+                    end
+                end
+
+                // A slow supply ramp can cut searches off at a high trial until the supply
+                // check clears that trial's current, so a failed search is tried again.
+                FAILED: begin
+                    retry_count <= retry_count + 8'd1;
+                    if (retry) begin
+                        state  <= IDLE;
+                        trial  <= MIDSCALE;
+                        cal_en <= 1'b1;
                     end
                 end
 
@@ -140,7 +158,7 @@ module sar_ctrl (
         run_raw      <= run_raw_meta;
         run_raw_last <= run_raw;
         high_trial   <= (state == SEARCH) && !trial[0] && (next_trial >= 7'd112);
-        if ((!run_raw && !run_raw_last) || low_twice) begin
+        if ((!run_raw && !run_raw_last) || low_twice || retry) begin
             cut_count <= 2'd0;
         end else if (high_trial && state == IDLE && cut_count != 2'd2) begin
             cut_count <= cut_count + 2'd1;

@@ -833,7 +833,7 @@ def write(build, out):
     add("![output current against temperature](datasheet_temperature.png)")
     add("")
     add("The current at code 64 is swept over temperature at each corner's process and supply, "
-        "for the model (lines) and the transistors (points). Run: bamboo_bias, bench model, corners "
+        "for the transistors (lines), with the model at the corner's own temperature (squares), since it is fitted there alone. Run: bamboo_bias, bench model, corners "
         f"{', '.join(CORNERS)}, file `temp.csv` in {run_folder_text(build, TOP, 'model')}. "
         f"The points simulate {sentence('model')}.")
     add("")

@@ -110,7 +110,7 @@ set r_half [expr {[dict get $trim r_code1_cal] - [dict get $trim r_code1]}]
 # core current against R_S at the knots, supply sensitivity, supply check
 set knots {8 24 40 56 72 88 104 120}
 set knot_supply 1.98
-set figures {i_supply_low i_supply_mid i_supply_high check_fall check_rise}
+set figures {i_supply_low i_supply_mid i_supply_high check_fall check_rise check_fall_top check_rise_top}
 foreach code $knots {
     lappend figures i_code$code i_high_code$code
 }
@@ -142,11 +142,27 @@ set startup [run_deck benches/startup.sp startup {core_us}]
 set t_start_us [dict get $startup core_us]
 
 # parameters
+proc ohms {values} {
+    lmap value $values {format %.1f $value}
+}
+proc amps {values} {
+    lmap value $values {format %.6g $value}
+}
+set r_zero [ohms $r_zero]
+set r_step [ohms $r_step]
+set r_half [ohms $r_half]
+set knot_r [ohms $knot_r]
+set knot_i [amps $knot_i]
+set compression_n [format %.6g $compression_n]
+set compression_knee [format %.6g $compression_knee]
+set sensitivity [format %.6g $sensitivity]
 set params "corner = $corner\nvdd = $vdd\ntemp = $temperature\nr_zero = $r_zero\nr_step = $r_step\nr_half = $r_half\n"
 append params "knot_code = $knots\nknot_r = $knot_r\nknot_i = $knot_i\nknot_supply = $knot_supply\n"
 append params "compression_n = $compression_n\ncompression_knee = $compression_knee\n"
 append params "s = $sensitivity\nt_start_us = $t_start_us\n"
-append params "check_fall = [dict get $core check_fall]\ncheck_rise = [dict get $core check_rise]\n"
+foreach name {check_fall check_rise check_fall_top check_rise_top} {
+    append params "$name = [dict get $core $name]\n"
+}
 write_file model_params.txt $params
 
 # model's law in Icarus

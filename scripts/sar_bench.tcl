@@ -45,6 +45,7 @@ lappend cases {"run dip during the search" {+case=search_dip}}
 lappend cases {"short run dip after ready" {+case=short_dip}}
 lappend cases {"long run dip after ready" {+case=long_dip}}
 lappend cases {"two searches cut at trial 112, then a long dip" {+case=cut_twice}}
+lappend cases {"supply ramp of 20 ms with the answer above code 112" {+case=slow_ramp}}
 
 set failed {}
 set runs 0
@@ -88,7 +89,7 @@ foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
             } elseif {[regexp {^failures = (\d+)$} $line -> printed]} {
             } elseif {[regexp {\$finish called} $line]} {
                 set finished 1
-            } elseif {![regexp {^(case |ready rose at )} $line] && [string trim $line] ne ""} {
+            } elseif {![regexp {^(case |ready rose at |check trips at the highest trial )} $line] && [string trim $line] ne ""} {
                 close $channel
                 fail "unexpected line on $name: $line"
             }

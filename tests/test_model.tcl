@@ -67,7 +67,7 @@ proc model_params {path args} {
     }
     set values [dict create vdd 1.8 r_zero $model_zero r_step $model_steps r_half 45 knot_r $knot_r \
         knot_i $knot_i knot_supply 1.98 compression_n 0 compression_knee 0 s 0 t_start_us 20 \
-        check_fall 1.45 check_rise 1.5]
+        check_fall 1.45 check_rise 1.5 check_fall_top 1.6 check_rise_top 1.65]
     foreach {name value} $args {
         if {$value eq "drop"} {
             dict unset values $name
@@ -101,6 +101,9 @@ proc model_law {folder args} {
     foreach {all code resistance current} [regexp -all -inline -line {^law (\d+) (\S+) (\S+)$} $output] {
         dict set law $code [list $resistance $current]
     }
+    foreach {all code falling rising} [regexp -all -inline -line {^threshold (\d+) (\S+) (\S+)$} $output] {
+        dict set law threshold$code [list $falling $rising]
+    }
     return $law
 }
 
@@ -112,7 +115,7 @@ check model_power_law_known {
         set expected [expr {10e-6 * ([string_resistance $model_zero $model_steps $code] / 15000.0) ** -2}]
         set worst [expr {max($worst, abs($current / $expected - 1))}]
     }
-    expr {[dict size $law] == 128 && $worst < 1e-6}
+    expr {[dict size $law] == 130 && $worst < 1e-6}
 }
 
 check model_supply_and_headroom_known {
@@ -125,4 +128,13 @@ check model_supply_and_headroom_known {
 
 check model_missing_parameter_fails {
     expr {[catch {model_law missing knot_supply drop}] && [catch {model_law garbled r_zero twenty}]}
+}
+
+# supply check at its two characterised codes, 1.45 and 1.6 V falling, 1.5 and 1.65 V rising
+check model_supply_check_follows_code {
+    set law [model_law thresholds]
+    lassign [dict get $law threshold72] fall72 rise72
+    lassign [dict get $law threshold120] fall120 rise120
+    expr {abs($fall72 - 1.45) < 1e-6 && abs($rise72 - 1.5) < 1e-6
+          && abs($fall120 - 1.6) < 1e-6 && abs($rise120 - 1.65) < 1e-6}
 }

@@ -28,6 +28,8 @@ module sar_bench;
     localparam int CUT_CODE = 118;
     localparam real CUT_DIP_NS = 4000.0;
     localparam real GIVE_UP_NS = 300000.0;
+    localparam real SLOW_RAMP_NS = 20.0e6;
+    localparam real SLOW_END_NS = 30.0e6;
 
     // case
     string case_name = "plain";
@@ -142,18 +144,30 @@ module sar_bench;
     always @(code) if (held) code_moved = 1'b1;
 
     // supply
-    task automatic supply_ramp();
-        for (int step = 1; step <= 100; step++) begin
-            vdd = model.vdd_nominal * step / 100.0;
-            #(RAMP_NS / 100.0);
+    task automatic supply_ramp(input real length_ns, input int steps);
+        for (int step = 1; step <= steps; step++) begin
+            vdd = model.vdd_nominal * step / steps;
+            #(length_ns / steps);
         end
     endtask
 
+    // below the supply check's lowest falling threshold, that of code 0
     task automatic supply_dip(input real length_ns);
-        vdd = model.check_fall - 0.1;
+        vdd = model.check_level(7'd0, 1'b0, 1'b0) - 0.1;
         #(length_ns);
         vdd = model.vdd_nominal;
     endtask
+
+    // highest trial of a search for the model's code, and whether the supply check holds there
+    function automatic logic check_holds_through_search(input int target);
+        int trial_code = 0;
+        int highest = 0;
+        for (int bit_index = 6; bit_index >= 0; bit_index--) begin
+            if ((trial_code | (1 << bit_index)) > highest) highest = trial_code | (1 << bit_index);
+            if ((trial_code | (1 << bit_index)) <= target) trial_code |= 1 << bit_index;
+        end
+        return model.vdd_nominal > model.check_level(7'(highest), 1'b1, 1'b0);
+    endfunction
 
     task automatic wait_until(input real time_ns);
         if (time_ns > $realtime) #(time_ns - $realtime);
@@ -165,6 +179,8 @@ module sar_bench;
 
     int   expected_code;
     logic search_fails;
+    real  end_ns = END_NS;
+    logic search_ends;
 
     initial begin
         void'($value$plusargs("case=%s", case_name));
@@ -175,7 +191,7 @@ module sar_bench;
         #1;
 
         // a resistor that puts the answer high enough for the search to pass trial 112
-        if (case_name == "cut_twice")
+        if (case_name == "cut_twice" || case_name == "slow_ramp")
             r_ohm = 2.0 * threshold / (model.current(7'(CUT_CODE), 1'b1, model.vdd_nominal)
                                        + model.current(7'(CUT_CODE + 1), 1'b1, model.vdd_nominal));
         pin_open = (r_ohm <= 0.0);
@@ -186,7 +202,19 @@ module sar_bench;
                  case_name, expected_code, offset_mv, r_ohm, latch_us);
         if (search_fails) expected_code = 64;
 
-        supply_ramp();
+        // Where the supply check trips at the highest trial of the search even at the full
+        // supply, no search can finish, and only ready is checked. On a slow ramp the check
+        // cuts the high trials off until the supply clears them, and two cuts at 112 or more
+        // end the search until the controller retries.
+        search_ends = search_fails || check_holds_through_search(expected_code);
+        if (!search_ends)
+            $display("check trips at the highest trial even at %.3f V", model.vdd_nominal);
+        if (case_name == "slow_ramp") begin
+            end_ns = SLOW_END_NS;
+            supply_ramp(SLOW_RAMP_NS, 20000);
+        end else begin
+            supply_ramp(RAMP_NS, 100);
+        end
 
         if (case_name == "search_dip") begin
             wait_edge(SEARCH_DIP_EDGE);
@@ -214,10 +242,14 @@ module sar_bench;
             // The supply check drops run briefly when the trial reaches 112 with the pin shorted
             // at 1.62 V. We cut two searches that way, each dip seen by one falling edge, which
             // must not clear the count.
-            repeat (2) begin
-                while ((code >= 7'd112) !== 1'b1 && $realtime < GIVE_UP_NS) #1000;
-                wait_until(last_fall + 2.0 * HALF_PERIOD_NS - CUT_DIP_NS / 2.0);
-                supply_dip(CUT_DIP_NS);
+            // Where the model's own check already cuts trial 112 at the full supply, those
+            // cuts stand in for the bench's.
+            if (search_ends) begin
+                repeat (2) begin
+                    while ((code >= 7'd112) !== 1'b1 && $realtime < GIVE_UP_NS) #1000;
+                    wait_until(last_fall + 2.0 * HALF_PERIOD_NS - CUT_DIP_NS / 2.0);
+                    supply_dip(CUT_DIP_NS);
+                end
             end
             wait_until(GIVE_UP_NS);
             check("gave_up_code", 64, code);
@@ -227,17 +259,26 @@ module sar_bench;
             supply_dip(LONG_DIP_NS);
         end
 
-        wait_until(END_NS);
+        wait_until(end_ns);
 
+        if (!search_ends) begin
+            check("ready_never_high", 0, ready_seen);
+            $display("failures = %0d", failures);
+            $finish;
+        end
         check("code", expected_code, code);
         check("ready", !search_fails, ready);
         check("cal_en", 0, cal_en);
         if (search_fails) check("ready_never_high", 0, ready_seen);
         else if (case_name == "plain" || case_name == "clock_stop_low" || case_name == "clock_stop_high")
             check("ready_edge", READY_EDGE, ready_edge);
-        if (case_name == "short_dip") begin
+        // After a dip, run comes back only where the supply clears the check's rising
+        // threshold at the held code; otherwise the short dip restarts the search like a long one.
+        if (case_name == "short_dip" && model.vdd_nominal > model.check_level(7'(expected_code), 1'b0, 1'b1)) begin
             check("ready_held", 0, ready_fell);
             check("code_held", 0, code_moved);
+        end else if (case_name == "short_dip") begin
+            check("ready_fell", 1, ready_fell);
         end
         $display("failures = %0d", failures);
         $finish;
@@ -245,7 +286,8 @@ module sar_bench;
 
     // a case stuck in a wait still ends, as a failure
     initial begin
-        #(2.0 * END_NS);
+        #2;
+        #(2.0 * end_ns);
         check("finished", 1, 0);
         $display("failures = %0d", failures);
         $finish;

@@ -54,7 +54,7 @@ echo "i_supply_low = $&low"
 echo "i_supply_mid = $&middle"
 echo "i_supply_high = $&high"
 
-* supply check at code 72, falling and rising
+* supply check at codes 72 and 120, falling and rising
 dc vsup 1.98 1.0 -0.005
 let ratio = v(run) / v(vdd)
 meas dc check_fall when ratio=0.5 fall=1
@@ -62,7 +62,19 @@ set fall = "$&check_fall"
 dc vsup 1.0 1.98 0.005
 let ratio = v(run) / v(vdd)
 meas dc check_rise when ratio=0.5 rise=1
+set rise = "$&check_rise"
+alter vcode4 dc = $&vhigh
+alter vcode5 dc = $&vhigh
+dc vsup 1.98 1.0 -0.005
+let ratio = v(run) / v(vdd)
+meas dc check_fall_top when ratio=0.5 fall=1
+set fall_top = "$&check_fall_top"
+dc vsup 1.0 1.98 0.005
+let ratio = v(run) / v(vdd)
+meas dc check_rise_top when ratio=0.5 rise=1
 echo "check_fall = $fall"
-echo "check_rise = $&check_rise"
+echo "check_rise = $rise"
+echo "check_fall_top = $fall_top"
+echo "check_rise_top = $&check_rise_top"
 .endc
 .end

@@ -1,4 +1,5 @@
-// Model's output current at every code, at the corner's supply, after start-up
+// Model's output current at every code, at the corner's supply, after start-up, and its supply
+// check at the codes where it was characterised
 
 `timescale 1ns / 1ps
 
@@ -9,6 +10,7 @@ module model_law_tb;
     logic       cal_en = 1'b0;
     real        iout;
     logic       run;
+    int         check_codes [2] = '{72, 120};
 
     bias_model model (.vdd(vdd), .code(code), .cal_en(cal_en), .iout(iout), .run(run));
 
@@ -20,6 +22,11 @@ module model_law_tb;
             code = trial[6:0];
             #10;
             $display("law %0d %.6e %.6e", trial, model.string_resistance(code, 1'b0), iout);
+        end
+        foreach (check_codes[index]) begin
+            $display("threshold %0d %.6f %.6f", check_codes[index],
+                     model.check_level(7'(check_codes[index]), 1'b0, 1'b0),
+                     model.check_level(7'(check_codes[index]), 1'b0, 1'b1));
         end
         $finish;
     end

@@ -54,20 +54,27 @@ non-inverting pair of inverters in `drivers`, so each keeps the level below.
 
 The SAR samples cmp and steps the trial on the falling edge of clk, and the
 latch decides on the rising edge, so each trial gets half a period to settle.
-ready rises on the 14th falling edge after the first one that samples run high
-(a synchroniser flop, two synchronised high samples, four settling cycles and
-seven decisions). A low run shorter than two clock samples is ignored once
-ready is high, so a legal supply step does not erase the trim. Before ready, a low run restarts the
-search at once and holds the code at 64, so the loop starts from mid-scale.
+ready rises on the 14th falling edge, counting the first one that samples run
+high (a synchroniser flop, two synchronised high samples, four settling cycles
+and seven decisions). run is also sampled on the rising edge of clk. A low run
+seen at two edges in a row, rising then falling or falling then rising, resets
+the controller, while a dip that only one edge sees is ignored once ready is
+high, so a legal supply step does not erase the trim. The flops power up at
+random, and the two edges are what resets them at the fast corners, where run
+rises about 14 us into a 10 us supply ramp. Before ready, a low run restarts
+the search at once and holds the code at 64, so the loop starts from
+mid-scale.
 
 A search that ends at code 0 or 127 has failed, because every corner and
 crossing calibrates between codes 21 and 97. This happens when the calibration
 pin is open or shorted. ready then stays low, the code returns to 64 and cal_en
-falls, so the comparator and ical are off, until run falls and a new search
-starts. Two searches in a row that a dip of run cuts off at a trial of code 112
-or more fail in the same way, because the start-up block's supply check drops
-run there at 1.62 V when the pin is shorted. Only a low run seen on two clock
-samples clears that count.
+falls, so the comparator and ical are off, until run falls or the controller
+tries again 256 clock periods (2.56 ms) later. Two searches in a row that a dip
+of run cuts off at a trial of code 112 or more fail in the same way, because
+the start-up block's supply check drops run there at 1.62 V when the pin is
+shorted. Only a low run seen at two clock edges clears that count. The retry
+is what lets a supply ramp much slower than 1 ms finish: its first searches
+are cut off at the high trials while the supply is still low.
 
 After a failed search the eight outputs carry the untrimmed mid-scale current
 (9.42 uA at tt in the schematic design run `code_sweep`), which can be off by
@@ -95,7 +102,12 @@ signoff labels the rows "on the schematic". The limits are the specification's.
 | loop settling after a 1.62/1.98 V step | 10 us | 1.13 us worst | ss_cold |
 | supply current after calibration, less outputs | 60 uA | 33.6 uA | tt |
 | comparator offset, 30 samples | 2.5 mV sigma | 0.92 mV | tt |
-| model agreement, logic bench, reset test, flow | | not built yet | see signoff/pending |
+| model against transistors at codes 0, 64 and 127 | 1% | 0.81% worst | ss_cold (code 127) |
+| failed checks of the logic bench | 0 | LOGIC_BENCH | 95 runs over the five corners' models |
+| outputs unknown after reset | 0 | LOGIC_RESET | Icarus |
+| setup slack of the routed SAR, slow and fast, 5% derate | 0 ns | FLOW_SETUP | sky130hd |
+| hold slack of the routed SAR | 0 ns | FLOW_HOLD | sky130hd |
+| routing violations of the SAR | 0 | FLOW_DRC | sky130hd |
 
 The calibrated codes are 69, 91, 72, 55 and 31 at tt, ss_cold, ss_hot, ff_cold and
 ff_hot. The same corners on the schematic gave 69, 90, 71, 56 and 32, so the layout moves
@@ -131,6 +143,70 @@ machine, whole circuit on transistors with the four drawn blocks extracted and t
 The final code is 69, the same code that a DC search of the loop finds at tt, and ready rises
 150 us after the start of the supply ramp. The outputs are equal here because this run has no
 mismatch.
+
+## Model and logic
+
+The real-number model `model/bias_model.sv` stands in for the loop in logic
+simulations. It builds the string's resistance from the trim array's fixed part
+and the steps that the set code bits short, plus the half-LSB segment while
+cal_en is high. The core's current against R_S is a power law between eight
+knots (codes 8 to 120 in steps of 16), each segment with its own exponent,
+taken with the supply at 1.98 V. The supply moves the current by S, and at the
+top codes and low supply a soft limit, `I (1 + (I / I_knee)^n)^(-1/n)`, carries
+the compression of the loop's devices leaving saturation. The loop conducts
+t_start after the supply comes up, and run follows the supply check, whose
+falling and rising thresholds rise with the loop current and so with the trial
+code, as the start-up block's do.
+
+The command bench `model` (`scripts/model_bench.tcl`, with its fitting steps in
+`scripts/model_fit.tcl`) finds every parameter at the corner from runs of the
+extracted blocks: the string alone at codes 1, 2, 3, 4, 8, 16, 32 and 96, the
+loop at the knots at both supplies, a supply sweep at code 72, both supply-check
+thresholds at codes 72 and 120, and the start-up bench. It then runs the model in Icarus over all
+128 codes and compares it with fresh runs of the loop at codes 0, 64 and 127,
+which are never fitting points. `make model-params` copies each corner's
+parameters into `model/params/`, where the logic bench and the records read them.
+
+Model against the transistors at the codes it is checked at, in percent, from the model
+bench in `signoff run signoff/bamboo_bias.toml` (transistors with the four drawn blocks
+extracted):
+
+| corner | code 0 | code 64 | code 127 | untrimmed current at code 64 (model) | S | t_start |
+|---|---|---|---|---|---|---|
+| tt | -0.17 | 0.09 | 0.33 | 9.41 uA | 0.0086 | 16.8 us |
+| ss_cold | -0.14 | 0.12 | -0.81 | 6.93 uA | 0.0089 | 21.3 us |
+| ss_hot | -0.23 | 0.15 | -0.02 | 8.98 uA | 0.0082 | 19.2 us |
+| ff_cold | -0.15 | 0.07 | -0.08 | 11.19 uA | 0.0093 | 14.4 us |
+| ff_hot | -0.23 | 0.07 | 0.28 | 15.27 uA | 0.0137 | 14.0 us |
+
+The soft limit is fitted only at ss_cold and ss_hot, where the supply is 1.62 V. At ss_cold
+the model is 0.81% low at code 127, where both the extended top segment and the fitted limit
+take off too much (about 0.3% and 0.5%, against a scratch run of the loop at 1.98 V).
+
+The logic has three checks of its own. `scripts/sar_bench.tcl` runs the SAR RTL
+around the model in Icarus with a comparator model and the pin's resistor and
+pad, over the five corners' parameter files, comparator offsets of ±7.5 mV
+(3 sigma of the specification's bound), ±1% of resistor, an open and a shorted
+pin, a slow latch, a clock that stops mid-search, dips of run during the search
+and after ready, two searches cut off at code 112, and a 20 ms supply ramp. It expects the code that
+the model gives, found without the SAR's algorithm. `scripts/sar_reset.tcl`
+starts the RTL in Icarus with every flop unknown and counts the outputs still
+unknown after run has been low for two falling edges. `scripts/flow.tcl` takes
+the SAR through the stock OpenROAD flow for sky130hd, with slow and fast
+Liberty, a 5% derate and the asynchronous restart timed as recovery and
+removal. Records too long for CI, the trim law over every code and a
+calibration yield of 10,000 draws a corner, come from the model and are in
+`doc/model_records.rst`.
+
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a
+copy, must each make their row fail:
+
+| patch | slip | what must fail |
+|---|---|---|
+| `inverted_code_msb` | code6's driver takes its output stage from the logic input, so code6 reaches the string inverted | `calibrated_typical` |
+| `startup_nc_on_ng` | the start-up block's nc pin is wired to ng in the loop, so the loop never starts | `core_startup`, the model's start-up time |
+| `sar_cmp_sense` | the SAR reads cmp the wrong way round | `logic_bench` |
+| `n2_unit_source_on_vss` | one N2 unit's source strap lands on vss instead of rs in the layout | LVS of bias_core |
 
 ## Layout
 
@@ -172,12 +248,22 @@ Two commands do all the set-up work:
 | command | what it does |
 |---|---|
 | `make calibrate` | builds the leaf netlists, the layouts and the SAR library, runs the whole circuit calibrating at tt, and prints the eight currents, the code, the time to ready, the error and the supply current |
-| `make test` | builds everything, runs the unit tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/` |
+| `make test` | builds everything, runs the unit tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/`, and writes the datasheet |
 
-`.ci/run` installs the Debian packages the build uses and calls `make test`.
+`.ci/run` installs the Debian packages the build uses and calls `make test`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off in `build/signoff` |
+| `make model-params` | runs the model bench at the five corners and copies the parameters into `model/params/` |
+| `make records` | the model's trim law and calibration yield at every corner, recorded in `doc/model_records.rst` |
+| `make sar-reset`, `make flow` | the reset test and the OpenROAD flow outside signoff, in `build/logic` and `build/flow` |
+| `make layout`, `make plots` | the drawn blocks' GDS in `build/layout`, and their plots in `doc/` |
 
 The project needs ngspice 45 with its `vlnggen` script, xschem, Verilator, Magic with the
-kit's set-up, and `signoff`, the sign-off command, all of which the machine image provides. `signoff`
+kit's set-up, OpenROAD and Yosys with the OpenROAD flow in `$FLOW_HOME`, and `signoff`, the
+sign-off command, all of which the machine image provides. Icarus Verilog and matplotlib
+(for `/usr/bin/python3`) come from Debian's iverilog and python3-matplotlib. `signoff`
 judges every row of the specification over corners and mismatch. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which is the list of open items.
@@ -190,8 +276,10 @@ failed is listed in `signoff/pending`, which is the list of open items.
 | `spice/` | hand-written levels above the leaves: `bias_loop.spice` and the top level `bamboo_bias.spice` |
 | `layout/` | the Magic script that draws the four analog blocks of the loop |
 | `rtl/` | the SAR controller and its d_cosim wrapper |
-| `benches/` | the sign-off benches, with shared fixtures in `benches/include/` and design runs in `benches/design/` |
-| `scripts/` | the supply-sensitivity measurement and the schematic generators |
+| `model/` | the real-number model of the loop and its parameter files, one a corner |
+| `flow/` | the SAR's settings and constraints for the OpenROAD flow |
+| `benches/` | the sign-off benches, with shared fixtures in `benches/include/`, the model bench's decks in `benches/model/`, the logic benches in `benches/logic/` and design runs in `benches/design/` |
+| `scripts/` | the supply-sensitivity measurement, the model bench, the logic benches' and flow's commands, the model records, the datasheet writer and the schematic generators |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review, the design failures met, the layout plots and `layout_png.py`, which draws them with KLayout |
+| `doc/` | the datasheet and its plots, the design review, the design failures met, the model records, the layout plots and `layout_png.py`, which draws them with KLayout |
