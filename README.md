@@ -103,11 +103,11 @@ signoff labels the rows "on the schematic". The limits are the specification's.
 | supply current after calibration, less outputs | 60 uA | 33.6 uA | tt |
 | comparator offset, 30 samples | 2.5 mV sigma | 0.92 mV | tt |
 | model against transistors at codes 0, 64 and 127 | 1% | 0.81% worst | ss_cold (code 127) |
-| failed checks of the logic bench | 0 | LOGIC_BENCH | 95 runs over the five corners' models |
-| outputs unknown after reset | 0 | LOGIC_RESET | Icarus |
-| setup slack of the routed SAR, slow and fast, 5% derate | 0 ns | FLOW_SETUP | sky130hd |
-| hold slack of the routed SAR | 0 ns | FLOW_HOLD | sky130hd |
-| routing violations of the SAR | 0 | FLOW_DRC | sky130hd |
+| failed checks of the logic bench | 0 | 0 | 95 runs over the five corners' models |
+| outputs unknown after reset | 0 | 0 | Icarus |
+| setup slack of the routed SAR, slow and fast, 5% derate | 0 ns | 97.3 ns | sky130hd, slow Liberty |
+| hold slack of the routed SAR | 0 ns | 0.103 ns | sky130hd, fast Liberty |
+| routing violations of the SAR | 0 | 0 | sky130hd, detailed routing |
 
 The calibrated codes are 69, 91, 72, 55 and 31 at tt, ss_cold, ss_hot, ff_cold and
 ff_hot. The same corners on the schematic gave 69, 90, 71, 56 and 32, so the layout moves

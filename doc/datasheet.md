@@ -1,0 +1,231 @@
+scripts/datasheet.py wrote this datasheet from the sign-off runs named in it, so it is regenerated rather than edited.
+
+# bamboo-bias datasheet
+
+bamboo-bias is a 10 uA constant-gm bias generator in SKY130, delivered as hard IP. A beta multiplier sets a current whose gm is 1/R_S, where R_S is a string of res_high_po units that a 7-bit trim code shortens, so a higher code gives more current. Eight cascoded PMOS outputs carry the current to the amplifier channels.
+
+The current is trimmed once at every power-up. A ninth copy is steered into the off-chip 50 kohm resistor on rext, and a comparator weighs its drop against the 0.5 V on vref. A SAR controller clocked by clk starts from code 64, decides one bit per clock period and so finds the code at which the two agree. It then raises ready, holds the code and switches the comparator and the calibration copy off. In the calibrate run at tt the search ended at code 69 with ready 150 us after the start of the supply ramp, and the worst output was 0.305% from 10 uA.
+
+A search that ends at code 0 or 127 has failed, which happens when the rext pin is open or shorted. ready then stays low, the code returns to 64 and the comparator and the calibration copy are switched off, until the start-up block drops run and a new search starts. The chip should treat ready still low after the search time as a board fault.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 1.62 V to 1.98 V |
+| vss | supply | ground |
+| clk | input | 100 kHz calibration clock |
+| vref | input | 0.5 V reference for the calibration comparator |
+| rext | output | calibration copy of the current, into an off-chip 50 kohm precision resistor (10 pF of pad allowed) |
+| iout0 to iout7 | output | 10 uA each, sourced into 0 V to 0.9 V |
+| code0 to code6 | output | trim code, code6 the most significant bit. A higher code gives more current |
+| ready | output | high once the search has ended and the code is held. Low during calibration and after a failed search |
+
+## Runs
+
+Every figure comes from the sign-off build in `build/signoff`. A figure's run folder is `build/signoff/CONFIGURATION/spec/BENCH/CORNER`, with `_sample_N` after the corner for a mismatch sample.
+
+| configuration | verdict | signoff |
+|---|---|---|
+| `bamboo_bias` | SIGNOFF PASS | 1.6c |
+| `bias_core` | SIGNOFF PASS | 1.6c |
+| `startup` | SIGNOFF PASS | 1.6c |
+| `trim_array` | SIGNOFF PASS | 1.6c |
+| `mirror_bank` | SIGNOFF PASS | 1.6c |
+
+## Specification
+
+The rows below are those of the locked limits and of the project's own configuration. Limit, worst figure, where it occurred and status are copied from signoff's table in `spec/table.md` of each configuration, and the margin is the distance from the worst figure to the limit. signoff words the status of bamboo_bias rows as "met on the schematic" because that configuration is of the models kind, even where its benches ran the drawn blocks from their extracted layout. The source column gives the view that each bench simulated, as the `cells.spice` of its run folders records it. "extracted and schematic" means that the drawn blocks ran from their extracted layout and the rest from the schematic, as listed under Views.
+
+### Whole circuit (`bamboo_bias`)
+
+| row | limit | worst | where | margin | status | source |
+|---|---|---|---|---|---|---|
+| `calibrated_typical` | at most 4 | 0.3054 % | tt | 3.695 % | met on the schematic | extracted and schematic, `calibrate` |
+| `calibrated` | at most 4 | 0.7668 % | ff_hot | 3.233 % | met on the schematic | extracted and schematic, `calibrate` |
+| `calibrated_mismatch` | at most 4 | 1.502 % | tt sample 17 | 2.498 % | met on the schematic | extracted and schematic, `calibrate` |
+| `calibrated_stretch` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic (stretch) | extracted and schematic, `calibrate` |
+| `supply_sensitivity` | at most 0.06 | 0.01259 | ss_cold | 0.04741 | met on the schematic | extracted and schematic, `supply` |
+| `copy_mismatch` | at most 1 | 0.4816 % | tt sample 12 | 0.5184 % | met on the schematic | extracted and schematic, `mirror` |
+| `output_compliance` | at most 1 | 0.03723 % | ss_cold | 0.9628 % | met on the schematic | extracted and schematic, `compliance` |
+| `ready_time` | at most 300 | 160 us | ss_cold | 140 us | met on the schematic | extracted and schematic, `calibrate` |
+| `core_startup` | at most 50 | 21.28 us | ss_cold | 28.72 us | met on the schematic | extracted and schematic, `startup` |
+| `loop_stability` | at most 10 | 1.125 us | ss_cold | 8.875 us | met on the schematic | extracted and schematic, `stability` |
+| `supply_current` | at most 60 | 33.59 uA | tt | 26.41 uA | met on the schematic | extracted and schematic, `calibrate` |
+| `model_agreement` | at most 1 | 0.808 % | ss_cold | 0.192 % | met on the schematic | model against extracted and schematic, `model` |
+| `comparator_offset` | at most 2.5 | 0.9179 mV | tt, sigma of 30 samples | 1.582 mV | met on the schematic | schematic, `comparator` |
+| `logic_bench` | at most 0 | 0 | tt | 0 | met | RTL around the model, `sar_bench` |
+| `logic_reset` | at most 0 | 0 | tt | 0 | met | RTL in Icarus, `sar_reset` |
+| `flow_setup_slack` | at least 0 | 97.29 ns | tt | 97.29 ns | met | routed logic, `flow` |
+| `flow_hold_slack` | at least 0 | 0.103 ns | tt | 0.103 ns | met | routed logic, `flow` |
+| `flow_route_drc` | at most 0 | 0 | tt | 0 | met | routed logic, `flow` |
+| `trim_inside_range` | at least 0 | 27 | ff_hot | 27 | met on the schematic | extracted and schematic, `supply` |
+| `trim_held_through_supply_step` | at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `calibrate` |
+| `ready_low_on_stalled_supply` | at most 0.7 | 36.5 uV | ff_hot | 0.7 V | met on the schematic | extracted and schematic, `stalled_ramp` |
+| `core_loop_gain` | at most -3 | -3.132 dB | ss_hot | 0.1318 dB | met on the schematic | extracted and schematic, `loop_gain` |
+| `core_loop_phase_margin` | at least 60 | 180 deg | tt | 120 deg | met on the schematic | extracted and schematic, `loop_gain` |
+| `bias_loop_phase_margin` | at least 60 | 85.45 deg | ff_cold | 25.45 deg | met on the schematic | extracted and schematic, `loop_gain` |
+| `failed_search_open_ready` | at most 0.5 | 83.1 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_open` |
+| `failed_search_open_code` | at least 64, at most 64 | 64 | tt | 0 | met on the schematic | extracted and schematic, `pin_open` |
+| `failed_search_open_cal_en` | at most 0.5 | 82.8 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_open` |
+| `failed_search_shorted_ready` | at most 0.5 | 83.1 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_shorted` |
+| `failed_search_shorted_code` | at least 64, at most 64 | 64 | tt | 0 | met on the schematic | extracted and schematic, `pin_shorted` |
+| `failed_search_shorted_cal_en` | at most 0.5 | 82.8 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_shorted` |
+| `startup_from_partial_state` | at most 50 | 2.021 us | ss_cold vdd=1.98 | 47.98 us | met | extracted, `startup_partial` |
+| `startup_from_partial_state_run_edges` | at least 1, at most 1 | 1 | ss_cold vdd=1.98 | 0 | met | extracted, `startup_partial` |
+
+### Blocks alone
+
+Each drawn block also has a row of its own, run with only that block extracted and the other blocks from their schematics.
+
+| configuration | row | limit | worst | where | margin | status | source |
+|---|---|---|---|---|---|---|---|
+| `bias_core` | `supply_sensitivity` | at most 0.06 | 0.01293 | ss_cold | 0.04707 | met | extracted and schematic, `supply` |
+| `startup` | `core_startup` | at most 50 | 20.61 us | ss_cold | 29.39 us | met | extracted and schematic, `startup` |
+| `trim_array` | `supply_sensitivity` | at most 0.06 | 0.01135 | ss_cold | 0.04865 | met | extracted and schematic, `supply` |
+| `mirror_bank` | `output_compliance` | at most 1 | 0.03984 % | ss_cold | 0.9602 % | met | extracted and schematic, `compliance` |
+
+### Meaning of the rows
+
+| row | measures |
+|---|---|
+| `calibrated_typical` | worst calibrated output's distance from 10 uA, whole circuit with logic on transistors |
+| `calibrated` | worst calibrated output's distance from 10 uA at every corner, whole circuit with logic on transistors |
+| `calibrated_mismatch` | the same with fixed-seed mismatch; every sample must hold |
+| `calibrated_stretch` | stretch goal at every corner without mismatch |
+| `supply_sensitivity` | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code (extracted) |
+| `copy_mismatch` | standard deviation among the eight outputs over their mean, every sample (extracted) |
+| `output_compliance` | largest move of an output as its node swings from 0 V to 0.9 V (extracted) |
+| `ready_time` | from the start of a 10 us supply ramp to ready, whole circuit on transistors |
+| `core_startup` | from the start of a 10 us supply ramp until the loop carries 90% of its final current |
+| `loop_stability` | settling of every output to 0.5% of its final value after a 1.62 V to 1.98 V supply step and back, 1 us edges |
+| `supply_current` | supply current after calibration, less the eight delivered outputs (transistors) |
+| `model_agreement` | model against transistors at trim codes 0, 64 and 127, without mismatch |
+| `comparator_offset` | input-referred offset of the calibration comparator |
+| `logic_bench` | failed checks of the self-checking SAR bench |
+| `logic_reset` | outputs still unknown after reset |
+| `flow_setup_slack` | worst setup slack of the routed logic over the slow and fast corners |
+| `flow_hold_slack` | worst hold slack of the routed logic over the slow and fast corners |
+| `flow_route_drc` | violations left after detailed routing of the logic |
+| `trim_inside_range` | codes between the corner's trim code and the ends of the usable range 4 to 123 |
+| `trim_held_through_supply_step` | ready falls during the legal supply step 1.98 V to 1.62 V in 1 us after calibration (0 or 1) |
+| `ready_low_on_stalled_supply` | highest level of ready while the supply ramps to 1.4 V in 10 us and stays there for 390 us (half of 1.4 V at most) |
+| `core_loop_gain` | peak magnitude of the core's positive-feedback loop, opened at the gate of P1, over 10 Hz to 10 GHz |
+| `core_loop_phase_margin` | phase margin of the core's loop at any 0 dB crossing (180 where it never reaches 0 dB) |
+| `bias_loop_phase_margin` | phase margin of the bias branch's loop, opened at the nc diode, at any 0 dB crossing |
+| `failed_search_open_ready` | highest level of ready with the calibration pin open, where the search ends at code 0 and fails |
+| `failed_search_open_code` | code held after the failed search with the calibration pin open |
+| `failed_search_open_cal_en` | cal_en after the failed search with the pin open, so the comparator and ical are off |
+| `failed_search_shorted_ready` | highest level of ready with the calibration pin shorted to ground through 10 ohm, where the search ends at code 127 and fails |
+| `failed_search_shorted_code` | code held after the failed search with the calibration pin shorted |
+| `failed_search_shorted_cal_en` | cal_en after the failed search with the pin shorted, so the comparator and ical are off |
+| `startup_from_partial_state` | from the release of pc and ng at the supply's final value until every output stays within 10% of its final current |
+| `startup_from_partial_state_run_edges` | rising edges of run during that start-up |
+| `supply_sensitivity` (`bias_core`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the core drawn and extracted |
+| `core_startup` (`startup`) | from the start of a 10 us supply ramp until the loop carries 90% of its final current, with the start-up block drawn and extracted |
+| `supply_sensitivity` (`trim_array`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the trim array drawn and extracted |
+| `output_compliance` (`mirror_bank`) | largest move of an output as its node swings from 0 V to 0.9 V, with the output mirror bank drawn and extracted |
+
+### Views
+
+| configuration | bench | runs | extracted | schematic |
+|---|---|---|---|---|
+| `bamboo_bias` | `calibrate` | 25 | bias_core, startup, trim_array, mirror_bank | cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `comparator` | 30 |  | drivers, cmp_preamp, cmp_latch |
+| `bamboo_bias` | `compliance` | 1 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `loop_gain` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `mirror` | 30 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `model` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `pin_open` | 5 | bias_core, startup, trim_array, mirror_bank | cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `pin_shorted` | 5 | bias_core, startup, trim_array, mirror_bank | cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `stability` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `stalled_ramp` | 5 | bias_core, startup, trim_array, mirror_bank | cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `startup` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `startup_partial` | 1 | bias_core, startup, trim_array, mirror_bank |  |
+| `bamboo_bias` | `supply` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bias_core` | `supply` | 3 | bias_core | startup, trim_array, mirror_bank, drivers |
+| `mirror_bank` | `compliance` | 1 | mirror_bank | bias_core, startup, trim_array, drivers |
+| `startup` | `startup` | 3 | startup | bias_core, trim_array, mirror_bank, drivers |
+| `trim_array` | `supply` | 3 | trim_array | bias_core, startup, mirror_bank, drivers |
+
+## Trim law
+
+![output current against code](datasheet_code.png)
+
+The lines are the real-number model's law at the five corners and the points are the transistor circuit at the same corner, filled where the model was fitted (its knots, codes 8 to 120 in steps of 16) and open where it is checked (codes 0, 64 and 127). Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, files `law.csv` and `checks.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
+
+Error of the model against the transistors in percent, from `checks.csv` of the same runs:
+
+| corner | code 0 | code 64 | code 127 |
+|---|---|---|---|
+| tt | -0.17 | 0.09 | 0.33 |
+| ss_cold | -0.14 | 0.12 | -0.81 |
+| ss_hot | -0.23 | 0.15 | -0.02 |
+| ff_cold | -0.15 | 0.07 | -0.08 |
+| ff_hot | -0.23 | 0.07 | 0.28 |
+
+Parameters of the model at each corner (`model_params.txt` in the same folders):
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| vdd | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
+| temp | 27 | 0 | 85 | 0 | 85 |
+| r_zero | 20983.1 | 23496.4 | 24431.3 | 17830.3 | 18536.9 |
+| r_step | 86.5 180.3 368.3 744.6 1497.2 3002.6 6013.6 | 96.4 201.3 411.8 833.2 1676.1 3362.0 6734.1 | 98.5 207.5 426.3 864.4 1740.8 3493.7 7000.1 | 74.9 154.6 314.4 634.2 1273.7 2552.9 5111.2 | 74.4 157.0 323.0 655.3 1320.1 2649.8 5309.2 |
+| r_half | 42.4 | 47.2 | 48.1 | 36.9 | 36.3 |
+| knot_code | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 |
+| knot_r | 20238.5 18741.3 17235.9 15738.7 14224.9 12727.7 11222.3 9725.1 | 22663.2 20987.1 19301.2 17625.1 15929.1 14253.0 12567.1 10891.0 | 23566.9 21826.1 20073.2 18332.4 16566.8 14826.0 13073.1 11332.3 | 17196.1 15922.4 14643.2 13369.5 12084.9 10811.2 9532.0 8258.3 | 17881.6 16561.5 15231.8 13911.7 12572.4 11252.3 9922.6 8602.5 |
+| knot_i | 5.20701e-06 6.01126e-06 7.06886e-06 8.48527e-06 1.04738e-05 1.33076e-05 1.75608e-05 2.4171e-05 | 3.98065e-06 4.55682e-06 5.30462e-06 6.29374e-06 7.66384e-06 9.60002e-06 1.24917e-05 1.69916e-05 | 4.92788e-06 5.68752e-06 6.69705e-06 8.06962e-06 1.00407e-05 1.2925e-05 1.73791e-05 2.44524e-05 | 6.15418e-06 7.1248e-06 8.39556e-06 1.00877e-05 1.24371e-05 1.57492e-05 2.0655e-05 2.8212e-05 | 7.85863e-06 9.22361e-06 1.10657e-05 1.35812e-05 1.71885e-05 2.23419e-05 3.00826e-05 4.19368e-05 |
+| knot_supply | 1.98 | 1.98 | 1.98 | 1.98 | 1.98 |
+| compression_n | 0 | 7.2884 | 5.15556 | 0 | 0 |
+| compression_knee | 0 | 2.45897e-05 | 3.45089e-05 | 0 | 0 |
+| s | 0.00855101 | 0.00885341 | 0.00822221 | 0.00925285 | 0.0136814 |
+| t_start_us | 16.776 | 21.2889 | 19.1819 | 14.4494 | 14.0201 |
+| check_fall | 1.4825 | 1.5025 | 1.3975 | 1.4825 | 1.3925 |
+| check_rise | 1.6025 | 1.6125 | 1.4925 | 1.6125 | 1.4975 |
+| check_fall_top | 1.6125 | 1.6725 | 1.4975 | 1.6625 | 1.4725 |
+| check_rise_top | 1.7075 | 1.7575 | 1.6175 | 1.7525 | 1.6175 |
+
+## Supply
+
+![output current against supply](datasheet_supply.png)
+
+The supply bench finds each corner's trim code with a DC search and then sweeps the supply from 1.62 V to 1.98 V with the code held. The curves are the mean of the eight outputs at that code. Run: bamboo_bias, bench supply, corners tt (code 69), ss_cold (code 91), ss_hot (code 72), ff_cold (code 55), ff_hot (code 31), files `supply_codeN.txt` in `build/signoff/bamboo_bias/spec/supply/CORNER`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
+
+## Temperature
+
+![output current against temperature](datasheet_temperature.png)
+
+The current at code 64 is swept over temperature at each corner's process and supply, for the transistors (lines), with the model at the corner's own temperature (squares), since it is fitted there alone. Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, file `temp.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
+
+## Calibration
+
+![calibration at tt](datasheet_calibration.png)
+
+The supply ramps to 1.8 V in 10 us. Once run is up the SAR tries one bit a clock period, and cmp is high while rext is above vref, that is, while the current is too high. After ready the bench steps the supply to 1.98 V, to 1.62 V in 1 us and back, and the code must hold. The bottom panel shows cmp, cal_en and ready scaled to the supply. Run: bamboo_bias, bench calibrate, corner tt, file `calibrate_wave.txt` in `build/signoff/bamboo_bias/spec/calibrate/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and cmp_preamp, cmp_latch, drivers from the schematic, with the SAR in d_cosim.
+
+## Start-up
+
+![start-up at tt](datasheet_startup.png)
+
+The loop starts from the zero state on a 10 us supply ramp with code 64 held. At tt the slowest output reached 90% of its final current after 16.78 us, and run rose once. Run: bamboo_bias, bench startup, corner tt, file `startup_wave.txt` in `build/signoff/bamboo_bias/spec/startup/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
+
+## Layout
+
+The four blocks of the loop are drawn by `layout/draw.tcl`. The comparator, the drivers and the SAR are not drawn, and neither is the routing between the blocks. Area, DRC and LVS are from `report.json` of each block's configuration. The pictures are drawn from `build/layout/BLOCK.gds` by `doc/layout_png.py` (`make plots`).
+
+| block | area (um²) | DRC | LVS |
+|---|---|---|---|
+| bias_core | 4,804 | pass, no violation | pass, 13 devices and 9 ports match |
+| startup | 2,362 | pass, no violation | pass, 51 devices and 6 ports match |
+| trim_array | 4,473 | pass, no violation | pass, 67 devices and 11 ports match |
+| mirror_bank | 10,684 | pass, no violation | pass, 20 devices and 14 ports match |
+
+![bias_core](layout_bias_core.png)
+
+![startup](layout_startup.png)
+
+![trim_array](layout_trim_array.png)
+
+![mirror_bank](layout_mirror_bank.png)
