@@ -175,7 +175,7 @@ if {[catch {exec vvp -n model_law.vvp 2>@1} output]} {
 }
 set law [dict create]
 set rows "code,r_ohm,i_model_ua\n"
-foreach {all code resistance current} [regexp -all -inline -line {^law (\d+) (\S+) (\S+)$} $output] {
+foreach {all code resistance current} [regexp -all -inline -line {^law (\d+) (\S+) (\S+) \S+$} $output] {
     dict set law $code $current
     append rows [format "%d,%.1f,%.5f\n" $code $resistance [expr {$current * 1e6}]]
 }

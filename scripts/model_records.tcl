@@ -30,11 +30,11 @@ proc write_file {path text} {
     close $channel
 }
 
-# one Icarus run; every line must be a figure, a law row or the closing $finish
-proc run_bench {module corner path args} {
+# one Icarus run; every line must be a figure, a law or threshold row or the closing $finish
+proc run_bench {module source corner path args} {
     global root work
     set image [file join $work ${module}_$corner.vvp]
-    set sources [list [file join $root model bias_model.sv] [file join $root benches logic $module.sv]]
+    set sources [list [file join $root model bias_model.sv] [file join $root {*}$source]]
     file delete -force $image
     if {[catch {exec iverilog -g2012 -s $module "-DMODEL_PARAMS=\"$path\"" -o $image {*}$sources 2>@1} message]} {
         fail "iverilog failed on $module at $corner: $message"
@@ -47,7 +47,7 @@ proc run_bench {module corner path args} {
     foreach line [split $output \n] {
         if {[regexp {\$finish called} $line]} {
             set finished 1
-        } elseif {![regexp {^(law \d+ \S+ \S+|\w+ = \S+)$} $line]} {
+        } elseif {![regexp {^(law \d+ \S+ \S+ \S+|threshold \d+ \S+ \S+|\w+ = \S+)$} $line]} {
             fail "unexpected line from $module at $corner: $line"
         }
     }
@@ -74,16 +74,16 @@ foreach corner $corners {
     }
 
     # trim law
-    set output [run_bench trim_law $corner $path]
+    set output [run_bench model_law_tb {benches model model_law_tb.sv} $corner $path]
     set out {}
     set cal {}
     set csv "code,iout_ua,ical_ua,step_pct\n"
-    foreach {all code current calibration} [regexp -all -inline -line {^law (\d+) (\S+) (\S+)$} $output] {
+    foreach {all code current calibration} [regexp -all -inline -line {^law (\d+) \S+ (\S+) (\S+)$} $output] {
         lappend out $current
         lappend cal $calibration
     }
     if {[llength $out] != 128} {
-        fail "trim_law printed [llength $out] codes at $corner, not 128"
+        fail "model_law_tb printed [llength $out] codes at $corner, not 128"
     }
     set steps {}
     set monotonic yes
@@ -123,7 +123,7 @@ foreach corner $corners {
         [percent $region] "$below / $above" $monotonic]
 
     # yield
-    set output [run_bench model_yield $corner $path +draws=$draws +seed=$seed]
+    set output [run_bench model_yield {benches logic model_yield.sv} $corner $path +draws=$draws +seed=$seed]
     set figures [dict create]
     foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
         dict set figures $key $value

@@ -98,7 +98,7 @@ proc model_law {folder args} {
         error "vvp: [string range $output end-300 end]"
     }
     set law [dict create]
-    foreach {all code resistance current} [regexp -all -inline -line {^law (\d+) (\S+) (\S+)$} $output] {
+    foreach {all code resistance current} [regexp -all -inline -line {^law (\d+) (\S+) (\S+) \S+$} $output] {
         dict set law $code [list $resistance $current]
     }
     foreach {all code falling rising} [regexp -all -inline -line {^threshold (\d+) (\S+) (\S+)$} $output] {

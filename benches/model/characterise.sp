@@ -18,24 +18,12 @@ foreach code 8 24 40 56 72 88 104 120
     let k = k + 1
   end
   op
-  let total = 0
-  let k = 0
-  repeat 8
-    let total = total + abs(i(vm$&k))
-    let k = k + 1
-  end
-  let average = total / 8
+  let average = (abs(i(vm0)) + abs(i(vm1)) + abs(i(vm2)) + abs(i(vm3)) + abs(i(vm4)) + abs(i(vm5)) + abs(i(vm6)) + abs(i(vm7))) / 8
   echo "i_code$code = $&average"
   if vhigh < 1.979
     alter vsup dc = 1.98
     op
-    let total = 0
-    let k = 0
-    repeat 8
-      let total = total + abs(i(vm$&k))
-      let k = k + 1
-    end
-    let average = total / 8
+    let average = (abs(i(vm0)) + abs(i(vm1)) + abs(i(vm2)) + abs(i(vm3)) + abs(i(vm4)) + abs(i(vm5)) + abs(i(vm6)) + abs(i(vm7))) / 8
     alter vsup dc = $&vhigh
   end
   echo "i_high_code$code = $&average"

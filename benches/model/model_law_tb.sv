@@ -1,7 +1,13 @@
-// Model's output current at every code, at the corner's supply, after start-up, and its supply
-// check at the codes where it was characterised
+// Model's output and calibration currents at every code, at the corner's supply, after start-up,
+// and its supply check at the codes where it was characterised
 
 `timescale 1ns / 1ps
+
+// Icarus 13 will not pass one string parameter on to another, so a parameter file other than
+// the one in the working folder comes in as a macro from the command line.
+`ifndef MODEL_PARAMS
+`define MODEL_PARAMS "model_params.txt"
+`endif
 
 module model_law_tb;
 
@@ -12,7 +18,7 @@ module model_law_tb;
     logic       run;
     int         check_codes [2] = '{72, 120};
 
-    bias_model model (.vdd(vdd), .code(code), .cal_en(cal_en), .iout(iout), .run(run));
+    bias_model #(.PARAMS(`MODEL_PARAMS)) model (.vdd(vdd), .code(code), .cal_en(cal_en), .iout(iout), .run(run));
 
     initial begin
         #1 vdd = model.vdd_nominal;
@@ -21,7 +27,8 @@ module model_law_tb;
         for (int trial = 0; trial < 128; trial++) begin
             code = trial[6:0];
             #10;
-            $display("law %0d %.6e %.6e", trial, model.string_resistance(code, 1'b0), iout);
+            $display("law %0d %.6e %.6e %.6e", trial, model.string_resistance(code, 1'b0), iout,
+                     model.current(code, 1'b1, model.vdd_nominal));
         end
         foreach (check_codes[index]) begin
             $display("threshold %0d %.6f %.6f", check_codes[index],
