@@ -100,6 +100,7 @@ model-params: all
 	@mkdir -p model/params
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/bamboo_bias.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	  test -s build/model/$$corner/spec/model/$$corner/model_params.txt || { echo "no model parameters at $$corner" >&2; exit 1; }; \
 	  { echo "# $$corner: written by make model-params from the model bench (scripts/model_bench.tcl) on the loop with its drawn blocks extracted"; \
 	    cat build/model/$$corner/spec/model/$$corner/model_params.txt; } > model/params/$$corner.txt; \
 	done
