@@ -152,7 +152,7 @@ ng) failed the calibrate bench at tt and ff_cold in two run folders, ending at
 code 67 with ready low, while identical decks in other folders passed with
 code 69. That version was dropped and the final block adds nothing on ng. The
 cause was not found, so some decision of the search may sit close to a
-knife edge. It stands in signoff/pending.
+knife edge. Finding 17 of the design review records the runs that closed it.
 
 Creep of the partial-state start-up
 -----------------------------------

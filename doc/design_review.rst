@@ -37,7 +37,8 @@ First review
        device 55 mV (N3, ss_cold). Design run ``cmp_headroom``: preamp tail
        0.12 V, input pair 0.34 V at ss_cold. Sign-off compliance at ss_cold
        0.038%, supply bench S at most 0.0125. At code 127 several devices leave
-       saturation (listed in signoff/pending, no corner calibrates above 97).
+       saturation. No corner calibrates above 97, and the model carries that
+       compression (finding 20).
    * - 2
      - An inverting driver on a code bit reverses the trim law, and the code
        ends at 127 with ready high.
@@ -58,8 +59,9 @@ First review
        The SAR samples cmp and moves the trial on the falling edge.
      - Sign-off ``comparator``: delay from the rising edge 1.6 ns at ss_cold,
        under 2 ns at every corner and crossing. The final codes of finding 2
-       equal the DC codes. A SAR-bench case with the latch's real delay waits
-       for the SAR bench (signoff/pending).
+       equal the DC codes. The logic bench ``sar_bench`` gives its comparator
+       the sign-off latch delay (0.0013 us) in every case and adds a 4 us
+       latch: 0 failures at every corner.
    * - 4
      - A detector on pg, the node the injector drives, stops the injector early
        and lets run pulse, resetting the SAR.
@@ -69,8 +71,8 @@ First review
      - Sign-off ``startup``: core_us 13.8 to 20.5 us, one run edge at every
        corner. Design runs ``startup_ncpg`` and ``startup_pcng`` (partial
        states) give one run edge at the nine corners. Injector leakage after
-       start about 4.5 fA. ``startup_pcng`` at ss_cold_hv creeps for 300 us
-       (signoff/pending).
+       start about 4.5 fA. ``startup_pcng`` at ss_cold_hv crept for 300 us,
+       which finding 15 closed (2.02 us extracted, with Gear integration).
    * - 5
      - On a 1 ms ramp calibration ends before the supply has headroom.
      - high
@@ -113,8 +115,11 @@ First review
    * - 9
      - One trim slope cannot meet the model row.
      - medium
-     - The model will be a power law in R(code).
-     - Not built yet (signoff/pending).
+     - The model is a piecewise power law in R(code) through eight knots at
+       1.98 V, with a soft limit for the top codes at low supply (finding 20).
+     - Model bench ``model`` at the five corners, extracted blocks: 0.15% to
+       0.81% at codes 0, 64 and 127, which are never fitting points. Unit test
+       ``model_power_law_known`` on a known power law.
    * - 10
      - N2's saturation margin was short.
      - medium
