@@ -1,11 +1,13 @@
-// Real-number model of the bias loop at one corner. The trim string is the trim array's fixed
-// resistance less the steps that the set code bits short, plus the half-LSB segment while
-// cal_en is high. The core's current against R_S is a power law between knots characterised
-// with the supply at 1.98 V, each segment with its own exponent, and the supply moves it by S.
-// At the top codes and low supply the loop's devices run out of headroom, so the current then
-// bends over a soft limit fitted at the corner's supply. The loop conducts t_start after the
-// supply comes up, and run follows the supply check, whose thresholds rise with the loop
-// current and so with the trial code.
+// Real-number model of the bias loop at one corner, with the supply monitor. The trim string is
+// the trim array's fixed resistance less the steps that the set code bits short, plus the
+// half-LSB segment while cal_en is high. The core's current against R_S is a power law between
+// knots characterised with the supply at 1.98 V, each segment with its own exponent, and the
+// supply moves it by S. At the top codes and low supply the loop's devices run out of headroom,
+// so the current then bends over a soft limit fitted at the corner's supply. The loop conducts,
+// and run is high, from t_start after the supply passes 0.1 V until it falls back under it, so
+// a dip to 1 V leaves it conducting. The monitor compares vdd with fixed thresholds, each with
+// hysteresis. por_n rises por_delay_us after vdd passes por_rise, and vdd_ok also needs por_n
+// high and vref above vref_low.
 
 `timescale 1ns / 1ps
 
@@ -13,10 +15,14 @@ module bias_model #(
     parameter string PARAMS = "model_params.txt"
 ) (
     input  real        vdd,
+    input  real        vref,
     input  logic [6:0] code,
     input  logic       cal_en,
     output real        iout,
-    output logic       run
+    output logic       run,
+    output logic       por_n,
+    output logic       vdd_ok,
+    output logic       vdd_high
 );
 
     localparam int KNOTS = 8;
@@ -33,10 +39,14 @@ module bias_model #(
     real compression_knee;
     real supply_sensitivity;
     real t_start_us;
-    real check_fall;
-    real check_rise;
-    real check_fall_top;
-    real check_rise_top;
+    real por_rise;
+    real por_fall;
+    real por_delay_us;
+    real ok_rise;
+    real ok_fall;
+    real high_rise;
+    real high_fall;
+    real vref_low;
 
     initial load_params(PARAMS);
 
@@ -79,14 +89,22 @@ module bias_model #(
                     count = $sscanf(line, "%s = %f", name, supply_sensitivity);
                 else if (name == "t_start_us")
                     count = $sscanf(line, "%s = %f", name, t_start_us);
-                else if (name == "check_fall")
-                    count = $sscanf(line, "%s = %f", name, check_fall);
-                else if (name == "check_rise")
-                    count = $sscanf(line, "%s = %f", name, check_rise);
-                else if (name == "check_fall_top")
-                    count = $sscanf(line, "%s = %f", name, check_fall_top);
-                else if (name == "check_rise_top")
-                    count = $sscanf(line, "%s = %f", name, check_rise_top);
+                else if (name == "por_rise")
+                    count = $sscanf(line, "%s = %f", name, por_rise);
+                else if (name == "por_fall")
+                    count = $sscanf(line, "%s = %f", name, por_fall);
+                else if (name == "por_delay_us")
+                    count = $sscanf(line, "%s = %f", name, por_delay_us);
+                else if (name == "ok_rise")
+                    count = $sscanf(line, "%s = %f", name, ok_rise);
+                else if (name == "ok_fall")
+                    count = $sscanf(line, "%s = %f", name, ok_fall);
+                else if (name == "high_rise")
+                    count = $sscanf(line, "%s = %f", name, high_rise);
+                else if (name == "high_fall")
+                    count = $sscanf(line, "%s = %f", name, high_fall);
+                else if (name == "vref_low")
+                    count = $sscanf(line, "%s = %f", name, vref_low);
                 else begin
                     known--;
                     count = 2;
@@ -94,7 +112,7 @@ module bias_model #(
                 if (count != 2) $fatal(1, "bias_model: bad line in %s: %s", path, line);
             end
             $fclose(file);
-            if (known != 15) $fatal(1, "bias_model: %s holds %0d of the 15 parameters", path, known);
+            if (known != 19) $fatal(1, "bias_model: %s holds %0d of the 19 parameters", path, known);
         end
     endtask
 
@@ -136,31 +154,13 @@ module bias_model #(
                           * (1.0 + supply_sensitivity * (supply - knot_supply) / 1.8));
     endfunction
 
-    // supply check thresholds at a trial, straight in the core current between codes 72 and 120
-    function automatic real check_level(input logic [6:0] trim, input logic half, input logic rising);
-        real share;
-        share = (core_current(string_resistance(trim, half)) - knot_i[4]) / (knot_i[7] - knot_i[4]);
-        return rising ? check_rise + share * (check_rise_top - check_rise)
-                      : check_fall + share * (check_fall_top - check_fall);
-    endfunction
-
-    // start-up and supply check
-    // run comes back 1 us after the supply clears the rising threshold, about as long as the
-    // start-up block's dip when a high trial trips its check.
-    localparam real CHECK_RECOVERY_NS = 1000.0;
-
+    // start-up
     logic powered = 1'b0;
     logic conducting = 1'b0;
-    logic supply_ok = 1'b0;
 
     always @(vdd) begin
         if (vdd > 0.1 && !powered) powered = 1'b1;
         if (vdd <= 0.1) powered = 1'b0;
-    end
-
-    always @(vdd or code or cal_en) begin
-        if (vdd < check_level(code, cal_en, 1'b0)) supply_ok = 1'b0;
-        else if (!supply_ok && vdd > check_level(code, cal_en, 1'b1)) supply_ok <= #(CHECK_RECOVERY_NS) 1'b1;
     end
 
     always @(posedge powered) begin
@@ -170,7 +170,40 @@ module bias_model #(
 
     always @(negedge powered) conducting = 1'b0;
 
-    assign run  = conducting && supply_ok;
+    assign run  = conducting;
     assign iout = conducting ? current(code, cal_en, vdd) : 0.0;
+
+    // supply monitor
+    // The outputs stay unknown until the supply first moves, as a monitor without a supply
+    // would, so the logic's asynchronous resets see a falling edge in simulation.
+    logic    por_armed = 1'b0;
+    realtime por_armed_at = 0.0;
+    logic    ok_level = 1'b0;
+
+    always @(vdd) begin
+        if (vdd < por_fall) begin
+            por_armed = 1'b0;
+            por_n = 1'b0;
+        end else if (vdd > por_rise && !por_armed) begin
+            por_armed = 1'b1;
+            por_armed_at = $realtime;
+        end
+    end
+
+    // A dip under por_fall during the delay starts it again at the next pass.
+    always @(posedge por_armed) begin
+        while (por_armed && por_n !== 1'b1) begin
+            if ($realtime >= por_armed_at + por_delay_us * 1000.0) por_n = 1'b1;
+            else #(por_armed_at + por_delay_us * 1000.0 - $realtime);
+        end
+    end
+
+    always @(vdd or vref or por_n) begin
+        if (vdd > ok_rise) ok_level = 1'b1;
+        else if (vdd < ok_fall) ok_level = 1'b0;
+        if (vdd > high_rise) vdd_high = 1'b1;
+        else if (vdd < high_fall) vdd_high = 1'b0;
+        vdd_ok = por_n === 1'b1 && ok_level && vref >= vref_low;
+    end
 
 endmodule

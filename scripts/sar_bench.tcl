@@ -41,11 +41,26 @@ lappend cases {"pin shorted, 10 ohm" {+r_ohm=10}}
 lappend cases {"latch delay 4 us" {+latch_us=4}}
 lappend cases {"clock stopped low mid-search" {+case=clock_stop_low}}
 lappend cases {"clock stopped high mid-search" {+case=clock_stop_high}}
-lappend cases {"run dip during the search" {+case=search_dip}}
-lappend cases {"short run dip after ready" {+case=short_dip}}
-lappend cases {"long run dip after ready" {+case=long_dip}}
-lappend cases {"two searches cut at trial 112, then a long dip" {+case=cut_twice}}
-lappend cases {"supply ramp of 20 ms with the answer above code 112" {+case=slow_ramp}}
+lappend cases {"loop collapse during the search" {+case=search_collapse}}
+lappend cases {"short loop collapse after ready" {+case=short_collapse}}
+lappend cases {"long loop collapse after ready" {+case=long_collapse}}
+foreach start {unknown calibrated half} {
+    for {set phase 0} {$phase < 10} {incr phase} {
+        lappend cases [list "power-up state $start, clock phase $phase/10" \
+            [list +case=hostile +start=$start +phase=$phase]]
+    }
+}
+lappend cases {"clock starting 50 us after the supply" {+case=late_clock}}
+foreach level {1.45 1.0} {
+    lappend cases [list "supply dip to $level V during the search" [list +case=search_dip +dip_v=$level]]
+    lappend cases [list "supply dip to $level V after ready" [list +case=held_dip +dip_v=$level]]
+}
+lappend cases {"supply dip to 1.45 V over the last decision" {+case=last_dip +dip_v=1.45}}
+lappend cases {"soft start to 1.65 V over 10 ms" {+case=soft_start}}
+lappend cases {"vref rising with a 1 ms time constant" {+case=late_vref}}
+foreach target {4 12 20 28 36 44 52 60 68 76 84 92 100 108 116 123} {
+    lappend cases [list "target code $target at 1.62 V" [list +case=sweep +target=$target]]
+}
 
 set failed {}
 set runs 0
@@ -89,7 +104,8 @@ foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
             } elseif {[regexp {^failures = (\d+)$} $line -> printed]} {
             } elseif {[regexp {\$finish called} $line]} {
                 set finished 1
-            } elseif {![regexp {^(case |ready rose at |check trips at the highest trial )} $line] && [string trim $line] ne ""} {
+            } elseif {![regexp {^(case |ready rose at |search decided from |search started at )} $line]
+                       && [string trim $line] ne ""} {
                 close $channel
                 fail "unexpected line on $name: $line"
             }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Icarus reset test of the SAR controller, prints unknown_outputs
+# Icarus reset test of the SAR controller, prints unknown_outputs and wrong_outputs
 
 proc fail {message} {
     puts stderr "sar_reset: $message"
@@ -16,6 +16,7 @@ file mkdir $work
 set sources [list [file join $root rtl sar_ctrl.sv] [file join $root benches logic sar_reset_tb.sv]]
 set image [file join $work sar_reset.vvp]
 set log [file join $work sar_reset.log]
+set cases [file join $work sar_reset_cases.txt]
 
 # compile
 foreach tool {iverilog vvp} {
@@ -23,13 +24,13 @@ foreach tool {iverilog vvp} {
         fail "$tool is not on PATH"
     }
 }
-file delete -force $image $log
+file delete -force $image $log $cases
 if {[catch {exec iverilog -g2012 -s sar_reset_tb -o $image {*}$sources 2>@1} message]} {
     fail "iverilog failed: $message"
 }
 
 # simulate
-set failed [catch {exec vvp -n $image 2>@1} output]
+set failed [catch {exec vvp -n $image +cases=$cases 2>@1} output]
 set channel [open $log w]
 puts $channel $output
 close $channel
@@ -38,21 +39,28 @@ if {$failed} {
 }
 
 # result
-set counts {}
+# Every line must be one of the two figures or the closing $finish; the cases that failed
+# are listed in sar_reset_cases.txt.
+set figures [dict create]
 set finished 0
 foreach line [split $output \n] {
-    if {[regexp {^unknown_outputs = (\d+)$} $line -> count]} {
-        lappend counts $count
+    if {[regexp {^(unknown_outputs|wrong_outputs) = (\d+)$} $line -> name count]} {
+        if {[dict exists $figures $name]} {
+            fail "$name printed twice, see $log"
+        }
+        dict set figures $name $count
     } elseif {[regexp {\$finish called} $line]} {
         set finished 1
-    } elseif {[regexp -nocase {error|fatal|warning} $line]} {
+    } elseif {[string trim $line] ne ""} {
         fail "unexpected line in $log: $line"
     }
 }
 if {!$finished} {
     fail "the testbench did not reach its end, see $log"
 }
-if {[llength $counts] != 1} {
-    fail "expected one unknown_outputs line in $log, found [llength $counts]"
+foreach name {unknown_outputs wrong_outputs} {
+    if {![dict exists $figures $name]} {
+        fail "no $name line in $log"
+    }
+    puts "$name = [dict get $figures $name]"
 }
-puts "unknown_outputs = [lindex $counts 0]"

@@ -67,7 +67,8 @@ proc model_params {path args} {
     }
     set values [dict create vdd 1.8 r_zero $model_zero r_step $model_steps r_half 45 knot_r $knot_r \
         knot_i $knot_i knot_supply 1.98 compression_n 0 compression_knee 0 s 0 t_start_us 20 \
-        check_fall 1.45 check_rise 1.5 check_fall_top 1.6 check_rise_top 1.65]
+        por_rise 1.2 por_fall 0.8 por_delay_us 3 ok_rise 1.55 ok_fall 1.5 high_rise 1.7 high_fall 1.64 \
+        vref_low 0.4]
     foreach {name value} $args {
         if {$value eq "drop"} {
             dict unset values $name
@@ -101,8 +102,9 @@ proc model_law {folder args} {
     foreach {all code resistance current} [regexp -all -inline -line {^law (\d+) (\S+) (\S+) \S+$} $output] {
         dict set law $code [list $resistance $current]
     }
-    foreach {all code falling rising} [regexp -all -inline -line {^threshold (\d+) (\S+) (\S+)$} $output] {
-        dict set law threshold$code [list $falling $rising]
+    foreach {all ok_fall ok_rise high_fall high_rise} \
+            [regexp -all -inline -line {^monitor (\S+) (\S+) (\S+) (\S+)$} $output] {
+        dict set law monitor [list $ok_fall $ok_rise $high_fall $high_rise]
     }
     return $law
 }
@@ -115,7 +117,7 @@ check model_power_law_known {
         set expected [expr {10e-6 * ([string_resistance $model_zero $model_steps $code] / 15000.0) ** -2}]
         set worst [expr {max($worst, abs($current / $expected - 1))}]
     }
-    expr {[dict size $law] == 130 && $worst < 1e-6}
+    expr {[dict size $law] == 129 && $worst < 1e-6}
 }
 
 check model_supply_and_headroom_known {
@@ -130,11 +132,10 @@ check model_missing_parameter_fails {
     expr {[catch {model_law missing knot_supply drop}] && [catch {model_law garbled r_zero twenty}]}
 }
 
-# supply check at its two characterised codes, 1.45 and 1.6 V falling, 1.5 and 1.65 V rising
-check model_supply_check_follows_code {
+# monitor trips on a 1 mV sweep: vdd_ok 1.5 V falling and 1.55 V rising, vdd_high 1.64 and 1.7 V
+check model_monitor_thresholds {
     set law [model_law thresholds]
-    lassign [dict get $law threshold72] fall72 rise72
-    lassign [dict get $law threshold120] fall120 rise120
-    expr {abs($fall72 - 1.45) < 1e-6 && abs($rise72 - 1.5) < 1e-6
-          && abs($fall120 - 1.6) < 1e-6 && abs($rise120 - 1.65) < 1e-6}
+    lassign [dict get $law monitor] ok_fall ok_rise high_fall high_rise
+    expr {abs($ok_fall - 1.499) < 1.5e-3 && abs($ok_rise - 1.551) < 1.5e-3
+          && abs($high_fall - 1.639) < 1.5e-3 && abs($high_rise - 1.701) < 1.5e-3}
 }

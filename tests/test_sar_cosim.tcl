@@ -4,9 +4,9 @@ set sar_root [file dirname [file dirname [file normalize [info script]]]]
 set sar_library [file join $sar_root build sar sar_wrap.so]
 set sar_sources [list [file join $sar_root rtl sar_ctrl.sv] [file join $sar_root rtl sar_wrap.sv]]
 
-# Phases of tests/cases/sar_cosim.sp: start of run (us) and the code the search must find
-# (none where a dip of run restarts the search, failed where it ends at code 0 or 127,
-# cut where two dips cut off two searches in a row)
+# Phases of tests/cases/sar_cosim.sp: start of run (us), the code the search must find (none
+# where a dip of run restarts the search, failed where it ends at code 0 or 127), and where a
+# dip of vdd_ok restarts it, the time 3 us before the first falling edge of the new search
 set sar_phases {
     {52 37}
     {252 failed}
@@ -14,7 +14,7 @@ set sar_phases {
     {652 {}}
     {852 63}
     {1052 64}
-    {1252 cut}
+    {1252 115 1342}
 }
 
 # Library, rebuilt when missing or stale
@@ -81,7 +81,7 @@ check sar_cosim_runs {
     sar_require [expr {$sar_problem eq ""}] $sar_problem
 }
 
-# Before ready, a low run resets without waiting for the filter.
+# por_n low holds the controller in reset from power-up.
 check sar_cosim_power_up_reset {
     expr {round([sar_result power_up_code]) == 64 && [sar_result power_up_cal_en] > 1.7}
 }
@@ -90,13 +90,36 @@ check sar_cosim_dip_restarts_search {
     expr {round([sar_result dip_code3]) == 64 && [sar_result dip_ready_peak3] < 0.1}
 }
 
+# A dip of vdd_ok during the search restarts it, and one after ready takes ready low for its
+# length and leaves the code.
+check sar_cosim_vdd_ok_dip_restarts_search {
+    expr {round([sar_result dip_code6]) == 64 && [sar_result dip_ready_peak6] < 0.1}
+}
+
+check sar_cosim_vdd_ok_dip_after_ready {
+    set code [expr {round([sar_result held_code6])}]
+    set back [expr {round([sar_result back_code6])}]
+    sar_require [expr {[sar_result held_peak6] < 0.1 && $code == 115 && $back == 115
+                       && [sar_result back_ready6] > 1.7}] \
+        "ready peak [sar_result held_peak6] V during the dip, code $code, then $back with ready [sar_result back_ready6] V"
+}
+
+# por_n resets without a clock edge.
+check sar_cosim_por_without_clock {
+    expr {round([sar_result por_code]) == 64 && [sar_result por_ready] < 0.1 && [sar_result por_cal_en] > 1.7}
+}
+
 # Per-phase checks
 # run rises 3 us before a falling edge, and ready must rise on the 14th falling edge with run
-# high (first synchroniser flop, two synchronised samples, four settling cycles, seven decisions).
-# The dips of phases 0 and 3 and the late threshold step of phase 5 show up in these same checks.
+# and vdd_ok high (first synchroniser flop, two synchronised samples, four settling cycles,
+# seven decisions). The dips of phases 0 and 3 and the late threshold step of phase 5 show up
+# in these same checks.
 set phase 0
 foreach entry $sar_phases {
-    lassign $entry start expected
+    lassign $entry start expected restart
+    if {$restart eq ""} {
+        set restart $start
+    }
 
     check sar_cosim_reset_$phase {
         expr {round([sar_result reset_code$phase]) == 64
@@ -110,17 +133,14 @@ foreach entry $sar_phases {
     }
 
     # A failed search keeps ready low, parks the code at 64 and drops cal_en when it ends,
-    # 133 us after run for a search that ends at code 0 or 127. Two searches cut off by dips
-    # fail the same way at 213 us: the second dip ends at 1433.5 us, and the controller is
-    # idle again with run synchronised at 1465 us.
-    set failure_us {failed 133.0 cut 213.0}
-    if {[dict exists $failure_us $expected]} {
-        check sar_cosim_${expected}_search_$phase {
+    # 133 us after run.
+    if {$expected eq "failed"} {
+        check sar_cosim_failed_search_$phase {
             set code [expr {round([sar_result code$phase])}]
             set decided_us [expr {[sar_result cal_en_fall$phase] * 1e6 - $start}]
             sar_require [expr {$code == 64 && [sar_result ready_peak$phase] < 0.1
                                && [sar_result cal_en_end$phase] < 0.1
-                               && abs($decided_us - [dict get $failure_us $expected]) < 0.1}] \
+                               && abs($decided_us - 133.0) < 0.1}] \
                 "code $code, ready peak [sar_result ready_peak$phase] V, cal_en [sar_result cal_en_end$phase] V, decided $decided_us us after run"
         }
         incr phase
@@ -133,8 +153,8 @@ foreach entry $sar_phases {
     }
 
     check sar_cosim_ready_time_$phase {
-        set delay_us [expr {[sar_result ready_rise$phase] * 1e6 - $start}]
-        sar_require [expr {abs($delay_us - 133.0) < 0.1}] "ready rose $delay_us us after run"
+        set delay_us [expr {[sar_result ready_rise$phase] * 1e6 - $restart}]
+        sar_require [expr {abs($delay_us - 133.0) < 0.1}] "ready rose $delay_us us after run and vdd_ok"
     }
 
     check sar_cosim_cal_en_with_ready_$phase {

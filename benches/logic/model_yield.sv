@@ -25,7 +25,8 @@ module model_yield;
     real        iout;
     logic       run;
 
-    bias_model #(.PARAMS(`MODEL_PARAMS)) model (.vdd(vdd), .code(code), .cal_en(cal_en), .iout(iout), .run(run));
+    bias_model #(.PARAMS(`MODEL_PARAMS)) model (.vdd(vdd), .vref(0.5), .code(code), .cal_en(cal_en), .iout(iout),
+                                                 .run(run), .por_n(), .vdd_ok(), .vdd_high());
 
     // $dist_normal returns integers, so we draw in millionths of a sigma
     function automatic real normal();

@@ -15,43 +15,67 @@ module sar_bench;
     localparam real PAD_F = 10e-12;
     localparam real RAMP_NS = 10000.0;
     localparam real END_NS = 600000.0;
+    localparam real LOWEST_SUPPLY = 1.62;
 
-    // disturbances, counted in falling edges from the first that samples run high
+    // disturbances, counted in falling edges from the first that samples run and vdd_ok high
     localparam int STOP_EDGE = 10;
     localparam real STOP_NS = 50000.0;
     localparam int SEARCH_DIP_EDGE = 10;
-    localparam real SEARCH_DIP_NS = 25000.0;
     localparam int HELD_DIP_EDGE = 20;
-    localparam real SHORT_DIP_NS = 4000.0;
-    localparam real LONG_DIP_NS = 40000.0;
+    localparam int LAST_DIP_EDGE = 13;
+    localparam real LAST_DIP_NS = 3000.0;
+    localparam real COLLAPSE_NS = 25000.0;
+    localparam real SHORT_COLLAPSE_NS = 4000.0;
+    localparam real LONG_COLLAPSE_NS = 40000.0;
+    localparam real DIP_NS = 40000.0;
+    localparam real DIP_EDGE_NS = 1000.0;
     localparam int READY_EDGE = 14;
-    localparam int CUT_CODE = 118;
-    localparam real CUT_DIP_NS = 4000.0;
-    localparam real GIVE_UP_NS = 300000.0;
-    localparam real SLOW_RAMP_NS = 20.0e6;
-    localparam real SLOW_END_NS = 30.0e6;
+    localparam real LATE_CLOCK_NS = 50000.0;
+    localparam real SOFT_START_V = 1.65;
+    localparam real SOFT_START_NS = 10.0e6;
+    localparam real SOFT_START_END_NS = 10.5e6;
+    localparam real VREF_TAU_NS = 1.0e6;
+    localparam real LATE_VREF_END_NS = 2.5e6;
+    localparam real VREF_HELD_NS = 1.0e6;
 
     // case
     string case_name = "plain";
+    string start = "unknown";
+    int    phase = 0;
+    int    target = 64;
     real   offset_mv = 0.0;
     real   r_ohm = 50000.0;
     real   latch_us = 0.0013;
+    real   dip_v = 1.45;
     logic  pin_open;
-    real   threshold;
+    real   offset;
+    real   supply;
+    real   clock_delay_ns = 0.0;
+    logic  configured = 1'b0;
 
     // design
+    // The model's loop never collapses while it has a supply, so a collapse is put onto run here.
     real        vdd = 0.0;
+    real        vref = VREF;
     logic       clk = 1'b1;
     logic       cmp = 1'b0;
     logic       run;
+    logic       collapse = 1'b0;
+    logic       loop_run;
+    logic       por_n;
+    logic       vdd_ok;
     logic [6:0] code;
     logic       cal_en;
     logic       ready;
     real        iout;
 
-    bias_model #(.PARAMS(`MODEL_PARAMS)) model (.vdd(vdd), .code(code), .cal_en(cal_en), .iout(iout), .run(run));
+    bias_model #(.PARAMS(`MODEL_PARAMS)) model (.vdd(vdd), .vref(vref), .code(code), .cal_en(cal_en), .iout(iout),
+                                                 .run(run), .por_n(por_n), .vdd_ok(vdd_ok), .vdd_high());
 
-    sar_ctrl sar (.clk(clk), .cmp(cmp), .run(run), .code(code), .cal_en(cal_en), .ready(ready));
+    assign loop_run = run && !collapse;
+
+    sar_ctrl sar (.clk(clk), .cmp(cmp), .run(loop_run), .por_n(por_n), .vdd_ok(vdd_ok), .code(code),
+                  .cal_en(cal_en), .ready(ready));
 
     // calibration pin
     // The pad's 10 pF is kept as a closed-form node that restarts from its present voltage
@@ -79,23 +103,41 @@ module sar_bench;
 
     // comparator
     // The latch decides on the rising edge and its SR latch holds until the next decision;
-    // while cal_en is low the latch is held in reset with cmp low.
+    // while cal_en is low the latch is held in reset with cmp low. Under ok_fall we take the
+    // comparator as starved. It then reads high and loses the decision that it holds, so every
+    // starved decision is a wrong one.
+    logic cmp_starved = 1'b0;
+    real  decided_vdd;
+    real  decided_vref;
+
     always @(posedge clk) begin
-        if (cal_en === 1'b1) cmp <= #(latch_us * 1000.0) (pin_voltage() > threshold);
+        if (cal_en === 1'b1) begin
+            cmp_starved = vdd < model.ok_fall;
+            decided_vdd = vdd;
+            decided_vref = vref;
+            cmp <= #(latch_us * 1000.0) (cmp_starved || pin_voltage() > vref + offset);
+        end
+    end
+
+    always @(vdd) begin
+        if (vdd < model.ok_fall && cal_en === 1'b1) begin
+            cmp_starved = 1'b1;
+            cmp = 1'b1;
+        end
     end
 
     always @(negedge cal_en) cmp = 1'b0;
 
-    // clock, with an optional stop
-    int  run_edges = 0;
-    real last_fall = 0.0;
+    // clock, with an optional late start and stop
+    int run_edges = 0;
 
     initial begin
+        wait (configured);
+        #(clock_delay_ns);
         forever begin
             #(HALF_PERIOD_NS);
-            if (run_edges > 0 || run === 1'b1) run_edges++;
+            if (run_edges > 0 || (loop_run === 1'b1 && vdd_ok === 1'b1)) run_edges++;
             clk = 1'b0;
-            last_fall = $realtime;
             if (case_name == "clock_stop_low" && run_edges == STOP_EDGE) #(STOP_NS);
             #(HALF_PERIOD_NS);
             clk = 1'b1;
@@ -103,12 +145,12 @@ module sar_bench;
         end
     end
 
-    // answer from the model alone
-    function automatic int model_code();
+    // answer from the model alone, at a supply and a comparator threshold
+    function automatic int model_code(input real at_supply, input real threshold);
         int best = 0;
         real level;
         for (int trial = 0; trial < 128; trial++) begin
-            level = pin_open ? model.vdd_nominal : model.current(trial[6:0], 1'b1, model.vdd_nominal) * r_ohm;
+            level = pin_open ? at_supply : model.current(trial[6:0], 1'b1, at_supply) * r_ohm;
             if (level < threshold) best = trial;
         end
         return best;
@@ -127,47 +169,102 @@ module sar_bench;
         end
     endtask
 
+    task automatic check_range(input string what, input integer low, input integer high, input integer actual);
+        if (!$isunknown(actual) && actual >= low && actual <= high) begin
+            $display("check %s pass expected %0d..%0d got %0d", what, low, high, actual);
+        end else begin
+            $display("check %s fail expected %0d..%0d got %0d", what, low, high, actual);
+            failures++;
+        end
+    endtask
+
     // watchers
     int   ready_edge = -1;
+    int   ready_rises = 0;
     logic ready_seen = 1'b0;
     logic ready_fell = 1'b0;
     logic code_moved = 1'b0;
+    logic cal_en_rose = 1'b0;
     logic held = 1'b0;
+    int   ready_starved = 0;
 
     always @(posedge ready) begin
         if (!ready_seen) ready_edge = run_edges;
         ready_seen = 1'b1;
+        ready_rises++;
         $display("ready rose at %.1f us, code %0d", $realtime / 1000.0, code);
     end
 
     always @(negedge ready) if (held) ready_fell = 1'b1;
     always @(code) if (held) code_moved = 1'b1;
+    always @(posedge cal_en) if (held) cal_en_rose = 1'b1;
+    // ready follows vdd_ok through one gate, so the two are compared 1 ns after either moves
+    always @(ready or vdd_ok) #1 if (ready === 1'b1 && vdd_ok !== 1'b1) ready_starved++;
 
-    // supply
-    task automatic supply_ramp(input real length_ns, input int steps);
+    // decisions on a starved comparator
+    // A decision read at a falling edge of the search counts against the search if the
+    // controller keeps going after that edge, and the search is clean again once it restarts.
+    // ready must never rise on a search that has one.
+    logic tainted = 1'b0;
+    int   starved_kept = 0;
+    real  first_vdd = 0.0;
+    real  last_vdd = 0.0;
+    real  first_vref = 0.0;
+    real  last_vref = 0.0;
+
+    always @(negedge clk) begin
+        logic read_starved;
+        read_starved = sar.state == sar.SEARCH && cmp_starved;
+        if (sar.state == sar.SEARCH && sar.trial == 7'b1000000) begin
+            first_vdd = decided_vdd;
+            first_vref = decided_vref;
+        end
+        if (sar.state == sar.SEARCH && sar.trial == 7'b0000001) begin
+            last_vdd = decided_vdd;
+            last_vref = decided_vref;
+        end
+        #1;
+        if (sar.state == sar.IDLE) tainted = 1'b0;
+        else if (read_starved) tainted = 1'b1;
+    end
+
+    // after the falling edge's own update of tainted
+    always @(posedge ready) #2 if (tainted) starved_kept++;
+
+    // search start, for the late reference
+    real search_start_vref = -1.0;
+    real search_start_ns = -1.0;
+
+    always @(sar.state) begin
+        if (sar.state == sar.SETTLE && search_start_ns < 0.0) begin
+            search_start_ns = $realtime;
+            search_start_vref = vref;
+        end
+    end
+
+    // supply and reference
+    task automatic supply_ramp(input real level, input real length_ns, input int steps);
+        real from;
+        from = vdd;
         for (int step = 1; step <= steps; step++) begin
-            vdd = model.vdd_nominal * step / steps;
+            vdd = from + (level - from) * step / steps;
             #(length_ns / steps);
         end
     endtask
 
-    // below the supply check's lowest falling threshold, that of code 0
-    task automatic supply_dip(input real length_ns);
-        vdd = model.check_level(7'd0, 1'b0, 1'b0) - 0.1;
-        #(length_ns);
-        vdd = model.vdd_nominal;
+    // The model's loop keeps conducting through a dip, even to 1 V where the transistor loop
+    // may not, so run stays high and only vdd_ok and the comparator see the dip.
+    task automatic supply_dip(input real level, input real length_ns);
+        supply_ramp(level, DIP_EDGE_NS, 10);
+        #(length_ns - DIP_EDGE_NS);
+        supply_ramp(supply, DIP_EDGE_NS, 10);
     endtask
 
-    // highest trial of a search for the model's code, and whether the supply check holds there
-    function automatic logic check_holds_through_search(input int target);
-        int trial_code = 0;
-        int highest = 0;
-        for (int bit_index = 6; bit_index >= 0; bit_index--) begin
-            if ((trial_code | (1 << bit_index)) > highest) highest = trial_code | (1 << bit_index);
-            if ((trial_code | (1 << bit_index)) <= target) trial_code |= 1 << bit_index;
-        end
-        return model.vdd_nominal > model.check_level(7'(highest), 1'b1, 1'b0);
-    endfunction
+    task automatic loop_collapse(input real length_ns);
+        collapse = 1'b1;
+        #(length_ns);
+        collapse = 1'b0;
+    endtask
 
     task automatic wait_until(input real time_ns);
         if (time_ns > $realtime) #(time_ns - $realtime);
@@ -177,109 +274,189 @@ module sar_bench;
         while (run_edges < count) @(negedge clk);
     endtask
 
+    // power-up state, put in at time zero while the model's outputs are still unknown
+    task automatic power_up_state();
+        int seed;
+        seed = 2000 + phase;
+        if (start == "calibrated") begin
+            sar.state = sar.DONE;
+            sar.trial = 7'd1;
+            sar.code = 7'($random(seed));
+            sar.calibrated = 1'b1;
+            sar.failed = 1'b0;
+        end else if (start == "half") begin
+            sar.state = sar.SEARCH;
+            sar.trial = 7'b0001000;
+            sar.code = 7'($random(seed)) | 7'b0001000;
+            sar.calibrated = 1'b0;
+            sar.failed = 1'b0;
+            sar.settle_count = 2'd3;
+        end
+        if (start != "unknown") begin
+            {sar.run_meta, sar.run_sync, sar.run_last} = 3'b111;
+            {sar.ok_meta, sar.ok_sync, sar.ok_last} = 3'b111;
+        end
+    endtask
+
     int   expected_code;
+    int   expected_low;
+    int   expected_high;
     logic search_fails;
     real  end_ns = END_NS;
-    logic search_ends;
 
     initial begin
         void'($value$plusargs("case=%s", case_name));
+        void'($value$plusargs("start=%s", start));
+        void'($value$plusargs("phase=%d", phase));
+        void'($value$plusargs("target=%d", target));
         void'($value$plusargs("offset_mv=%f", offset_mv));
         void'($value$plusargs("r_ohm=%f", r_ohm));
         void'($value$plusargs("latch_us=%f", latch_us));
-        threshold = VREF + offset_mv * 1e-3;
+        void'($value$plusargs("dip_v=%f", dip_v));
+        offset = offset_mv * 1e-3;
+        if (case_name == "hostile") power_up_state();
+        if (case_name == "hostile") clock_delay_ns = phase * 2.0 * HALF_PERIOD_NS / 10.0;
+        if (case_name == "late_clock") clock_delay_ns = LATE_CLOCK_NS;
+        if (case_name == "late_vref") vref = 0.0;
+        configured = 1'b1;
         #1;
 
-        // a resistor that puts the answer high enough for the search to pass trial 112
-        if (case_name == "cut_twice" || case_name == "slow_ramp")
-            r_ohm = 2.0 * threshold / (model.current(7'(CUT_CODE), 1'b1, model.vdd_nominal)
-                                       + model.current(7'(CUT_CODE + 1), 1'b1, model.vdd_nominal));
+        supply = model.vdd_nominal;
+        if (case_name == "sweep") supply = LOWEST_SUPPLY;
+        if (case_name == "soft_start") supply = SOFT_START_V;
+
+        // a resistor that puts the threshold halfway between the target and the code above
+        if (case_name == "sweep")
+            r_ohm = 2.0 * (VREF + offset) / (model.current(7'(target), 1'b1, supply)
+                                             + model.current(7'(target + 1), 1'b1, supply));
         pin_open = (r_ohm <= 0.0);
 
-        expected_code = model_code();
+        expected_code = model_code(supply, VREF + offset);
         search_fails = (expected_code == 0 || expected_code == 127);
-        $display("case %s: model code %0d, offset %.2f mV, resistor %.1f ohm, latch %.4f us",
-                 case_name, expected_code, offset_mv, r_ohm, latch_us);
+        $display("case %s: model code %0d at %.3f V, offset %.2f mV, resistor %.1f ohm, latch %.4f us",
+                 case_name, expected_code, supply, offset_mv, r_ohm, latch_us);
         if (search_fails) expected_code = 64;
-
-        // Where the supply check trips at the highest trial of the search even at the full
-        // supply, no search can finish, and only ready is checked. On a slow ramp the check
-        // cuts the high trials off until the supply clears them, and two cuts at 112 or more
-        // end the search until the controller retries.
-        search_ends = search_fails || check_holds_through_search(expected_code);
-        if (!search_ends)
-            $display("check trips at the highest trial even at %.3f V", model.vdd_nominal);
-        if (case_name == "slow_ramp") begin
-            end_ns = SLOW_END_NS;
-            supply_ramp(SLOW_RAMP_NS, 20000);
-        end else begin
-            supply_ramp(RAMP_NS, 100);
+        expected_low = expected_code;
+        expected_high = expected_code;
+        if (case_name == "sweep") begin
+            expected_low = expected_code - 1;
+            expected_high = expected_code + 1;
         end
 
-        if (case_name == "search_dip") begin
+        if (case_name == "late_vref") begin
+            end_ns = LATE_VREF_END_NS;
+            fork
+                while ($realtime < end_ns) begin
+                    vref = VREF * (1.0 - $exp(-$realtime / VREF_TAU_NS));
+                    #1000;
+                end
+            join_none
+        end
+
+        if (case_name == "soft_start") begin
+            end_ns = SOFT_START_END_NS;
+            supply_ramp(supply, SOFT_START_NS, 10000);
+        end else begin
+            supply_ramp(supply, RAMP_NS, 100);
+        end
+
+        if (case_name == "search_collapse") begin
             wait_edge(SEARCH_DIP_EDGE);
             #2000;
             fork
-                supply_dip(SEARCH_DIP_NS);
+                loop_collapse(COLLAPSE_NS);
                 begin
-                    #1000;
+                    #(2.0 * HALF_PERIOD_NS - 1000.0);
                     check("restart_code", 64, code);
                     check("restart_ready", 0, ready);
                 end
             join
-        end else if (case_name == "short_dip" || case_name == "long_dip") begin
+        end else if (case_name == "short_collapse" || case_name == "long_collapse") begin
             wait_edge(HELD_DIP_EDGE - 1);
-            #(HALF_PERIOD_NS * 2.0 - 2000.0);
-            check("ready_before_dip", !search_fails, ready);
-            check("code_before_dip", expected_code, code);
+            #(2.0 * HALF_PERIOD_NS - 2000.0);
+            check("ready_before_collapse", !search_fails, ready);
+            check("code_before_collapse", expected_code, code);
             held = 1'b1;
-            supply_dip(case_name == "short_dip" ? SHORT_DIP_NS : LONG_DIP_NS);
-            if (case_name == "long_dip") begin
+            loop_collapse(case_name == "short_collapse" ? SHORT_COLLAPSE_NS : LONG_COLLAPSE_NS);
+            if (case_name == "long_collapse") begin
                 check("ready_fell", 1, ready_fell);
                 held = 1'b0;
             end
-        end else if (case_name == "cut_twice") begin
-            // The supply check drops run briefly when the trial reaches 112 with the pin shorted
-            // at 1.62 V. We cut two searches that way, each dip seen by one falling edge, which
-            // must not clear the count.
-            // Where the model's own check already cuts trial 112 at the full supply, those
-            // cuts stand in for the bench's.
-            if (search_ends) begin
-                repeat (2) begin
-                    while ((code >= 7'd112) !== 1'b1 && $realtime < GIVE_UP_NS) #1000;
-                    wait_until(last_fall + 2.0 * HALF_PERIOD_NS - CUT_DIP_NS / 2.0);
-                    supply_dip(CUT_DIP_NS);
+        end else if (case_name == "search_dip") begin
+            wait_edge(SEARCH_DIP_EDGE);
+            #2000;
+            fork
+                supply_dip(dip_v, DIP_NS);
+                begin
+                    #(2.0 * HALF_PERIOD_NS - 1000.0);
+                    check("restart_code", 64, code);
+                    check("restart_ready", 0, ready);
                 end
-            end
-            wait_until(GIVE_UP_NS);
-            check("gave_up_code", 64, code);
-            check("gave_up_ready", 0, ready);
-            check("gave_up_cal_en", 0, cal_en);
-            check("gave_up_ready_never_high", 0, ready_seen);
-            supply_dip(LONG_DIP_NS);
+            join
+        end else if (case_name == "last_dip") begin
+            // over the rising edge on which the latch makes the last decision
+            wait_edge(LAST_DIP_EDGE);
+            #3000;
+            supply_dip(dip_v, LAST_DIP_NS);
+        end else if (case_name == "held_dip") begin
+            wait_edge(HELD_DIP_EDGE - 1);
+            #(2.0 * HALF_PERIOD_NS - 2000.0);
+            check("ready_before_dip", 1, ready);
+            check("code_before_dip", expected_code, code);
+            held = 1'b1;
+            supply_dip(dip_v, DIP_NS);
+            check("ready_fell", 1, ready_fell);
+        end else if (case_name == "late_vref") begin
+            wait_until(VREF_HELD_NS);
+            check("idle_with_low_vref", 0, vdd_ok);
+            check("code_with_low_vref", 64, code);
+            check("cal_en_with_low_vref", 1, cal_en);
         end
 
         wait_until(end_ns);
 
-        if (!search_ends) begin
-            check("ready_never_high", 0, ready_seen);
-            $display("failures = %0d", failures);
-            $finish;
+        // answers that follow the supply or reference present at the decisions
+        if (case_name == "soft_start") begin
+            expected_low = model_code(first_vdd, VREF + offset);
+            expected_high = model_code(last_vdd, VREF + offset);
+            $display("search decided from %.4f V to %.4f V", first_vdd, last_vdd);
+        end else if (case_name == "late_vref") begin
+            expected_low = model_code(supply, first_vref + offset);
+            expected_high = model_code(supply, last_vref + offset);
+            $display("search started at %.1f us with vref %.4f V, decided from vref %.4f V to %.4f V",
+                     search_start_ns / 1000.0, search_start_vref, first_vref, last_vref);
         end
-        check("code", expected_code, code);
+        if (expected_low > expected_high) begin
+            int swap;
+            swap = expected_low;
+            expected_low = expected_high;
+            expected_high = swap;
+        end
+
+        check_range("code", expected_low, expected_high, code);
         check("ready", !search_fails, ready);
         check("cal_en", 0, cal_en);
+        check("ready_while_vdd_ok_low", 0, ready_starved);
+        check("starved_decision_kept", 0, starved_kept);
         if (search_fails) check("ready_never_high", 0, ready_seen);
-        else if (case_name == "plain" || case_name == "clock_stop_low" || case_name == "clock_stop_high")
+        else if (case_name == "plain" || case_name == "clock_stop_low" || case_name == "clock_stop_high"
+            || case_name == "late_clock" || case_name == "hostile")
             check("ready_edge", READY_EDGE, ready_edge);
-        // After a dip, run comes back only where the supply clears the check's rising
-        // threshold at the held code; otherwise the short dip restarts the search like a long one.
-        if (case_name == "short_dip" && model.vdd_nominal > model.check_level(7'(expected_code), 1'b0, 1'b1)) begin
+        if (case_name == "hostile" || case_name == "last_dip") check("ready_rises", 1, ready_rises);
+        if (case_name == "last_dip") check("ready_after_a_new_search", 1, ready_edge > READY_EDGE);
+        if (case_name == "short_collapse") begin
             check("ready_held", 0, ready_fell);
             check("code_held", 0, code_moved);
-        end else if (case_name == "short_dip") begin
-            check("ready_fell", 1, ready_fell);
         end
+        if (case_name == "held_dip") begin
+            check("code_held", 0, code_moved);
+            check("cal_en_held", 0, cal_en_rose);
+        end
+        if (case_name == "soft_start")
+            check_range("code_near_final_supply", model_code(SOFT_START_V, VREF + offset) - 1,
+                        model_code(SOFT_START_V, VREF + offset) + 1, code);
+        if (case_name == "late_vref")
+            check("search_after_vref_low", 1, search_start_vref >= model.vref_low);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -1,5 +1,5 @@
 // Model's output and calibration currents at every code, at the corner's supply, after start-up,
-// and its supply check at the codes where it was characterised
+// and the supply monitor's trips on a slow sweep
 
 `timescale 1ns / 1ps
 
@@ -16,9 +16,33 @@ module model_law_tb;
     logic       cal_en = 1'b0;
     real        iout;
     logic       run;
-    int         check_codes [2] = '{72, 120};
+    logic       vdd_ok;
+    logic       vdd_high;
+    real        ok_fall = 0.0;
+    real        ok_rise = 0.0;
+    real        high_fall = 0.0;
+    real        high_rise = 0.0;
 
-    bias_model #(.PARAMS(`MODEL_PARAMS)) model (.vdd(vdd), .code(code), .cal_en(cal_en), .iout(iout), .run(run));
+    bias_model #(.PARAMS(`MODEL_PARAMS)) model (.vdd(vdd), .vref(0.5), .code(code), .cal_en(cal_en), .iout(iout),
+                                                 .run(run), .por_n(), .vdd_ok(vdd_ok), .vdd_high(vdd_high));
+
+    // supply steps of 1 mV from one level to another, noting where the monitor's outputs move
+    task automatic sweep(input real target);
+        real  step;
+        logic was_ok;
+        logic was_high;
+        step = target > vdd ? 0.001 : -0.001;
+        while ((step > 0.0 && vdd < target) || (step < 0.0 && vdd > target)) begin
+            was_ok = vdd_ok;
+            was_high = vdd_high;
+            vdd += step;
+            #100;
+            if (vdd_ok && !was_ok) ok_rise = vdd;
+            if (!vdd_ok && was_ok) ok_fall = vdd;
+            if (vdd_high && !was_high) high_rise = vdd;
+            if (!vdd_high && was_high) high_fall = vdd;
+        end
+    endtask
 
     initial begin
         #1 vdd = model.vdd_nominal;
@@ -30,11 +54,12 @@ module model_law_tb;
             $display("law %0d %.6e %.6e %.6e", trial, model.string_resistance(code, 1'b0), iout,
                      model.current(code, 1'b1, model.vdd_nominal));
         end
-        foreach (check_codes[index]) begin
-            $display("threshold %0d %.6f %.6f", check_codes[index],
-                     model.check_level(7'(check_codes[index]), 1'b0, 1'b0),
-                     model.check_level(7'(check_codes[index]), 1'b0, 1'b1));
-        end
+
+        // up past vdd_high, down under vdd_ok but above por_fall, and back
+        sweep(2.1);
+        sweep(model.por_fall + 0.05);
+        sweep(model.vdd_nominal);
+        $display("monitor %.4f %.4f %.4f %.4f", ok_fall, ok_rise, high_fall, high_rise);
         $finish;
     end
 

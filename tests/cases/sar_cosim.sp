@@ -1,14 +1,15 @@
 SAR controller through d_cosim against an ideal comparison of its code
 
-* Clock, run and threshold
+* Clock, run, threshold and the supply monitor's outputs
 * Each phase k starts when run rises at 52 us + k * 200 us, 3 us before a falling clock edge.
 * run drops for 30 us (three falling edges) between phases, while the threshold moves on.
 * Phase 0 has a 5 us dip on run after ready, which must be ignored, and phase 3 one during the
-* search, which must restart it at once. In phase 5 the threshold drops after ready, and the
-* held code must not move. The searches of phases 1 and 2 end at code 0 and 127, so they fail:
-* ready stays low and the code returns to 64 with cal_en low. In phase 6 two dips of 1 us,
-* each between two clock edges and during the trial of code 112, cut off two searches in a
-* row, which fails the same way.
+* search, which must restart it. In phase 5 the threshold drops after ready, and the held code
+* must not move. The searches of phases 1 and 2 end at code 0 and 127, so they fail: ready
+* stays low and the code returns to 64 with cal_en low. por_n is low for the first 30 us and
+* vdd_ok for the first 40 us. In phase 6 a 1 us dip of vdd_ok between two clock edges restarts
+* the search, a 10 us dip after ready takes ready low and leaves the code, and a 2 us pulse of
+* por_n between two clock edges resets everything.
 .param vdd=1.8
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
 vrun run 0 pwl(0 0 51.99u 0 52u {vdd}
@@ -19,12 +20,13 @@ vrun run 0 pwl(0 0 51.99u 0 52u {vdd}
 + 742.49u {vdd} 742.5u 0 747.49u 0 747.5u {vdd}
 + 821.99u {vdd} 822u 0 851.99u 0 852u {vdd}
 + 1021.99u {vdd} 1022u 0 1051.99u 0 1052u {vdd}
-+ 1221.99u {vdd} 1222u 0 1251.99u 0 1252u {vdd}
-+ 1342.49u {vdd} 1342.5u 0 1343.49u 0 1343.5u {vdd}
-+ 1432.49u {vdd} 1432.5u 0 1433.49u 0 1433.5u {vdd})
++ 1221.99u {vdd} 1222u 0 1251.99u 0 1252u {vdd})
 vthreshold threshold 0 pwl(0 37.5 221.99u 37.5 222u 0.5 421.99u 0.5 422u 127.5
 + 621.99u 127.5 622u 79.5 821.99u 79.5 822u 63.5 1021.99u 63.5 1022u 64.5
 + 1194.99u 64.5 1195u 10.5 1236.99u 10.5 1237u 115.5)
+vpor por_n 0 pwl(0 0 29.99u 0 30u {vdd} 1509.99u {vdd} 1510u 0 1511.99u 0 1512u {vdd})
+vok vdd_ok 0 pwl(0 0 39.99u 0 40u {vdd} 1342.49u {vdd} 1342.5u 0 1343.49u 0 1343.5u {vdd}
++ 1489.99u {vdd} 1490u 0 1499.99u 0 1500u {vdd})
 
 * Bridges
 .model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1n fall_delay=1n
@@ -34,8 +36,8 @@ vthreshold threshold 0 pwl(0 37.5 221.99u 37.5 222u 0.5 421.99u 0.5 422u 127.5
 * Controller under test
 * d_cosim takes each vector MSB first.
 .model sar d_cosim simulation="build/sar/sar_wrap.so"
-ain [clk run above] [clk_d run_d above_d] to_logic
-asar [run_d cmp_d clk_d] [ready_d cal_en_d c6 c5 c4 c3 c2 c1 c0] sar
+ain [clk run above por_n vdd_ok] [clk_d run_d above_d por_n_d vdd_ok_d] to_logic
+asar [vdd_ok_d por_n_d run_d cmp_d clk_d] [ready_d cal_en_d c6 c5 c4 c3 c2 c1 c0] sar
 aout [ready_d cal_en_d c6 c5 c4 c3 c2 c1 c0]
 + [ready cal_en code6 code5 code4 code3 code2 code1 code0] to_analog
 
@@ -48,10 +50,10 @@ alatch above_d clk_d NULL NULL cmp_d NULL latch
 
 .control
 set num_threads=1
-save clk run code ready cal_en
+save clk run por_n vdd_ok code ready cal_en
 tran 50n 1.52m 0 1u
 
-* power-up, after the first falling edge and before the filter could act
+* power-up, after the first falling edge with por_n low
 meas tran power_up_code find v(code) at=7u
 meas tran power_up_cal_en find v(cal_en) at=7u
 
@@ -115,10 +117,21 @@ meas tran code5 find v(code) at=1220u
 meas tran reset_code6 find v(code) at=1257u
 meas tran reset_ready6 find v(ready) at=1257u
 meas tran reset_cal_en6 find v(cal_en) at=1257u
-meas tran ready_peak6 max v(ready) from=1257u to=1515u
-meas tran cal_en_fall6 when v(cal_en)=0.9 fall=1 td=1434u
-meas tran cal_en_end6 find v(cal_en) at=1515u
-meas tran code6 find v(code) at=1515u
+meas tran dip_code6 find v(code) at=1349u
+meas tran dip_ready_peak6 max v(ready) from=1344u to=1470u
+meas tran ready_rise6 when v(ready)=0.9 rise=1 td=1252u
+meas tran cal_en_fall6 when v(cal_en)=0.9 fall=1 td=1252u
+meas tran ready_min6 min v(ready) from=1476u to=1489u
+meas tran code6 find v(code) at=1489u
+meas tran held_peak6 max v(ready) from=1490.5u to=1499.5u
+meas tran held_code6 find v(code) at=1499u
+meas tran back_ready6 find v(ready) at=1505u
+meas tran back_code6 find v(code) at=1505u
+
+* por_n between two clock edges
+meas tran por_code find v(code) at=1511u
+meas tran por_ready find v(ready) at=1511u
+meas tran por_cal_en find v(cal_en) at=1511u
 .endc
 
 .end
