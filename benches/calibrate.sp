@@ -24,35 +24,19 @@ meas tran isup avg i(vsup) from=360u to=380u
 meas tran cal_end avg xdut.cal_en from=360u to=380u
 meas tran rext_end avg rext from=360u to=380u
 
-let currents = vector(8)
-let k = 0
-repeat 8
-  meas tran current avg i(vm$&k) from=360u to=380u
-  let currents[k] = current
-  let k = k + 1
-end
-let error = 100 * abs(currents - 10u) / 10u
-let error_pct = vecmax(error)
+let window_from = 360u
+let window_to = 380u
 let ready_us = ready_s * 1e6
-
+.endc
+.include $ROOT/benches/include/output_currents.spice
+.control
 * the supply source's current is negative; the outputs leave through the loads
 let supply_ua = (-isup - 8 * mean(currents)) * 1e6
 
-let code = (v(code0)[end] gt half) + 2 * (v(code1)[end] gt half) + 4 * (v(code2)[end] gt half) + 8 * (v(code3)[end] gt half) + 16 * (v(code4)[end] gt half) + 32 * (v(code5)[end] gt half) + 64 * (v(code6)[end] gt half)
-
-setcs unit = "_ua"
-let k = 0
-repeat 8
-  let value = currents[k] * 1e6
-  echo "iout$&k$unit = $&value"
-  let k = k + 1
-end
-echo "code = $&code"
 echo "ready_dips = $&ready_dips"
 echo "run_dips = $&run_dips"
 echo "cal_en_end = $&cal_end"
 echo "ready_us = $&ready_us"
-echo "error_pct = $&error_pct"
 echo "supply_ua = $&supply_ua"
 
 * waveforms for the datasheet

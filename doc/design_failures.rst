@@ -252,3 +252,43 @@ code as calibrated. run is now also sampled on the rising edge, and a low run
 seen at two edges in a row, of either order, clears ready, the cut count and
 the search. The reset test then finds no unknown output, and the logic bench
 passes at every corner (``sar_reset`` and ``sar_bench``).
+
+A trim search that left the bench one code off
+-----------------------------------------------
+
+The trim search ended by weighing its code against the next code up, and its
+last operating point was the one at code + 1. The code sources stayed there, so
+the mirror, compliance and loop-gain benches ran one code above the trim_code
+that they printed (trim_code 90, sources at 91 at ss_cold), and a result of 127
+set code 128, which the seven bits wrap to 0. The search now runs every step
+through one loop whose last step puts the chosen code back on the sources, the
+next code up is only tried below 127, and each bench that uses the search reads
+the code back from its sources and prints the difference, which a row holds at
+0 (supply bench at ss_cold: trim_code 91, read back 91).
+
+Outputs measured into one name
+------------------------------
+
+The calibrate bench measured the eight outputs in a loop into one measure name,
+and a failed measure keeps its old value in ngspice, so a missing output would
+have reported the previous output's current. Each output is now measured under
+its own name (iout0 to iout7) by ``benches/include/output_currents.spice``,
+which every whole-circuit bench shares, so a failed measure leaves its name
+undefined and the run fails.
+
+A model bench that accepted a loop that never started
+-----------------------------------------------------
+
+With the planted start-up fault the start-up bench prints the end of its
+100 us window, and the model bench took that as the model's start-up time and
+went on to an error of 0.33% and exit 0. The model bench now fails when the
+start-up bench reports the window's end.
+
+A usable-range walk too slow for sign-off
+-----------------------------------------
+
+The supply bench's first walk over the codes at 1.62 V visited every code from
+4 to 123, 119 operating points of the extracted loop at about 2 s each, and took
+four minutes at ss_cold. It now steps 8 codes at a time and ends on codes 4 and
+123, which took the bench to about one minute at ss_cold with the same range
+(4 to 123, supply bench).
