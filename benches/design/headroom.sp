@@ -32,7 +32,7 @@ xl6 o6 o6 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=2
 xl7 o7 o7 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 rext ical 0 50k
 .option method=gear
-.nodeset v(pg)=0.6 v(xdut.ng)=0.85 v(xdut.nc)=1.0 v(xdut.pc)=0.3 v(xdut.xstart.det)=1.62 v(xdut.xstart.on)=1.62 v(xdut.xstart.detb)=0 v(xdut.xstart.mid)=0.81 v(xdut.xstart.chk)=0 v(xdut.xstart.okq)=1.62 v(xdut.xstart.runb)=0 v(run)=1.62
+.nodeset v(pg)=0.6 v(xdut.ng)=0.85 v(xdut.nc)=1.0 v(xdut.pc)=0.3 v(xdut.xstart.det)=1.62 v(xdut.xstart.on)=1.62 v(xdut.xstart.detb)=0 v(xdut.xstart.runb)=0 v(run)=1.62
 
 .control
 * V_DS - V_DSAT in mV for each device, at one code
