@@ -19,7 +19,8 @@ rclk 0 clk_in 1k
 rready 0 ready_in 1k
 rcmp 0 cmp 1k
 xdrv vdd 0 clk_in clk_buf cal_en_in cal_en code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
-+ code0 code1 code2 code3 code4 code5 code6 ready_in ready cmp cmp_out run run_out drivers
++ code0 code1 code2 code3 code4 code5 code6 ready_in ready cmp cmp_out run run_out
++ 0 por_n_out 0 vdd_ok_out 0 vdd_high_out drivers
 
 xdut vdd 0 code0 code1 code2 code3 code4 code5 code6 cal_en run pg o0 o1 o2 o3 o4 o5 o6 o7 ical bias_loop
 

@@ -8,6 +8,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
     lappend crossings [list code_in$bit code$bit]
 }
 lappend crossings {ready_in ready} {cmp cmp_out} {run run_out}
+lappend crossings {por_n por_n_out} {vdd_ok vdd_ok_out} {vdd_high vdd_high_out}
 
 # ports, in subcircuit order
 set ports {{iopin vdd} {iopin vss} {ipin clk_in} {opin clk_buf} {ipin cal_en_in} {opin cal_en}}
@@ -18,6 +19,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
     lappend ports [list opin code$bit]
 }
 lappend ports {ipin ready_in} {opin ready} {ipin cmp} {opin cmp_out} {ipin run} {opin run_out}
+lappend ports {ipin por_n} {opin por_n_out} {ipin vdd_ok} {opin vdd_ok_out} {ipin vdd_high} {opin vdd_high_out}
 
 set geometry "nf=1 mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" as=\"'int((nf+2)/2) * W/nf * 0.29'\"\
  pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\

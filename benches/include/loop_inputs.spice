@@ -26,4 +26,5 @@ rcmp logic_low cmp 1k
 xdrivers vdd 0 clk_in clk_buf cal_en_in cal_en
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
 + code0 code1 code2 code3 code4 code5 code6
-+ ready_in ready cmp cmp_out run run_out drivers
++ ready_in ready cmp cmp_out run run_out
++ logic_low por_n_out logic_low vdd_ok_out logic_low vdd_high_out drivers
