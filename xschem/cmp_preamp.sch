@@ -48,13 +48,9 @@ C {lab_pin.sym} 120 530 0 1 {name=l111 lab=loadm4}
 C {lab_pin.sym} 100 500 0 0 {name=l112 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 120 600 0 0 {name=R5 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 120 570 0 1 {name=l113 lab=loadm4}
-C {lab_pin.sym} 120 630 0 1 {name=l114 lab=loadm5}
+C {lab_pin.sym} 120 630 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 100 600 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 120 700 0 0 {name=R6 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 120 670 0 1 {name=l116 lab=loadm5}
-C {lab_pin.sym} 120 730 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 100 700 0 0 {name=l118 lab=vss}
-T {load, 6 units of 33 kohm. At 5 uA the outputs sit near 1.0 V, which sets the gain near 16 at tt and keeps the latch's NMOS inputs well on} -300 760 0 0 0.2 0.2 {}
+T {load, 5 units of 33 kohm. At 5 uA the outputs sit near 0.83 V, which sets the gain near 12 at tt and keeps the latch's NMOS inputs well on. A sixth unit would push the pair out of saturation once the tail, a copy of the loop current, passes about 13 uA, and calibrations to a smaller resistor need that} -300 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 200 0 0 {name=R7 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 170 0 1 {name=l119 lab=outp}
 C {lab_pin.sym} 520 230 0 1 {name=l120 lab=loadp1}
@@ -73,13 +69,9 @@ C {lab_pin.sym} 520 530 0 1 {name=l129 lab=loadp4}
 C {lab_pin.sym} 500 500 0 0 {name=l130 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=R11 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 570 0 1 {name=l131 lab=loadp4}
-C {lab_pin.sym} 520 630 0 1 {name=l132 lab=loadp5}
+C {lab_pin.sym} 520 630 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 500 600 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 520 700 0 0 {name=R12 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 670 0 1 {name=l134 lab=loadp5}
-C {lab_pin.sym} 520 730 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 500 700 0 0 {name=l136 lab=vss}
-T {matches R1 to R6} 560 760 0 0 0.2 0.2 {}
+T {matches R1 to R5} 560 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=M4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l37 lab=pg}
 C {lab_pin.sym} 880 -200 0 0 {name=l38 lab=cal_en}
