@@ -55,7 +55,9 @@ proc bench_deck {source name} {
     set lines [split [read_file [file join $root $source]] \n]
     set deck "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include [file join $dir loop_cells.spice]\n"
     foreach line [lrange $lines 1 end] {
-        if {[string match {.include $ROOT/spice/bias_loop.spice} [string trim $line]]} {
+        set trimmed [string trim $line]
+        if {[string match {.include $ROOT/spice/bias_loop.spice} $trimmed]
+                || [string match {.include $ROOT/build/xschem/*} $trimmed]} {
             continue
         }
         append deck [string map [list {$ROOT} $root] $line] \n
@@ -107,10 +109,10 @@ if {[catch {trim_steps $resistance} string]} {
 lassign $string r_zero r_step
 set r_half [expr {[dict get $trim r_code1_cal] - [dict get $trim r_code1]}]
 
-# core current against R_S at the knots, supply sensitivity, supply check
+# core current against R_S at the knots, supply sensitivity
 set knots {8 24 40 56 72 88 104 120}
 set knot_supply 1.98
-set figures {i_supply_low i_supply_mid i_supply_high check_fall check_rise check_fall_top check_rise_top}
+set figures {i_supply_low i_supply_mid i_supply_high}
 foreach code $knots {
     lappend figures i_code$code i_high_code$code
 }
@@ -138,8 +140,16 @@ if {[catch {compression_fit {*}$shares} compression]} {
 lassign $compression compression_n compression_knee
 
 # start-up time from the start-up bench
+# The bench prints the end of its 100 us window for a loop that never starts.
 set startup [run_deck benches/startup.sp startup {core_us}]
 set t_start_us [dict get $startup core_us]
+if {$t_start_us >= 100} {
+    fail "the loop did not start within the start-up bench's window (core_us = $t_start_us)"
+}
+
+# supply monitor thresholds from the monitor bench
+set monitor_figures {por_rise por_fall por_delay_us ok_rise ok_fall high_rise high_fall vref_low}
+set monitor [run_deck benches/monitor.sp monitor $monitor_figures]
 
 # parameters
 proc ohms {values} {
@@ -160,8 +170,8 @@ set params "corner = $corner\nvdd = $vdd\ntemp = $temperature\nr_zero = $r_zero\
 append params "knot_code = $knots\nknot_r = $knot_r\nknot_i = $knot_i\nknot_supply = $knot_supply\n"
 append params "compression_n = $compression_n\ncompression_knee = $compression_knee\n"
 append params "s = $sensitivity\nt_start_us = $t_start_us\n"
-foreach name {check_fall check_rise check_fall_top check_rise_top} {
-    append params "$name = [dict get $core $name]\n"
+foreach name $monitor_figures {
+    append params "$name = [dict get $monitor $name]\n"
 }
 write_file model_params.txt $params
 

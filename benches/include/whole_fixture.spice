@@ -9,7 +9,8 @@ vref_src vref_src 0 0.5
 rref vref_src vref 1k
 
 * off-chip resistor with its pad capacitance
-rext rext 0 50k
+.param rcal = 50k
+rext rext 0 {rcal}
 cpad rext 0 10p
 
 xdut vdd 0 clk vref rext

@@ -1,4 +1,4 @@
-* model characterisation: core current against R_S, supply sensitivity and supply check
+* model characterisation: core current against R_S and supply sensitivity
 .include $ROOT/spice/bias_loop.spice
 .include $ROOT/benches/include/loop_fixture.spice
 .include $ROOT/benches/include/loop_loads.spice
@@ -41,28 +41,5 @@ let middle = abs(i(vm0)[1])
 echo "i_supply_low = $&low"
 echo "i_supply_mid = $&middle"
 echo "i_supply_high = $&high"
-
-* supply check at codes 72 and 120, falling and rising
-dc vsup 1.98 1.0 -0.005
-let ratio = v(run) / v(vdd)
-meas dc check_fall when ratio=0.5 fall=1
-set fall = "$&check_fall"
-dc vsup 1.0 1.98 0.005
-let ratio = v(run) / v(vdd)
-meas dc check_rise when ratio=0.5 rise=1
-set rise = "$&check_rise"
-alter vcode4 dc = $&vhigh
-alter vcode5 dc = $&vhigh
-dc vsup 1.98 1.0 -0.005
-let ratio = v(run) / v(vdd)
-meas dc check_fall_top when ratio=0.5 fall=1
-set fall_top = "$&check_fall_top"
-dc vsup 1.0 1.98 0.005
-let ratio = v(run) / v(vdd)
-meas dc check_rise_top when ratio=0.5 rise=1
-echo "check_fall = $fall"
-echo "check_rise = $rise"
-echo "check_fall_top = $fall_top"
-echo "check_rise_top = $&check_rise_top"
 .endc
 .end
