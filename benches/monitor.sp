@@ -2,9 +2,10 @@ supply monitor: thresholds, power-on reset, current and the reference check
 .include $ROOT/build/xschem/supply_monitor.spice
 
 * supply ramps at 1 mV/us to 2.1 V and back to 0, then a 10 us ramp to the corner's
-* supply and a 1 us drop to 1.30 V
+* supply and a 1 us drop to 1.30 V, and last a 10 us ramp to 1.54 V that stops there,
+* below the rising trip, where a tap that the ramp coupled up must not set vdd_ok
 vsup vdd 0 pwl(0 0 2100u 2.1 4200u 0 4300u 0 4310u {vdd} 4400u {vdd} 4401u 1.3
-+ 4420u 1.3 4421u {vdd} 5300u {vdd})
++ 4420u 1.3 4421u {vdd} 5300u {vdd} 5310u 0 5400u 0 5410u 1.54 5610u 1.54)
 
 * reference through its source impedance, taken to 0 V and back up at 1 mV/us
 vref_source vref_drive 0 pwl(0 0.5 4500u 0.5 4501u 0 4600u 0 5100u 0.5 5300u 0.5)
@@ -22,7 +23,7 @@ cvdd_high vdd_high 0 5f
 
 .control
 save vdd vref por_n vdd_ok vdd_high i(vsup)
-tran 0.1u 5300u 0 0.2u
+tran 0.1u 5610u 0 0.2u
 let corner_vdd = @vcorner[dc]
 
 let half = 0.5 * v(vdd)
@@ -58,7 +59,8 @@ let por_fall = 2.1 - (t_por_fall - 2100e-6) * 1e3
 let ok_hyst_mv = (ok_rise - ok_fall) * 1e3
 let high_hyst_mv = (high_rise - high_fall) * 1e3
 
-* vdd_ok while the supply is 20 mV short of a trip, on the slow ramps and the 10 us ramp
+* vdd_ok while the supply is 20 mV short of a trip, on the slow ramps and the 10 us ramp,
+* and while it holds at 1.54 V after a 10 us ramp
 let early_level = ok_rise - 0.02
 let late_level = ok_fall - 0.02
 let t_early_slow = early_level * 1e-3
@@ -67,10 +69,12 @@ let t_late_slow = 2100e-6 + (2.1 - late_level) * 1e-3
 let peak_slow = none
 let peak_fast = none
 let peak_down = none
+let peak_hold = none
 meas tran peak_slow max v(vdd_ok) from=0 to=$&t_early_slow
 meas tran peak_fast max v(vdd_ok) from=4300u to=$&t_early_fast
 meas tran peak_down max v(vdd_ok) from=$&t_late_slow to=4300u
-let ok_early_peak = max(max(peak_slow, peak_fast), peak_down)
+meas tran peak_hold max v(vdd_ok) from=5400u to=5610u
+let ok_early_peak = max(max(peak_slow, peak_fast), max(peak_down, peak_hold))
 
 * release delay on the 10 us ramp
 let t_fast_por_level = none
@@ -103,7 +107,7 @@ let ok_vref0 = ok_without_vref
 let vref_low = vref_at_rise
 
 * every measure found
-let results = vector(17)
+let results = vector(18)
 let results[0] = t_ok_rise
 let results[1] = t_ok_fall
 let results[2] = t_high_rise
@@ -121,6 +125,7 @@ let results[13] = t_ok_drop
 let results[14] = ok_without_vref
 let results[15] = t_vref_rise
 let results[16] = vref_at_rise
+let results[17] = peak_hold
 let missing = mean(results eq none) * length(results)
 if missing > 0
   echo "error: $&missing measures found nothing"

@@ -292,3 +292,138 @@ The supply bench's first walk over the codes at 1.62 V visited every code from
 four minutes at ss_cold. It now steps 8 codes at a time and ends on codes 4 and
 123, which took the bench to about one minute at ss_cold with the same range
 (4 to 123, supply bench).
+
+A supply check that collapsed with the loop
+-------------------------------------------
+
+The start-up block's supply check took its reference currents from copies of
+pg. In a supply dip to 1.0 V the reference collapsed with the loop, so run
+stayed high and a search went on with a starved comparator (ss_cold: code 64
+held with ready high, 30.8% low). Its thresholds also followed the trial code,
+so every search that visited trial 112 was cut off at ss_cold and 1.62 V. The
+check is gone from the start-up block, whose run now only says that the loop
+conducts, and the supply monitor gates the controller instead, with thresholds
+from vref and a res_high_po divider.
+
+A partial-state start-up with run already high
+----------------------------------------------
+
+Once the supply check was gone, the partial-state bench (pc and ng held at vdd,
+ss_cold, 1.98 V) counted no edge of run. pg sits at 0 V in that state, so the
+detector's uncascoded copy reads full current while the loop's cascodes carry
+none, and run was high from the operating point on. A 1/1.8 copy on pg against
+a 0.5/20 sink now holds the detector's output low while pg is pulled far below
+its working level, which gives one edge and 2.60 us (startup_partial, extracted
+start-up block). Moving the ng sense to nc was tried first and left the
+operating point mid-rail, because the nc injector closes a loop around the
+detector.
+
+A cut count and a retry that the monitor made needless
+------------------------------------------------------
+
+The controller counted searches that a dip of run cut off at trial 112 and
+tried a failed search again after 256 periods. Both existed only because the
+supply check followed the trial code and dropped run at the high trials, on
+slow ramps and with the pin shorted. vdd_ok follows neither the loop current
+nor the code, and por_n resets the controller without a clock, so a search now
+waits for vdd_ok and starts again when it falls. The count, the retry and the
+sampling of run on both clock edges are gone, and a failed search now stays
+failed until run falls or por_n.
+
+Power-on detector set by a fast ramp
+------------------------------------
+
+On a 10 us ramp at ff and 85 C the monitor's power-on detector node was pulled
+up through its PMOS drain junctions and gate capacitance, latched at 0.5 V of
+supply, and por_n rose with no delay. A 4/4 MOS capacitor now holds the node to
+vss, and the release capacitor sits on a node that is held at vss until the
+detector sets.
+
+Tap coupling on a fast ramp
+---------------------------
+
+The vdd_ok pair's gate capacitance, seen through the divider's 0.87 Mohm source
+resistance, lifted the tap by about 55 mV on a 10 us ramp, so vdd_ok rose at
+1.51 V instead of 1.59 V at ff and 85 C. A matching 0.9 Mohm in series with the
+pair's vref gate makes that coupling common mode.
+
+Monitor outputs at a low supply
+-------------------------------
+
+Below about 0.5 V of supply at the slow corners no PMOS pull-up beats NMOS
+leakage, and vdd_ok read up to 0.45 V with 0.45 V of supply. Every output now
+has a long-channel PMOS, an NMOS clamp driven by the power-on detector and a
+pull-down from the self-bias, and each comparator's first stage has a
+self-bias pull-down too. The taps allow for the small offset that it adds.
+
+Monitor current at ff and 85 C
+------------------------------
+
+The PMOS pair's output only reaches its common source, about 1.3 V, so the
+inverter behind it stayed half on and drew up to 0.65 uA at ff and 85 C. A
+current-limited NMOS gain stage with a PMOS load from the bias now follows each
+pair. Off 0.15 um PMOS devices also leaked tens of nA there, so every gate of
+the monitor's logic is 0.5 um long, and a 0.5/1 PMOS mirrored from an 8/1
+reference carried 54 nA instead of about 7 nA from the narrow-width threshold
+shift, so the mirror ratios are set with equal 2 um fingers.
+
+A power-on reset that never came back at ss and 85 C
+----------------------------------------------------
+
+A strong hold device kept the power-on detector set down to 0.4 V of supply,
+where no logic works, and the release capacitor, tied to vdd, was pulled below
+ground. The hold device is now 0.42/4, so por_n falls again between 0.51 V
+(ss_hot) and 0.76 V (ff_cold) on the monitor bench, and the reset path is driven
+by an NMOS with its capacitor to vss. nfet_01v8 at 0.42/20 also gave a NaN at
+the zero-supply operating point at ss and 0 C, so the long devices are 0.5 wide.
+
+A preamp that saturated at the top codes
+----------------------------------------
+
+With a 34 kohm calibration resistor at ss_cold the search ended at code 117
+with the outputs 7.6% above 0.5 V over the resistor (calibrate at ss_cold, 34
+kohm), although ical matched the outputs to 0.02% at every top code (scratch
+DC run). The preamp's tail copies the loop current, so it carried 14.7 uA near
+the answer. Across six load units of 33 kohm each side then dropped about 1.5 V,
+which put the input pair's drains at its common source, and the gain fell from
+16.7 at code 91 to 0.21 at code 113 (scratch DC sweep at ss_cold). With five
+units the gain is 14.6 at code 91 and 16.8 at code 113, the search ends at code
+113 within 0.23%, and the offset sigma over 30 samples is 0.88 mV at tt
+(comparator).
+
+A second transient that the controller did not follow
+-----------------------------------------------------
+
+The first at_trip deck found vdd_ok's trip in one transient and calibrated in a
+second. The controller in d_cosim did not follow time back to zero, so in the
+second run cal_en stayed low with por_n still low and no search ran. The deck
+is now one transient, in which a copy of the monitor finds the trip while a
+track-and-hold of the bench keeps it, and the whole circuit is powered from
+240 us on.
+
+Measure names and races in the logic benches
+--------------------------------------------
+
+ngspice prints a measure name padded to 20 characters, so a longer name ran
+into the "=" and the SAR co-simulation test found no figure. Those measures now
+have short names. In the logic bench, a watcher that compared ready with vdd_ok
+at the same instant counted a false "ready while vdd_ok low", because ready
+follows vdd_ok through a zero-delay assignment, and a check made when ready rose
+ran before the falling edge's own bookkeeping. Both now sample a nanosecond or
+two later.
+
+vdd_ok latched by a fast ramp
+-----------------------------
+
+A soft-start design run at ss_cold, with the supply ramped to 1.50 V in 10 us,
+showed vdd_ok high at 17 us with the supply 70 mV under the rising trip. A
+monitor-only scratch run found the cause. The ramp couples tap_ok above its
+reference, the comparator went high while por_n was still low, and its own
+output then switched the divider to the falling tap. At 1.50 V that released
+vdd_ok again after about 2.7 us, but a supply held at 1.55 V, inside the
+hysteresis band, kept vdd_ok high for good (ss_cold, tt and ff_hot). The
+hysteresis switches of vdd_ok and vdd_high now take the gated outputs, so the
+rising tap stays in use through the power-on reset, and por_n is released about
+9 to 14 us after the detector, which gives the taps time to settle. The monitor
+bench now also holds the supply at 1.54 V after a 10 us ramp, where vdd_ok stays
+under 0.12 V at every corner.

@@ -79,6 +79,9 @@ First review
      - run needs a supply check with hysteresis, engaged only after run has
        held for about 15 us. The SAR restarts at once while run is low before
        ready.
+       The supply check has since left the start-up block for the supply
+       monitor, whose vdd_ok holds the controller idle (review of the drawn
+       core, finding 17).
      - Design run ``calibrate_slow_ramp`` (1 ms ramp): final codes equal the
        10 us results at the five corners (69, 90, 71, 56, 32) and at the
        crossings. Own sign-off row ``ready_low_on_stalled_supply`` (bench
@@ -155,6 +158,8 @@ Second review
      - high
      - The SAR ignores a low run shorter than two clock samples once ready is
        high. The supply check has 93 to 126 mV of hysteresis at code 64.
+       vdd_ok now has 57 to 66 mV of hysteresis, and its falling trip lies at
+       least 100 mV below 1.62 V (monitor bench).
      - The sign-off ``calibrate`` bench steps the supply to 1.98 V, to 1.62 V
        in 1 us and back after ready, and the own row
        ``trim_held_through_supply_step`` (ready_dips at most 0) holds at the
@@ -256,6 +261,8 @@ layout.
        off by run at a trial of 112 or more now fail like one that ends at 0
        or 127. No corner or crossing calibrates above 99, so only a search
        for 96 to 99 tries 112, once. The check itself still follows the code.
+       The check and the cut-off rule have since been removed (review of the
+       drawn core, findings 17 and 19).
      - SAR unit test ``sar_cosim_cut_search_6`` (two 1 us dips during the
        trial of 112). Extracted ``pin_shorted`` at ss_cold: cuts at 115 and
        205 us, cal_en low from 240 us, code 64, ready low. Extracted
@@ -328,6 +335,8 @@ built against the extracted loop. These findings came from their first runs.
      - run is also sampled on the rising edge, and a low run seen at two
        edges in a row clears ready, the cut count and the search. A dip that
        only one edge sees still leaves a calibrated trim alone.
+       This has since given way to the supply monitor's power-on reset of
+       every flop (review of the drawn core, finding 18).
      - Reset test ``sar_reset`` (9 unknown outputs before any fix, 0 now) and
        logic bench ``sar_bench`` (126 failed checks at ff_cold and ff_hot
        before the change, 0 at every corner now).
@@ -364,6 +373,9 @@ built against the extracted loop. These findings came from their first runs.
        open or shorted the comparator and ical are then on for one search in
        every 2.7 ms or so. The model's supply check now follows the code too,
        from thresholds at codes 72 and 120.
+       The retry and the model's supply check have since been replaced by
+       vdd_ok, which holds the search off until the supply has headroom
+       (review of the drawn core, finding 19).
      - Logic bench case ``slow_ramp`` (20 ms ramp, the model's code at 118):
        ready at 17.9 ms (tt), 18.5 ms (ss_hot), 19.1 ms (ff_cold) and 15.2 ms
        (ff_hot) with code 118. At ss_cold the check trips at trial 112 even at

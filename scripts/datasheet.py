@@ -41,8 +41,9 @@ PINS = [
     ([f"iout{k}" for k in range(8)], "output", "10 uA each, sourced into 0 V to 0.9 V"),
     ([f"code{k}" for k in range(7)], "output", "trim code, code6 the most significant bit. "
                                                "A higher code gives more current"),
-    (["ready"], "output", "high once the search has ended and the code is held. "
-                          "Low during calibration and after a failed search"),
+    (["ready"], "output", "high once the search has ended and the code is held, while vdd is "
+                          "above the supply monitor's trip. Low during calibration, after a "
+                          "failed search and while vdd is below the trip"),
 ]
 
 
@@ -699,8 +700,19 @@ def write(build, out):
     add("")
     add("A search that ends at code 0 or 127 has failed, which happens when the rext pin is open or "
         "shorted. ready then stays low, the code returns to 64 and the comparator and the "
-        "calibration copy are switched off, until the start-up block drops run and a new search starts. The chip should treat ready still low after the search time as a "
+        "calibration copy are switched off, until the loop stops or the power-on reset acts. The chip should treat ready still low after the search time as a "
         "board fault.")
+    add("")
+    add("A supply monitor with a bias of its own holds every flop of the controller in reset "
+        "until the supply has passed about 1.2 V, without a clock, and lets it calibrate only while "
+        "the supply is above its trip (about 1.57 V rising and 1.51 V falling) and vref is above "
+        "about 0.4 V. ready therefore reads low during a supply dip below the trip. A dip during "
+        "the search starts it again, and a dip after calibration leaves the code as it was, so "
+        "ready comes back with it. The clock may start after the supply.")
+    add("")
+    add("vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A "
+        "reference that is still settling above 0.4 V is calibrated to as it is, and the code is "
+        "not revisited, so vref must settle no later than the supply.")
     add("")
     add("## Pins")
     add("")
@@ -843,7 +855,7 @@ def write(build, out):
     add("")
     add("![calibration at tt](datasheet_calibration.png)")
     add("")
-    add("The supply ramps to 1.8 V in 10 us. Once run is up the SAR tries one bit a clock period, "
+    add("The supply ramps to 1.8 V in 10 us. Once run and the monitor's vdd_ok are up the SAR tries one bit a clock period, "
         "and cmp is high while rext is above vref, that is, while the current is too high. "
         "After ready the bench steps the supply to 1.98 V, to 1.62 V in 1 us and back, and the code "
         "must hold. The bottom panel shows cmp, cal_en and ready scaled to the supply. Run: "

@@ -187,11 +187,11 @@ def build(p, path):
     # release delay and por_n
     x = 6000
     sh.text(x - 20, -160, 'Release delay', 0.3)
-    sh.text(x - 20, -120, 'M12 charges release once det_b falls, so por_n rises a few microseconds after det. det_b clears release at once', 0.2)
+    sh.text(x - 20, -120, 'M12 charges release once det_b falls, so por_n rises about 15 us after det. det_b clears release at once', 0.2)
     fets(sh, x, 0, [
         ('pfet', 'M12', 2, 1, 'release', 'pbias', 'vdd', 'vdd', 'M12: 2/1, a quarter of M1, about 20 nA'),
         ('nfet', 'M13', 1, 0.5, 'release', 'det_b', 'vss', 'vss', 'M13: 1/0.5 holds release at vss'),
-        ('nfet', 'M14', 4, 4, 'vss', 'release', 'vss', 'vss', 'M14: 4/4 capacitor, a few microseconds with M12'),
+        ('nfet', 'M14', 4, 16, 'vss', 'release', 'vss', 'vss', 'M14: 4/16 capacitor, about 15 us with M12, so the taps settle after a fast ramp before vdd_ok may rise'),
     ])
     fets(sh, x + 900, 0, [
         ('pfet', 'M15', 0.42, 1, 'release_b', 'release', 'vdd', 'vdd', 'M15: 0.42/1, limits the crossbar current of the slow ramp on release'),
@@ -240,8 +240,8 @@ def build(p, path):
                 'M%d: 0.42/1 gain stage. first_ok swings only up to cs_ok, which leaves an inverter\'s PMOS on' % (first + 7),
                 'M%d: inverter to ok_cmp' % (first + 8),
                 'M%d: inverter' % (first + 9),
-                'M%d: 0.42/0.5 passes tap_ok_rise while ok_cmp is low. No DC flows, so the ratio alone sets the hysteresis' % (first + 10),
-                'M%d: passes tap_ok_fall while ok_cmp is high' % (first + 11),
+                'M%d: 0.42/0.5 passes tap_ok_rise while vdd_ok is low, so the rising tap holds through the power-on reset. No DC flows, so the ratio alone sets the hysteresis' % (first + 10),
+                'M%d: passes tap_ok_fall while vdd_ok is high' % (first + 11),
             ]
         elif tag == 'high':
             notes = ['M%d: 8/1, a copy of M1' % first, 'M%d: 40/1 in 10 um fingers, own n-well on cs_high' % (first + 1),
@@ -249,8 +249,8 @@ def build(p, path):
                      'M%d: matches M%d' % (first + 4, first + 3), 'M%d: 0.5/20 from nbias' % (first + 5),
                      'M%d: 2/2 load, about 7 nA' % (first + 6), 'M%d: gain stage' % (first + 7),
                      'M%d: inverter to high_cmp' % (first + 8), 'M%d: inverter' % (first + 9),
-                     'M%d: passes tap_high_rise while high_cmp is low' % (first + 10),
-                     'M%d: passes tap_high_fall while high_cmp is high' % (first + 11)]
+                     'M%d: passes tap_high_rise while vdd_high is low' % (first + 10),
+                     'M%d: passes tap_high_fall while vdd_high is high' % (first + 11)]
         else:
             notes = ['M%d: 2/1, a quarter of M1' % first, 'M%d: 10/1, own n-well on cs_vref' % (first + 1),
                      'M%d: matches M%d' % (first + 2, first + 1), 'M%d: 2/20 diode' % (first + 3),
@@ -279,9 +279,12 @@ def build(p, path):
             ('pfet', name(8), 0.84, 0.5, cmpo, o2, 'vdd', 'vdd', notes[8]),
             ('nfet', name(9), 0.42, 0.5, cmpo, o2, 'vss', 'vss', notes[9]),
         ])
+        # vdd_ok and vdd_high pick their taps from the gated outputs, so a fast ramp that couples a
+        # tap up while por_n is low cannot latch the falling tap in
+        rise_gate, fall_gate = {'ok': ('ok_nand', 'vdd_ok'), 'high': ('high_nand', 'vdd_high')}.get(tag, (o2, cmpo))
         fets(sh, x + 3600, 0, [
-            ('nfet', name(10), 0.42, 0.5, tap, o2, rise_tap, 'vss', notes[10]),
-            ('nfet', name(11), 0.42, 0.5, tap, cmpo, fall_tap, 'vss', notes[11]),
+            ('nfet', name(10), 0.42, 0.5, tap, rise_gate, rise_tap, 'vss', notes[10]),
+            ('nfet', name(11), 0.42, 0.5, tap, fall_gate, fall_tap, 'vss', notes[11]),
         ])
         n = first + 12
     # matched source resistance for the ok pair's vref gate

@@ -5,7 +5,8 @@
 
 vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 rclk clk_src clk 1k
-vref_src vref_src 0 0.5
+* vref stays at 0.5 V; its exponential form lets a design run delay it with alter
+vref_src vref_src 0 dc 0.5 exp(0.5 0.5 0 1 0 1)
 rref vref_src vref 1k
 
 * off-chip resistor with its pad capacitance

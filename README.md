@@ -7,7 +7,9 @@ shortens. At every power-up a ninth copy of the current is steered into an off-c
 precision resistor, a comparator weighs its drop against a 0.5 V reference, and a SAR
 controller finds the code at which the two agree. The controller then raises ready, holds
 the code, and switches the comparator and the calibration copy off. Eight cascoded PMOS
-outputs carry the trimmed current to the amplifier channels.
+outputs carry the trimmed current to the amplifier channels. A supply monitor with a bias of
+its own resets the controller at power-up and lets it calibrate only while the supply and
+the reference leave the loop and the comparator enough headroom.
 
 ```
   clk ─> drivers ─ clk_buf ─> cmp_latch <─ cmp_preamp <─ rext (50 kohm, 10 pF, off chip)
@@ -15,11 +17,13 @@ outputs carry the trimmed current to the amplifier channels.
            │   │                  │ cmp        │  └─ vref (0.5 V)
            │   │                  v            │ pg (tail)
            │   └──── sar_ctrl (SystemVerilog in d_cosim) ──> code[6:0], ready, cal_en
-           │                      │ code, cal_en
-           │                      v
-           │               trim_array ─ rs ─ bias_core ─ pg, pc ─> mirror_bank ─> iout[7:0]
-           │                                   ^  │                    └─ ical ─> rext
-           └──────────── run ──────────── startup (detector, supply check, injector)
+           │                 ^    │ code, cal_en
+           │                 │    v
+           │                 │  trim_array ─ rs ─ bias_core ─ pg, pc ─> mirror_bank ─> iout[7:0]
+           │                 │                      ^  │                    └─ ical ─> rext
+           ├──── run ────────┼─────────── startup (detector, injector)
+           │                 │
+           └── por_n, vdd_ok ┴─ supply_monitor <─ vdd, vref
 ```
 
 The PMOS mirror runs in moderate to weak inversion (240/3 devices, V_SG near 1.1 V at
@@ -40,7 +44,7 @@ The top level is the subcircuit `bamboo_bias` in `spice/bamboo_bias.spice`.
 | rext | output | calibration copy into the off-chip 50 kohm resistor (10 pF of pad) |
 | iout0 to iout7 | output | 10 uA each, sourced into 0 V to 0.9 V |
 | code0 to code6 | output | trim code, high bit shorts its segment, so a higher code gives more current |
-| ready | output | high once calibration is done and the code is held; low during calibration and after a failed search |
+| ready | output | high once calibration is done and the code is held, while vdd is above the monitor's trip; low during calibration, after a failed search and while vdd is below the trip |
 
 Inside, every net that crosses between the logic and the analog blocks passes a
 non-inverting pair of inverters in `drivers`, so each keeps the level below.
@@ -50,31 +54,52 @@ non-inverting pair of inverters in `drivers`, so each keeps the level below.
 | code0 to code6 | SAR to trim_array | high shorts the bit's segment, so the current rises with the code |
 | cal_en | SAR to comparator, mirror_bank and trim_array | high while calibrating, which turns on the comparator, ical and the half-LSB segment |
 | cmp | cmp_latch to SAR | high when rext is above vref, that is, the current is too high |
-| run | startup to SAR | high when the loop conducts and the supply has headroom, and low resets the SAR |
+| run | startup to SAR | high when the loop conducts, and a low run seen at two samples resets the SAR |
+| por_n | supply_monitor to SAR | low resets every flop of the SAR at once, ready's included, without a clock |
+| vdd_ok | supply_monitor to SAR | high when vdd is above the monitor's trip (about 1.57 V rising, 1.51 V falling) and vref is above about 0.4 V |
+| vdd_high | supply_monitor to the drivers | high when vdd is above about 1.70 V, with 60 mV of hysteresis. The SAR does not read it yet |
+
+The supply monitor holds por_n low from the start of the supply ramp until vdd
+has passed about 1.2 V and a few microseconds more, which resets every flop of
+the SAR asynchronously, so the controller starts at code 64 with cal_en high
+and ready low whatever its flops powered up to and whether the clock runs or
+not. por_n falls again only below about 0.5 to 0.75 V, where the flops can lose
+their state, so a dip to 1.0 V does not reset the controller.
 
 The SAR samples cmp and steps the trial on the falling edge of clk, and the
 latch decides on the rising edge, so each trial gets half a period to settle.
-ready rises on the 14th falling edge, counting the first one that samples run
-high (a synchroniser flop, two synchronised high samples, four settling cycles
-and seven decisions). run is also sampled on the rising edge of clk. A low run
-seen at two edges in a row, rising then falling or falling then rising, resets
-the controller, while a dip that only one edge sees is ignored once ready is
-high, so a legal supply step does not erase the trim. The flops power up at
-random, and the two edges are what resets them at the fast corners, where run
-rises about 14 us into a 10 us supply ramp. Before ready, a low run restarts
-the search at once and holds the code at 64, so the loop starts from
-mid-scale.
+The controller stays idle while run or vdd_ok is low. Once both have been high
+for two samples it waits four cycles and decides one bit a cycle, MSB first,
+and ready rises on the 14th falling edge, counting the first one that samples
+both high. Before a result is held, a low run or a low vdd_ok sends the code
+back to 64 at the next falling edge, and the search starts again once both are
+back. vdd_ok's fall reaches the controller through a synchroniser that it
+clears asynchronously, so no decision is kept from a comparator whose supply
+fell while the trial settled or the latch decided, the last decision included.
+
+After calibration the code is held. ready is the held state gated by vdd_ok, so
+ready reads low while vdd is below the monitor's trip and comes back with the
+same code once vdd_ok returns. A low run seen at two samples in a row means
+that the loop has stopped, and it clears the held code and starts a new search,
+while a dip of run that one sample sees is ignored, so a legal supply step does
+not erase the trim.
 
 A search that ends at code 0 or 127 has failed, because every corner and
-crossing calibrates between codes 21 and 97. This happens when the calibration
-pin is open or shorted. ready then stays low, the code returns to 64 and cal_en
-falls, so the comparator and ical are off, until run falls or the controller
-tries again 256 clock periods (2.56 ms) later. Two searches in a row that a dip
-of run cuts off at a trial of code 112 or more fail in the same way, because
-the start-up block's supply check drops run there at 1.62 V when the pin is
-shorted. Only a low run seen at two clock edges clears that count. The retry
-is what lets a supply ramp much slower than 1 ms finish: its first searches
-are cut off at the high trials while the supply is still low.
+crossing calibrates between codes 21 and 97 at 50 kohm. This happens when the
+calibration pin is open or shorted. ready then stays low, the code returns to
+64 and cal_en falls, so the comparator and ical are off, until run falls or
+por_n resets the controller.
+
+For the integrator, ready high means that the outputs carry the trimmed current
+at the present supply. Three rules follow from the sequence:
+
+- During a supply dip below the monitor's trip, ready is low. A dip during the
+  search restarts it, and a dip after calibration leaves the code as it was.
+- The clock may start late. por_n does not need it, and the search starts on
+  the first clock edges after run and vdd_ok are both high.
+- vref must be within 0.5% of 0.5 V whenever vdd_ok is high. vdd_ok stays low
+  while vref is under about 0.4 V, but a reference that is still settling above
+  that is calibrated to as it is, and the code is not revisited.
 
 After a failed search the eight outputs carry the untrimmed mid-scale current
 (9.42 uA at tt in the schematic design run `code_sweep`), which can be off by
@@ -154,15 +179,18 @@ knots (codes 8 to 120 in steps of 16), each segment with its own exponent,
 taken with the supply at 1.98 V. The supply moves the current by S, and at the
 top codes and low supply a soft limit, `I (1 + (I / I_knee)^n)^(-1/n)`, carries
 the compression of the loop's devices leaving saturation. The loop conducts
-t_start after the supply comes up, and run follows the supply check, whose
-falling and rising thresholds rise with the loop current and so with the trial
-code, as the start-up block's do.
+t_start after the supply comes up, and run stays high until the supply falls
+back under 0.1 V, so the model's loop rides through dips that the transistors'
+may not. The supply monitor is modelled by its thresholds: por_n rises
+por_delay_us after vdd passes por_rise and falls under por_fall, vdd_ok follows
+ok_rise and ok_fall and needs por_n and vref above vref_low, and vdd_high
+follows high_rise and high_fall.
 
 The command bench `model` (`scripts/model_bench.tcl`, with its fitting steps in
 `scripts/model_fit.tcl`) finds every parameter at the corner from runs of the
 extracted blocks: the string alone at codes 1, 2, 3, 4, 8, 16, 32 and 96, the
-loop at the knots at both supplies, a supply sweep at code 72, both supply-check
-thresholds at codes 72 and 120, and the start-up bench. It then runs the model in Icarus over all
+loop at the knots at both supplies, a supply sweep at code 72, the start-up bench, which
+must see the loop start within its window, and the monitor bench. It then runs the model in Icarus over all
 128 codes and compares it with fresh runs of the loop at codes 0, 64 and 127,
 which are never fitting points. `make model-params` copies each corner's
 parameters into `model/params/`, where the logic bench and the records read them.
@@ -185,27 +213,36 @@ take off too much (about 0.3% and 0.5%, against a scratch run of the loop at 1.9
 
 The logic has three checks of its own. `scripts/sar_bench.tcl` runs the SAR RTL
 around the model in Icarus with a comparator model and the pin's resistor and
-pad, over the five corners' parameter files, comparator offsets of ±7.5 mV
-(3 sigma of the specification's bound), ±1% of resistor, an open and a shorted
-pin, a slow latch, a clock that stops mid-search, dips of run during the search
-and after ready, two searches cut off at code 112, and a 20 ms supply ramp. It expects the code that
-the model gives, found without the SAR's algorithm. `scripts/sar_reset.tcl`
-starts the RTL in Icarus with every flop unknown and counts the outputs still
-unknown after run has been low for two falling edges. `scripts/flow.tcl` takes
-the SAR through the stock OpenROAD flow for sky130hd, with slow and fast
-Liberty, a 5% derate and the asynchronous restart timed as recovery and
-removal. Records too long for CI, the trim law over every code and a
-calibration yield of 10,000 draws a corner, come from the model and are in
-`doc/model_records.rst`.
+pad, over the five corners' parameter files. Its cases are comparator offsets of
+±7.5 mV (3 sigma of the specification's bound) with ±1% of resistor, an open and
+a shorted pin, a slow latch, a clock that stops mid-search, the loop stopping
+during the search and after ready, three hostile power-up states (every flop
+unknown, calibrated on a random code, a search half done) at ten clock phases, a
+clock that starts 50 us late, supply dips of 40 us to 1.45 V and to 1.0 V during
+the search, over the last decision and after ready, a soft start to 1.65 V over
+10 ms, vref rising after vdd with a 1 ms time constant, and a sweep of targets
+from code 4 to 123 at 1.62 V. Each case expects the code that the model gives,
+found without the SAR's algorithm. `scripts/sar_reset.tcl` starts the RTL in
+Icarus from the same three hostile states, with por_n, run and vdd_ok rising at
+ten phases of the clock, with the clock running and with a clock that starts
+50 us after the supply, and once with por_n low for only 3 us. It counts the
+outputs left unknown and the outputs that end wrong after a search against a
+simple comparator. `scripts/flow.tcl` takes the SAR through the stock OpenROAD
+flow for sky130hd, with slow and fast Liberty, a 5% derate and the asynchronous
+clears from por_n, run and vdd_ok timed as recovery and removal. Records too
+long for CI, the trim law over every code and a calibration yield of 10,000
+draws a corner, come from the model and are in `doc/model_records.rst`.
 
-Four planted faults, each a patch in `tests/faults/` that signoff applies to a
-copy, must each make their row fail:
+Six planted faults, each a patch in `tests/faults/` that signoff applies to a
+copy, must each make their rows fail:
 
 | patch | slip | what must fail |
 |---|---|---|
 | `inverted_code_msb` | code6's driver takes its output stage from the logic input, so code6 reaches the string inverted | `calibrated_typical` |
-| `startup_nc_on_ng` | the start-up block's nc pin is wired to ng in the loop, so the loop never starts | `core_startup`, the model's start-up time |
+| `startup_nc_on_ng` | the start-up block's nc pin is wired to ng in the loop, so the loop never starts | `core_startup`, `model_agreement` |
 | `sar_cmp_sense` | the SAR reads cmp the wrong way round | `logic_bench` |
+| `ready_no_por` | ready's flag is left out of the power-on reset | `logic_reset_wrong` |
+| `monitor_divider_top` | the divider's vdd label lands five units down the string, so vdd_ok rises near 1.37 V | `monitor_ok_rise`, `ready_low_on_stalled_supply` |
 | `n2_unit_source_on_vss` | one N2 unit's source strap lands on vss instead of rs in the layout | LVS of bias_core |
 
 ## Layout
@@ -214,15 +251,15 @@ The four blocks of the loop are drawn by one Magic script, `layout/draw.tcl`,
 which places the kit's own devices with Magic's sky130 generators and joins
 them with explicit paths. `make layout` writes `build/layout/BLOCK.gds` for
 each block, and `make plots` redraws the plots in `doc/` from those files. The
-comparator, the drivers and the SAR are not drawn, and neither is the routing
-between the blocks. The whole circuit therefore runs on the four extracted
-blocks joined by ideal wires, and only the comparator's nets keep an estimated
-load in `spice/bamboo_bias.spice`.
+comparator, the supply monitor, the drivers and the SAR are not drawn, and neither
+is the routing between the blocks. The whole circuit therefore runs on the four
+extracted blocks joined by ideal wires, and only the comparator's and the
+monitor's nets keep an estimated load in `spice/bamboo_bias.spice`.
 
 | block | area (um²) | area goal (um²) | devices after LVS | wiring C (fF) | matching |
 |---|---|---|---|---|---|
 | bias_core | 4,804 | 6,000 | 13 | 709 | N1 and N2 as 2 + 8 units of 1.5/4 in one row (D N2 N2 N1 N2 N2 N2 N2 N1 N2 N2 D). P1, P2 and P3 as 20 pairs of 15/3 fingers in one row, mirrored about the middle, with a dummy finger at each end. Cascodes beside the devices they serve |
-| startup | 2,362 | 2,500 | 51 | 418 | The 0.5/20 stack M2 to M9 folded into eight rows in one ring, M21 in an n-well of its own on mid |
+| startup | 1,375 | 2,500 | 30 | 249 | The 0.5/20 stack M2 to M9 and the veto's sink M53 folded into nine rows in one ring |
 | trim_array | 4,473 | 6,000 | 67 | 389 | res_high_po units in four rows with a dummy at each end, each segment's switch at the end of its row |
 | mirror_bank | 10,684 | 16,000 | 20 | 2,383 | Nine copies of 16 fingers of 15/3 in four rows, two drains a row each, placed mirror-wise and with the middle rows reversed, so every copy shares the array's centroid. Dummies at both ends, cascodes above |
 
@@ -272,7 +309,7 @@ failed is listed in `signoff/pending`, which is the list of open items.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics, one block a file (bias_core and startup are kept by hand as columns from vdd to vss; mirror_bank and trim_array are typed out by `xschem/regular_schematics.py` beside them, the drivers by `scripts/gen_drivers.tcl`) |
+| `xschem/` | leaf schematics, one block a file (bias_core and startup are kept by hand as columns from vdd to vss, and cmp_preamp and cmp_latch by hand too; mirror_bank and trim_array are typed out by `xschem/regular_schematics.py` beside them, supply_monitor by `xschem/supply_monitor_writer.py`, the drivers by `scripts/gen_drivers.tcl`) |
 | `spice/` | hand-written levels above the leaves: `bias_loop.spice` and the top level `bamboo_bias.spice` |
 | `layout/` | the Magic script that draws the four analog blocks of the loop |
 | `rtl/` | the SAR controller and its d_cosim wrapper |
