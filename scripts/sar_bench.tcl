@@ -74,7 +74,7 @@ foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
     # compile
     set image [file join $work sar_bench_$corner.vvp]
     file delete -force $image
-    if {[catch {exec iverilog -g2012 -s sar_bench "-DMODEL_PARAMS=\"$path\"" -o $image {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root benches logic] -s sar_bench "-DMODEL_PARAMS=\"$path\"" -o $image {*}$sources 2>@1} message]} {
         fail "iverilog failed at $corner: $message"
     }
 

@@ -25,7 +25,7 @@ foreach tool {iverilog vvp} {
     }
 }
 file delete -force $image $log $cases
-if {[catch {exec iverilog -g2012 -s sar_reset_tb -o $image {*}$sources 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -I [file join $root benches logic] -s sar_reset_tb -o $image {*}$sources 2>@1} message]} {
     fail "iverilog failed: $message"
 }
 

@@ -2,6 +2,8 @@
 
 `timescale 1ns / 1ps
 
+`include "hostile_states.svh"
+
 // Icarus 13 will not pass one string parameter on to another, so the corner's file comes in
 // as a macro from the command line.
 `ifndef MODEL_PARAMS
@@ -278,24 +280,8 @@ module sar_bench;
     task automatic power_up_state();
         int seed;
         seed = 2000 + phase;
-        if (start == "calibrated") begin
-            sar.state = sar.DONE;
-            sar.trial = 7'd1;
-            sar.code = 7'($random(seed));
-            sar.calibrated = 1'b1;
-            sar.failed = 1'b0;
-        end else if (start == "half") begin
-            sar.state = sar.SEARCH;
-            sar.trial = 7'b0001000;
-            sar.code = 7'($random(seed)) | 7'b0001000;
-            sar.calibrated = 1'b0;
-            sar.failed = 1'b0;
-            sar.settle_count = 2'd3;
-        end
-        if (start != "unknown") begin
-            {sar.run_meta, sar.run_sync, sar.run_last} = 3'b111;
-            {sar.ok_meta, sar.ok_sync, sar.ok_last} = 3'b111;
-        end
+        if (start == "calibrated") `SAR_CALIBRATED_STATE(seed)
+        else if (start == "half") `SAR_HALF_DONE_STATE(seed)
     endtask
 
     int   expected_code;

@@ -2,6 +2,8 @@
 
 `timescale 1ns / 1ps
 
+`include "hostile_states.svh"
+
 module sar_reset_tb;
 
     localparam real HALF_PERIOD_NS = 5000.0;
@@ -101,24 +103,8 @@ module sar_reset_tb;
             int seed;
             seed = 1000 + index;
             target = 7'(4 + $unsigned($random(seed)) % 120);
-            if (START == CALIBRATED) begin
-                sar.state = sar.DONE;
-                sar.trial = 7'd1;
-                sar.code = 7'($random(seed));
-                sar.calibrated = 1'b1;
-                sar.failed = 1'b0;
-            end else if (START == HALF_DONE) begin
-                sar.state = sar.SEARCH;
-                sar.trial = 7'b0001000;
-                sar.code = 7'($random(seed)) | 7'b0001000;
-                sar.calibrated = 1'b0;
-                sar.failed = 1'b0;
-                sar.settle_count = 2'd3;
-            end
-            if (START != UNKNOWN) begin
-                {sar.run_meta, sar.run_sync, sar.run_last} = 3'b111;
-                {sar.ok_meta, sar.ok_sync, sar.ok_last} = 3'b111;
-            end
+            if (START == CALIBRATED) `SAR_CALIBRATED_STATE(seed)
+            else if (START == HALF_DONE) `SAR_HALF_DONE_STATE(seed)
 
             #1;
             por_n = 1'b0;
