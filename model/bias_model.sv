@@ -6,8 +6,8 @@
 // so the current then bends over a soft limit fitted at the corner's supply. The loop conducts,
 // and run is high, from t_start after the supply passes 0.1 V until it falls back under it, so
 // a dip to 1 V leaves it conducting. The monitor compares vdd with fixed thresholds, each with
-// hysteresis. por_n rises por_delay_us after vdd passes por_rise, and vdd_ok also needs por_n
-// high and vref above vref_low.
+// hysteresis. por_n rises por_delay_us after vdd passes por_rise, and vdd_ok and vdd_high also
+// need por_n high and vref above vref_low.
 
 `timescale 1ns / 1ps
 
@@ -178,7 +178,6 @@ module bias_model #(
     // would, so the logic's asynchronous resets see a falling edge in simulation.
     logic    por_armed = 1'b0;
     realtime por_armed_at = 0.0;
-    logic    ok_level = 1'b0;
 
     always @(vdd) begin
         if (vdd < por_fall) begin
@@ -198,12 +197,11 @@ module bias_model #(
         end
     end
 
+    // Each output uses its falling threshold only while it is high, as the monitor's taps do, so
+    // a supply inside the hysteresis band keeps whichever state the gating left.
     always @(vdd or vref or por_n) begin
-        if (vdd > ok_rise) ok_level = 1'b1;
-        else if (vdd < ok_fall) ok_level = 1'b0;
-        if (vdd > high_rise) vdd_high = 1'b1;
-        else if (vdd < high_fall) vdd_high = 1'b0;
-        vdd_ok = por_n === 1'b1 && ok_level && vref >= vref_low;
+        vdd_ok   = por_n === 1'b1 && vref >= vref_low && vdd > (vdd_ok === 1'b1 ? ok_fall : ok_rise);
+        vdd_high = por_n === 1'b1 && vref >= vref_low && vdd > (vdd_high === 1'b1 ? high_fall : high_rise);
     end
 
 endmodule
