@@ -2,10 +2,11 @@ supply monitor: thresholds, power-on reset, current and the reference check
 .include $ROOT/build/xschem/supply_monitor.spice
 
 * supply ramps at 1 mV/us to 2.1 V and back to 0, then a 10 us ramp to the corner's
-* supply and a 1 us drop to 1.30 V, and last a 10 us ramp to 1.54 V that stops there,
-* below the rising trip, where a tap that the ramp coupled up must not set vdd_ok
+* supply, 1 us drops to 1.30 V and to 1.45 V, and last a 10 us ramp to 1.54 V that stops
+* there, below the rising trip, where a tap that the ramp coupled up must not set vdd_ok
 vsup vdd 0 pwl(0 0 2100u 2.1 4200u 0 4300u 0 4310u {vdd} 4400u {vdd} 4401u 1.3
-+ 4420u 1.3 4421u {vdd} 5300u {vdd} 5310u 0 5400u 0 5410u 1.54 5610u 1.54)
++ 4420u 1.3 4421u {vdd} 4440u {vdd} 4441u 1.45 4460u 1.45 4461u {vdd}
++ 5300u {vdd} 5310u 0 5400u 0 5410u 1.54 5610u 1.54)
 
 * reference through its source impedance, taken to 0 V and back up at 1 mV/us
 vref_source vref_drive 0 pwl(0 0.5 4500u 0.5 4501u 0 4600u 0 5100u 0.5 5300u 0.5)
@@ -91,10 +92,15 @@ meas tran supply_avg avg i(vsup) from=4380u to=4400u
 meas tran ok_settled avg v(vdd_ok) from=4380u to=4400u
 let supply_ua = -supply_avg * 1e6
 
-* 1 us drop to 1.30 V from 4400 us
+* 1 us drops to 1.30 V from 4400 us and to 1.45 V from 4440 us, the slower counts
+* The drop to 1.45 V gives the comparator only about 60 mV of overdrive.
 let t_ok_drop = none
+let t_ok_shallow = none
 meas tran t_ok_drop when ok_above=0 fall=1 from=4400u to=4420u
-let ok_delay_us = (t_ok_drop - 4400e-6) * 1e6
+meas tran t_ok_shallow when ok_above=0 fall=1 from=4440u to=4460u
+let ok_delay_deep_us = (t_ok_drop - 4400e-6) * 1e6
+let ok_delay_shallow_us = (t_ok_shallow - 4440e-6) * 1e6
+let ok_delay_us = max(ok_delay_deep_us, ok_delay_shallow_us)
 
 * vref at 0 V from 4501 us, then 1 mV/us from 4600 us
 let ok_without_vref = none
@@ -107,7 +113,7 @@ let ok_vref0 = ok_without_vref
 let vref_low = vref_at_rise
 
 * every measure found
-let results = vector(18)
+let results = vector(19)
 let results[0] = t_ok_rise
 let results[1] = t_ok_fall
 let results[2] = t_high_rise
@@ -126,6 +132,7 @@ let results[14] = ok_without_vref
 let results[15] = t_vref_rise
 let results[16] = vref_at_rise
 let results[17] = peak_hold
+let results[18] = t_ok_shallow
 let missing = mean(results eq none) * length(results)
 if missing > 0
   echo "error: $&missing measures found nothing"
@@ -149,6 +156,8 @@ echo "por_fall = $&por_fall"
 echo "por_delay_us = $&por_delay_us"
 echo "ok_early_peak = $&ok_early_peak"
 echo "supply_ua = $&supply_ua"
+echo "ok_delay_deep_us = $&ok_delay_deep_us"
+echo "ok_delay_shallow_us = $&ok_delay_shallow_us"
 echo "ok_delay_us = $&ok_delay_us"
 echo "ok_vref0 = $&ok_vref0"
 echo "vref_low = $&vref_low"

@@ -281,8 +281,12 @@ A model bench that accepted a loop that never started
 
 With the planted start-up fault the start-up bench prints the end of its
 100 us window, and the model bench took that as the model's start-up time and
-went on to an error of 0.33% and exit 0. The model bench now fails when the
-start-up bench reports the window's end.
+went on to an error of 0.33% and exit 0. The model bench now fits no model and
+writes no parameter file when the start-up bench reports the window's end, and
+prints only that start-up time, which the row ``model_startup`` holds under
+50 us. A first version stopped with an error instead, and signoff's check of the
+planted start-up fault could not count a run with no value as a row that went
+from pass to fail.
 
 A usable-range walk too slow for sign-off
 -----------------------------------------
@@ -427,3 +431,19 @@ rising tap stays in use through the power-on reset, and por_n is released about
 9 to 14 us after the detector, which gives the taps time to settle. The monitor
 bench now also holds the supply at 1.54 V after a 10 us ramp, where vdd_ok stays
 under 0.12 V at every corner.
+
+vdd_ok too slow on a shallow dip
+--------------------------------
+
+The first clean-clone sign-off failed ``dip_ready_low`` at ss_cold and ss_hot
+with the 1.45 V dip: ready was still high (1.49 V) 2 us after the start of the
+1 us edge, because vdd_ok fell only 2.16 us after it. A dip to 1.45 V crosses
+the falling trip 0.64 us into the edge and leaves the comparator only about 60
+mV of overdrive, while the monitor bench had timed its delay on an edge to 1.30
+V (1.6 us). Scratch runs of the monitor alone at ss_cold timed the stages. A
+wider gain-stage load alone gained 0.12 us, and a doubled tail 0.34 us, while the
+divider's 0.87 Mohm into the pair's 40 um2 of gate still lagged the tap. The
+vdd_ok comparator now has a 32/1 tail, a 20/1 pair and an 8/1 gain-stage load,
+which gives 1.6 us on the shallow edge at ss_cold and ss_hot (monitor bench), for
+about 0.17 uA more at tt. The monitor bench now times both edges and reports the
+slower.

@@ -3,8 +3,8 @@ Model records
 
 The real-number model ``model/bias_model.sv`` stands in for the bias loop in
 logic simulations. It gives the output current from the trim code, cal_en and
-the supply, and raises run once the loop has started and the supply check
-passes. Each corner has its own parameter file, written by ``make
+the supply, raises run once the loop has started, and gives the supply
+monitor's por_n, vdd_ok and vdd_high from its thresholds. Each corner has its own parameter file, written by ``make
 model-params`` from the loop with its drawn blocks extracted:
 ``model/params/tt.txt``, ``ss_cold.txt``, ``ss_hot.txt``, ``ff_cold.txt`` and
 ``ff_hot.txt``. Every figure on this page comes from the model with those files
@@ -83,82 +83,70 @@ Logic bench
 ``tclsh scripts/sar_bench.tcl`` runs the SAR RTL around the model in Icarus,
 with a comparator model and the calibration pin, and prints ``failures = N``
 for the ``logic_bench`` row. Each case is a fresh power-up, with the model's
-supply ramping from 0 V to the corner's supply in 10 us, and every case is run
-at every corner. clk starts high with the ramp, so its first falling edge comes
-5 us in. The comparator decides on the rising edge of clk and holds its
-decision. The pin is the resistor with the pad's 10 pF, whose 0.5 us time
-constant leaves about 5e-5 of a step after the 5 us half period.
+supply ramping from 0 V to the corner's supply in 10 us unless the case says
+otherwise, and every case is run at every corner. The comparator decides on
+the rising edge of clk and holds its decision, and while the model's supply is
+under ok_fall it reads high, as a starved comparator may. The pin is the
+resistor with the pad's 10 pF.
 
 The expected code comes from the model alone: the largest code whose
-calibration copy gives a pin voltage below 0.5 V plus the comparator offset. If
-that is code 0 or 127, the bench expects a failed search (ready low, code 64,
-cal_en low). Every case checks the final code, ready and cal_en against that.
+calibration copy gives a pin voltage below vref plus the comparator offset, at
+the supply and vref present when the bits are decided. If that is code 0 or
+127, the bench expects a failed search (ready low, code 64, cal_en low). Every
+case checks the final code, ready and cal_en against that.
 
 =================================================  =========================================================
 case                                               checked besides the final code, ready and cal_en
 =================================================  =========================================================
-offset -7.5, 0, +7.5 mV with 49.5, 50, 50.5 kohm   ready on the 14th falling edge, counting the first that samples run high
+offset -7.5, 0, +7.5 mV with 49.5, 50, 50.5 kohm   ready on the 14th falling edge, counting the first that samples run and vdd_ok high
 pin open (the copy pulls the pad to vdd)           ready never high
 pin shorted through 10 ohm                         ready never high
 latch delay 4 us                                   ready on the 14th falling edge
 clk stopped low, then high, for 50 us mid-search   ready on the 14th falling edge
-run dip of 25 us during the search                 code 64 and ready low during the dip
-run dip of 4 us across one falling edge            ready and code held through it
-run dip of 40 us after ready                       ready falls, then a new search
-two searches cut at trial 112, then a 40 us dip    the controller gives up (code 64, ready and cal_en low)
-supply ramp of 20 ms, answer at code 118           the search ends once the supply clears the highest trial
+loop stops during the search                       code 64 and ready low while run is low
+loop stops for 4 us after ready                    ready and code held through it
+loop stops for 40 us after ready                   ready falls, then a new search
+three hostile power-up states, ten clock phases    ready rises once, on the 14th falling edge
+clk starting 50 us after the supply                ready once the clock runs, nothing unknown before
+dips to 1.45 V and 1.0 V during the search         ready low while vdd_ok is low, no decision kept from a starved comparator
+dips to 1.45 V and 1.0 V after ready               ready low while vdd_ok is low, the code held, ready back after
+dip to 1.45 V over the last decision               no ready on that decision, then a new search
+soft start to 1.65 V over 10 ms                    the code at the supply where the bits were decided, and at 1.65 V
+vref rising with a 1 ms time constant              idle, code 64, while vref is under vref_low
+targets at codes 4, 12, ... 116 and 123            every one calibrates at 1.62 V, ready high
 =================================================  =========================================================
 
-The offsets are 3 sigma of the specification's 2.5 mV bound, and the latch
-delay is 4 us against at most 0.0013 us in the sign-off comparator run. The
-supply dips take the model's supply 0.1 V below the lowest falling threshold
-of its supply check.
+The hostile states are every flop unknown, calibrated on a random code, and a
+search half done, each put in while por_n is low. The model's loop keeps
+conducting through a dip even to 1.0 V, so run stays high in the dip cases; the
+cases where the loop stops force run low in the bench instead. That is the
+model's simplification, and the whole-circuit ``supply_dip`` bench covers the
+transistors.
 
-The model's supply check follows the loop current, as the start-up block's
-does, with its thresholds taken at codes 72 and 120 by the model bench. At
-ss_cold the falling threshold is 1.625 V at trial 112 with cal_en high and 1.67 V
-at code 120, so a search for a code of 112 or more is cut off there whatever
-the ramp, and
-after a dip the check comes back at the held code 91 only above 1.65 V. The
-bench works out from the model alone whether the check holds through the
-highest trial of the search at the full supply, and where it does not, it
-expects ready never to rise. Likewise a short dip after ready is expected to
-restart the search where the held code's rising threshold lies above the
-supply.
-
-In the last two cases the resistor is chosen so that the model's code is 118.
-In the first, each cut is a 4 us dip seen by one falling edge, as the start-up
-block's supply check gives with the pin shorted at 1.62 V, and after giving up
-the 40 us dip clears the count and the next search must reach code 118. At
-ss_cold the model's own check cuts the search at trial 112, and the bench adds
-no dips of its own. In the second, the supply ramps to its full value over
-20 ms. The check cuts the high trials off while the supply is still low, the
-controller gives up after two cuts at 112 or more and tries again 256 periods
-later, and the search must end at code 118 once the supply clears the highest
-trial (17.9 ms at tt, 18.5 ms at ss_hot, 19.1 ms at ff_cold and 15.2 ms at
-ff_hot). At ss_cold it never does.
+The bench prints ``failures = 0`` over 355 runs, 71 cases at each corner
+(``tclsh scripts/sar_bench.tcl`` on the committed parameter files):
 
 ==========  ===========================  ======  ======
 corner      code at 50 kohm, no offset   checks  failed
 ==========  ===========================  ======  ======
-tt          69                           84      0
-ss_cold     91                           81      0
-ss_hot      72                           84      0
-ff_cold     55                           84      0
-ff_hot      31                           84      0
+tt          69                           460     0
+ss_cold     91                           460     0
+ss_hot      72                           460     0
+ff_cold     55                           460     0
+ff_hot      31                           460     0
 ==========  ===========================  ======  ======
 
-The bench prints ``failures = 0``. Its first run found 126 failures, every one
-at ff_cold and ff_hot with the same cause in the RTL. The model's loop starts
-14.4 us (ff_cold) and 14.0 us (ff_hot) after the supply passes 0.1 V, so run
-rose before the second falling edge of clk at 15 us, and only one falling edge
-saw run low. ready gated the controller's reset and was cleared only by two
-low samples at falling edges, so it kept its unknown power-up value and the
-controller was never reset. Code, ready and cal_en then stayed unknown in every
-case. In silicon the flops power up at random, and with ready high the
-controller could hold a random code and report it as calibrated (a scratch run
-at ff_hot with the flops starting at ready high, state DONE and code 100 ended
-with ready high at code 100). The controller now also samples run on the rising
-edge, and a low run seen at two edges in a row, of either order, clears ready,
-the cut count and the search. A dip that only one edge sees still leaves a
-calibrated trim alone. With that change every case passes at every corner.
+On the soft start the search decides between 1.581 and 1.594 V at every corner,
+where the model gives the same code as at 1.65 V, and ready rises 9.65 to 9.67 ms
+into the ramp. With vref rising after vdd, the search starts once vref passes
+vref_low (0.357 V at ss_hot to 0.431 V at ff_cold) and ends on codes 52, 71, 49,
+43 and 18 at tt, ss_cold, ss_hot, ff_cold and ff_hot, 12 to 23 codes below the
+settled codes, with ready high, because the search weighs ical against the vref
+of the moment (0.36 to 0.44 V). The bench checks only that the
+controller waited for vref_low and took the code that the model gives for the
+vref it saw, because the datasheet requires vref to be settled before the
+supply passes the monitor's trip.
+
+The first run of the bench on the new controller found no failure in the
+controller. Two of the bench's own watchers raised false failures, from races
+with zero-delay assignments, and were mended (see the design failure notes).

@@ -705,7 +705,7 @@ def write(build, out):
     add("")
     add("A supply monitor with a bias of its own holds every flop of the controller in reset "
         "until the supply has passed about 1.2 V, without a clock, and lets it calibrate only while "
-        "the supply is above its trip (about 1.57 V rising and 1.51 V falling) and vref is above "
+        "the supply is above its trip (about 1.56 V rising and 1.51 V falling) and vref is above "
         "about 0.4 V. ready therefore reads low during a supply dip below the trip. A dip during "
         "the search starts it again, and a dip after calibration leaves the code as it was, so "
         "ready comes back with it. The clock may start after the supply.")

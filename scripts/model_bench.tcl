@@ -140,11 +140,15 @@ if {[catch {compression_fit {*}$shares} compression]} {
 lassign $compression compression_n compression_knee
 
 # start-up time from the start-up bench
-# The bench prints the end of its 100 us window for a loop that never starts.
+# The bench prints the end of its 100 us window for a loop that never starts. Then no model is
+# fitted and no parameter file is written, and the start-up time is the only figure printed, so
+# that the model's start-up row fails on it and model_agreement has no value.
 set startup [run_deck benches/startup.sp startup {core_us}]
 set t_start_us [dict get $startup core_us]
 if {$t_start_us >= 100} {
-    fail "the loop did not start within the start-up bench's window (core_us = $t_start_us)"
+    puts stderr "model bench ($corner): the loop did not start within the start-up bench's window"
+    puts "t_start_us = [format %.3f $t_start_us]"
+    exit 0
 }
 
 # supply monitor thresholds from the monitor bench

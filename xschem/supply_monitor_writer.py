@@ -215,14 +215,14 @@ def build(p, path):
         n += 1
         return 'M%d' % (n - 1)
     specs = [
-        ('ok', 9600, 'vdd_ok comparator', 'tap_ok rises past vref at 1.57 V and falls back at 1.51 V',
-         16, 'ref_ok', 'tap_ok', 40, 1),
+        ('ok', 9600, 'vdd_ok comparator', 'tap_ok rises past vref at 1.56 V and falls back at 1.51 V',
+         32, 'ref_ok', 'tap_ok', 20, 8, 1),
         ('high', 15000, 'vdd_high comparator', 'as the vdd_ok comparator, 1.70 V up and 1.64 V down, with a tail half as wide',
-         8, 'vref', 'tap_high', 40, 2),
+         8, 'vref', 'tap_high', 40, 2, 2),
         ('vref', 20400, 'vref check', 'vref_cmp rises once vref is about 40 mV above tap_vref (0.20 of vdd) and falls about 20 mV lower. It needs no precision',
-         2, 'tap_vref', 'vref', 10, 2),
+         2, 'tap_vref', 'vref', 10, 2, 2),
     ]
-    for tag, x, title, line, tail_w, plus, minus, pair_w, load2_l in specs:
+    for tag, x, title, line, tail_w, plus, minus, pair_w, load2_w, load2_l in specs:
         cs, d1, o1, o2, cmpo = 'cs_' + tag, 'load_' + tag, 'first_' + tag, 'second_' + tag, tag + '_cmp'
         rise_tap, fall_tap, tap = 'tap_%s_rise' % tag, 'tap_%s_fall' % tag, 'tap_' + tag
         sh.text(x - 20, -160, title, 0.3)
@@ -230,13 +230,13 @@ def build(p, path):
         first = n
         if tag == 'ok':
             notes = [
-                'M%d: 16/1, twice M1, because vdd_ok must fall within 2 us of a 1 us edge' % first,
-                'M%d: 40/1 in 10 um fingers, own n-well on cs_ok. Weak inversion keeps cs_ok near 1.37 V, 0.15 V under 1.52 V at ss and 0 C' % (first + 1),
-                'M%d: matches M%d, 40 um2 each for a small offset' % (first + 2, first + 1),
+                'M%d: 32/1, four times M1, because vdd_ok must fall within 2 us of a 1 us edge even when the supply stops at 1.45 V, 60 mV under the trip' % first,
+                'M%d: 20/1 in 10 um fingers, own n-well on cs_ok. Weak inversion keeps cs_ok about 0.15 V under 1.52 V at ss and 0 C' % (first + 1),
+                'M%d: matches M%d. 20 um2 each, which sets the offset, and small enough that the divider\'s 0.87 Mohm lags the supply by only about 0.15 us' % (first + 2, first + 1),
                 'M%d: 2/20 diode, long so the load adds less offset than the pair' % (first + 3),
                 'M%d: matches M%d' % (first + 4, first + 3),
                 'M%d: 0.5/20 from nbias holds first_ok low where the pair has no headroom, about 4%% of the tail, which the taps allow for' % (first + 5),
-                'M%d: 2/1 load of the gain stage, about 20 nA' % (first + 6),
+                'M%d: 8/1 load of the gain stage, about 75 nA, which lifts second_ok quickly when vdd_ok must fall' % (first + 6),
                 'M%d: 0.42/1 gain stage. first_ok swings only up to cs_ok, which leaves an inverter\'s PMOS on' % (first + 7),
                 'M%d: inverter to ok_cmp' % (first + 8),
                 'M%d: inverter' % (first + 9),
@@ -272,7 +272,7 @@ def build(p, path):
             ('nfet', name(5), 0.5, 20, o1, 'nbias', 'vss', 'vss', notes[5]),
         ])
         fets(sh, x + 1800, 0, [
-            ('pfet', name(6), 2, load2_l, o2, 'pbias', 'vdd', 'vdd', notes[6]),
+            ('pfet', name(6), load2_w, load2_l, o2, 'pbias', 'vdd', 'vdd', notes[6]),
             ('nfet', name(7), 0.42, 1, o2, o1, 'vss', 'vss', notes[7]),
         ])
         fets(sh, x + 2700, 0, [
