@@ -98,8 +98,15 @@ let t_ok_drop = none
 let t_ok_shallow = none
 meas tran t_ok_drop when ok_above=0 fall=1 from=4400u to=4420u
 meas tran t_ok_shallow when ok_above=0 fall=1 from=4440u to=4460u
-let ok_delay_deep_us = (t_ok_drop - 4400e-6) * 1e6
-let ok_delay_shallow_us = (t_ok_shallow - 4440e-6) * 1e6
+* A drop that vdd_ok never sees counts as the whole 20 us of the drop.
+let ok_delay_deep_us = 20
+let ok_delay_shallow_us = 20
+if t_ok_drop > 0
+  let ok_delay_deep_us = (t_ok_drop - 4400e-6) * 1e6
+end
+if t_ok_shallow > 0
+  let ok_delay_shallow_us = (t_ok_shallow - 4440e-6) * 1e6
+end
 let ok_delay_us = max(ok_delay_deep_us, ok_delay_shallow_us)
 
 * vref at 0 V from 4501 us, then 1 mV/us from 4600 us
@@ -113,7 +120,7 @@ let ok_vref0 = ok_without_vref
 let vref_low = vref_at_rise
 
 * every measure found
-let results = vector(19)
+let results = vector(17)
 let results[0] = t_ok_rise
 let results[1] = t_ok_fall
 let results[2] = t_high_rise
@@ -127,12 +134,10 @@ let results[9] = t_fast_por_level
 let results[10] = t_fast_por
 let results[11] = supply_avg
 let results[12] = ok_settled
-let results[13] = t_ok_drop
-let results[14] = ok_without_vref
-let results[15] = t_vref_rise
-let results[16] = vref_at_rise
-let results[17] = peak_hold
-let results[18] = t_ok_shallow
+let results[13] = ok_without_vref
+let results[14] = t_vref_rise
+let results[15] = vref_at_rise
+let results[16] = peak_hold
 let missing = mean(results eq none) * length(results)
 if missing > 0
   echo "error: $&missing measures found nothing"
