@@ -382,17 +382,136 @@ built against the extracted loop. These findings came from their first runs.
        1.62 V, so ready never rises there, as the model predicts. No
        transistor run of a 20 ms ramp was made.
 
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landed design was run again as a whole with its four drawn blocks
+extracted, and its RTL in Icarus, at supply events and power-up states that the
+rows did not reach. The numbers below are those of that review, so they repeat
+numbers of the tables above. "Sign-off" is the clean-clone run of ``make test``
+named in the README, whole circuit with bias_core, startup, trim_array and
+mirror_bank extracted and the comparator, the supply monitor and the drivers
+from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 17
+     - A supply dip to 1.0 V during the search leaves run high, because the
+       start-up block's supply check takes its reference from copies of pg.
+       The search goes on with a starved comparator and ends with ready high
+       on code 64 at ss_cold (-30.8%) and on code 63 at ff_cold (+9.9%).
+     - high
+     - A supply monitor whose thresholds come from vref and a res_high_po
+       divider, with a bias of its own. vdd_ok holds the controller idle,
+       abandons a search when it falls, and masks ready. The start-up block
+       lost its supply check.
+     - Sign-off ``supply_dip`` with dips of 40 us to 1.0 V and 1.45 V during
+       the search and after ready, at the five corners: ready at most 0.14 mV
+       during every dip from 2 us after its edge (``dip_ready_low``), ready
+       never high at the end on an output more than 4% off
+       (``dip_no_wrong_ready``), and the worst output 0.77% from 10 uA once
+       the supply is back (``dip_final_error``, ff_hot), on the calibrated
+       codes of the calibrate bench. The loop kept conducting through every
+       dip, so the search restarted after the first and ready came back on
+       the held code after the second. The first clean-clone run of this
+       bench found ready still high 2 us into the 1.45 V dip at ss_cold and
+       ss_hot, which the faster vdd_ok comparator mended (design failure
+       notes). Dips to 0.8 V and 1.2 V were not run on the whole circuit.
+   * - 18
+     - ready has no power-on reset. A controller that powers up with ready
+       high in state DONE on code 100, with run rising after one clock edge
+       has seen it low, keeps ready high on code 100.
+     - high
+     - por_n from the monitor resets every flop, ready's flag included,
+       without a clock.
+     - Sign-off ``sar_reset``: 0 unknown and 0 wrong outputs over three hostile
+       states at ten clock phases, with the clock running and with a clock
+       that starts 50 us late. Planted fault ``ready_no_por`` must fail
+       ``logic_reset_wrong`` (34 unknown and 102 wrong outputs in a scratch
+       copy). The whole circuit with Verilator's random initial state (two
+       seeds) was not run, so the hostile states are shown in Icarus only.
+   * - 19
+     - Targets of code 96 or more cannot be calibrated at ss_cold and 1.62 V,
+       because the supply check follows the trial code and drops run at trial
+       112 (45 kohm at ss_cold ends with ready low on code 64).
+     - high
+     - vdd_ok follows neither the loop current nor the code. The usable range
+       is now what calibrates at 1.62 V. A search that a dip of run cuts off
+       no longer counts toward giving up. The preamp's loads went from six
+       units to five, because at a 15 uA target its input pair left
+       saturation (see the design failure notes).
+     - Sign-off ``high_code_reached`` (34 kohm at ss_cold): code 113, 0.23%.
+       ``low_code_reached`` (65 kohm at ff_hot): code 6, 0.13%. Logic bench: targets
+       at codes 4 to 123 calibrate at 1.62 V at every corner's parameters.
+       ``trim_inside_range`` against the codes whose current still rises at
+       1.62 V: the walk reaches codes 4 and 123 at every corner, and the margin is 27 codes least (ff_hot, code 31).
+   * - 20
+     - The trim search leaves its sources one code above the trim code it
+       prints, and a result of 127 would wrap to code 0.
+     - medium
+     - The search puts the chosen code back on its sources and tries code + 1
+       only below 127.
+     - Sign-off rows ``trim_applied_supply``, ``trim_applied_mirror``,
+       ``trim_applied_compliance`` and ``trim_applied_loop_gain``: the code
+       read back equals trim_code at every corner.
+   * - 21
+     - calibrate measures the eight outputs into one name, so a failed
+       measure would report the previous output.
+     - low
+     - One name an output, in ``benches/include/output_currents.spice``,
+       which every whole-circuit bench uses.
+     - Read in review of the change.
+   * - 22
+     - The model bench accepts a loop that never starts (t_start = 100 us,
+       error 0.33%, exit 0).
+     - medium
+     - When the start-up bench reports the end of its window, the model bench
+       fits no model, writes no parameters and prints only the start-up time,
+       which the row ``model_startup`` holds under 50 us, so
+       ``model_agreement`` has no value.
+     - Planted fault ``startup_nc_on_ng`` must fail ``model_startup`` as
+       well as ``core_startup``.
+   * - 34
+     - vdd_ok near 1.50 V lies below the loop's headroom at ss_cold, so a
+       soft start to 1.65 V could end its search with the preamp's tail in
+       triode.
+     - high
+     - vdd_ok rises near 1.56 V, fixed by the divider's ratio. A replica that
+       tracks the PMOS threshold was not needed.
+     - Sign-off ``calibrated_at_trip`` (calibrate 10 mV above the trip, then
+       step to the corner's supply): at most 0.77% (ff_hot), with trips of 1.561 to 1.564 V and the same codes as the calibrate bench. Monitor bench, 30 samples at
+       tt: rising trip 1.546 to 1.573 V and falling trip 1.493 to 1.519 V. Design run ``monitor_headroom`` at ss_cold: at code 91
+       every output stays within 0.5% of its 1.62 V value down to 1.512 V,
+       at code 110 down to 1.576 V (2% down to 1.520 V), and the preamp's
+       tail keeps a positive margin at the trip. Design run ``soft_start``
+       at ss_cold (10 ms ramp's slope from 1.50 V): vdd_ok rises at 1.569 V, ready at 1.591 V on code 91, and the outputs are 0.14% from 10 uA at 1.65 V (a run made before the faster comparator, whose trips lie about 8 mV lower). Logic bench
+       soft start at the five corners: the code equals the model's at the
+       supply where it decided and at 1.65 V.
+   * - 35
+     - A late vref: a search can run on a reference that is still rising and
+       end with ready high on a wrong code.
+     - medium
+     - vdd_ok stays low while vref is under about 0.4 V. The README and the
+       datasheet state that vref must be settled when vdd_ok rises.
+     - Monitor bench: vref_low 0.36 to 0.44 V at the five corners, vdd_ok with vref at 0 V at most
+       0.3 uV. Design run ``late_vref`` at tt (vref with a 100 us time
+       constant, a run made before the faster comparator): vdd_ok rises at
+       169 us with vref at 0.399 V, ready at 300 us on code 63 with the
+       outputs 7.7% low, which is what the sequencing rule is there to
+       prevent. Logic bench: the search waits for vref_low
+       at every corner.
+
 Open after this build
 ---------------------
 
-The supply check still follows the loop current, so a code of about 110 or
-more cannot be calibrated at 1.62 V at ss_cold, and there a dip of run after
-calibration at code 91 only ends once the SAR has gone back to code 64 and
-searches again. No corner or crossing that has been run calibrates above code
-97, and run does not dip in the legal supply step at any corner.
-
-The power-up reset of finding 19 relies on the clock running while the supply
-ramps. The fast corners leave about 10 us between the logic coming alive and
-run rising, so two edges of a 100 kHz clock fall inside it. A slower clock, or
-one that starts late, would need run held low for longer by the start-up
-block.
+The supply monitor and the comparator are not drawn, so their rows run on the
+schematic, and the monitor's area goal stands open. A reference that settles
+after the supply is calibrated to as it is, which the sequencing rule leaves to
+the integrator, and a second calibration pass on a supply change is not built.

@@ -56,11 +56,11 @@ non-inverting pair of inverters in `drivers`, so each keeps the level below.
 | cmp | cmp_latch to SAR | high when rext is above vref, that is, the current is too high |
 | run | startup to SAR | high when the loop conducts, and a low run seen at two samples resets the SAR |
 | por_n | supply_monitor to SAR | low resets every flop of the SAR at once, ready's included, without a clock |
-| vdd_ok | supply_monitor to SAR | high when vdd is above the monitor's trip (about 1.57 V rising, 1.51 V falling) and vref is above about 0.4 V |
+| vdd_ok | supply_monitor to SAR | high when vdd is above the monitor's trip (about 1.56 V rising, 1.51 V falling) and vref is above about 0.4 V |
 | vdd_high | supply_monitor to the drivers | high when vdd is above about 1.70 V, with 60 mV of hysteresis. The SAR does not read it yet |
 
 The supply monitor holds por_n low from the start of the supply ramp until vdd
-has passed about 1.2 V and a few microseconds more, which resets every flop of
+has passed about 1.2 V and 9 to 15 us more, so that its taps settle after a fast ramp, which resets every flop of
 the SAR asynchronously, so the controller starts at code 64 with cal_en high
 and ready low whatever its flops powered up to and whether the clock runs or
 not. por_n falls again only below about 0.5 to 0.75 V, where the flops can lose
@@ -108,30 +108,30 @@ time as a board fault and not rely on the bias accuracy.
 
 ## Results
 
-Every figure below is from `signoff run signoff/bamboo_bias.toml` unless the row says
-otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
-extracted layout, and the comparator and the drivers from their schematics, which is why
+Every figure below is from `signoff run signoff/bamboo_bias.toml` in the clean-clone run of
+`.ci/run` at commit 42314f6 unless the row says otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
+extracted layout, and the comparator, the supply monitor and the drivers from their schematics, which is why
 signoff labels the rows "on the schematic". The limits are the specification's.
 
 | row | limit | figure | where |
 |---|---|---|---|
 | calibrated output error, typical | 4% | 0.31% | tt (code 69) |
 | calibrated output error, every corner | 4% | 0.77% worst | ff_hot (code 31) |
-| calibrated error with mismatch, 20 samples | 4% | 1.50% worst | tt |
+| calibrated error with mismatch, 20 samples | 4% | 1.73% worst | tt |
 | calibrated error, every corner (stretch) | 2% | 0.77% worst | ff_hot |
 | supply sensitivity S, held code | 0.06 | 0.0126 worst | ss_cold |
-| copy mismatch, 30 samples | 1% sigma | 0.48% worst | tt |
+| copy mismatch, 30 samples | 1% sigma | 0.47% worst | tt |
 | output compliance, 0 to 0.9 V | 1% | 0.037% | ss_cold |
 | time to ready from a 10 us ramp | 300 us | 160 us worst | ss_cold |
-| core start-up | 50 us | 21.3 us worst | ss_cold |
-| loop settling after a 1.62/1.98 V step | 10 us | 1.13 us worst | ss_cold |
-| supply current after calibration, less outputs | 60 uA | 33.6 uA | tt |
-| comparator offset, 30 samples | 2.5 mV sigma | 0.92 mV | tt |
+| core start-up | 50 us | 21.0 us worst | ss_cold |
+| loop settling after a 1.62/1.98 V step | 10 us | 1.04 us worst | ss_cold |
+| supply current after calibration, less outputs | 60 uA | 32.5 uA | tt |
+| comparator offset, 30 samples | 2.5 mV sigma | 0.88 mV | tt |
 | model against transistors at codes 0, 64 and 127 | 1% | 0.81% worst | ss_cold (code 127) |
-| failed checks of the logic bench | 0 | 0 | 95 runs over the five corners' models |
-| outputs unknown after reset | 0 | 0 | Icarus |
-| setup slack of the routed SAR, slow and fast, 5% derate | 0 ns | 97.3 ns | sky130hd, slow Liberty |
-| hold slack of the routed SAR | 0 ns | 0.103 ns | sky130hd, fast Liberty |
+| failed checks of the logic bench | 0 | 0 | 355 runs over the five corners' models |
+| outputs unknown after reset | 0 | 0 | Icarus, 70 power-ups from hostile states |
+| setup slack of the routed SAR, slow and fast, 5% derate | 0 ns | 97.5 ns | sky130hd, slow Liberty |
+| hold slack of the routed SAR | 0 ns | 0.105 ns | sky130hd, fast Liberty |
 | routing violations of the SAR | 0 | 0 | sky130hd, detailed routing |
 
 The calibrated codes are 69, 91, 72, 55 and 31 at tt, ss_cold, ss_hot, ff_cold and
@@ -142,21 +142,54 @@ Rows of the project's own hold the cases that the design reviews added:
 
 | row | limit | figure | where |
 |---|---|---|---|
-| trim code inside the usable codes 4 to 123 | margin of at least 0 codes | 27 codes least | ff_hot (code 31) |
+| trim code inside the codes that calibrate at 1.62 V (4 to 123 at every corner) | margin of at least 0 codes | 27 codes least | ff_hot (code 31) |
+| code read back from the trim search's sources, less trim_code | 0 | 0 | supply, mirror, compliance and loop-gain benches |
 | ready held through the 1.98 V to 1.62 V step in 1 us | no dip | none | all corners |
 | ready while the supply stalls at 1.4 V | at most 0.7 V | 36 uV worst | ff_hot |
 | peak gain of the core's positive-feedback loop | at most -3 dB | -3.13 dB worst | ss_hot |
-| phase margin of any loop that crosses 0 dB | at least 60 degrees | 85.5 degrees (bias branch) | ff_cold |
+| phase margin of any loop that crosses 0 dB | at least 60 degrees | 85.3 degrees (bias branch) | ff_cold |
 | ready with the calibration pin open or shorted | at most 0.5 V | 83 uV worst | ff_hot |
 | code after a failed search | 64 | 64 | all corners |
 | cal_en after a failed search | at most 0.5 V | 83 uV worst | ff_hot |
-| start-up from pc and ng high at 1.98 V | 50 us, one run edge | 2.02 us, one edge | ss_cold |
+| start-up from pc and ng high at 1.98 V | 50 us, one run edge | 2.60 us, one edge | ss_cold |
+| ready during supply dips to 1.0 V and 1.45 V, from 2 us after the edge | at most 0.5 V | 0.14 mV worst | ff_hot, 1.45 V |
+| ready high at the end on an output more than 4% off, after both dips | never | never | all corners, both depths |
+| worst output after both dips | 4% | 0.77% worst | ff_hot (code 31) |
+| calibrated 10 mV above vdd_ok's rising trip, then stepped to the corner's supply | 2% | 0.77% worst | ff_hot (trip 1.561 V) |
+| calibration to 34 kohm at ss_cold, against 0.5 V over the resistor | 4%, code 110 or more | 0.23%, code 113 | ss_cold |
+| calibration to 65 kohm at ff_hot, against 0.5 V over the resistor | 4%, code 10 or less | 0.13%, code 6 | ff_hot |
+| model's start-up time | at most 50 us | 21.0 us | ss_cold |
+| outputs ending wrong after power-up from hostile states | 0 | 0 | Icarus, 70 power-ups |
 
 The core's loop never reaches 0 dB, so its phase margin is reported as 180
-degrees. With the pin shorted at ss_cold the supply check cuts off two
-searches at code 112 before the controller gives up, so cal_en falls 240 us
-after the start of the supply ramp (run rises at 22 us, the cuts come at 115
-and 205 us, in the extracted `pin_shorted` deck rerun with run saved).
+degrees. The supply dips are 40 us long with 1 us edges, one during the search
+at 100 us and one after ready at 330 us. In every `supply_dip` run the loop kept
+conducting through the dip, so run stayed high. The dip during the search sent
+the code back to 64 and the search started again once vdd_ok returned, with
+ready at 280 us, and after the second dip ready came back on the held code within
+2 us of the supply (waveforms of the ten runs). The calibrated codes of all
+these runs equal those of the calibrate bench.
+
+The supply monitor, from the monitor bench in the same sign-off run (schematic):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vdd_ok rising trip (V) | 1.563 | 1.564 | 1.562 | 1.563 | 1.561 |
+| vdd_ok falling trip (V) | 1.509 | 1.510 | 1.507 | 1.510 | 1.508 |
+| vdd_ok fall after a 1 us edge to 1.45 V (us) | 1.60 | 1.60 | 1.60 | 1.38 | 1.38 |
+| vdd_high rising trip (V) and hysteresis (mV) | 1.698, 58 | 1.701, 60 | 1.695, 59 | 1.701, 56 | 1.695, 57 |
+| por_n released at (V), asserted again under (V) | 1.228, 0.675 | 1.257, 0.752 | 1.187, 0.514 | 1.257, 0.755 | 1.161, 0.530 |
+| monitor current (uA) | 1.32 | 0.97 | 0.98 | 1.78 | 1.78 |
+
+With 30 mismatch samples at tt the rising trip lies between 1.546 and 1.573 V and the
+falling trip between 1.493 and 1.519 V (rows `monitor_ok_rise`, at least 1.40 V and at
+most 1.62 V, and `monitor_ok_fall`, at least 1.46 V). vdd_ok reads at most 0.13 V while
+the supply is 20 mV or more under its trip, on slow and 10 us ramps and with the supply
+held at 1.54 V after a 10 us ramp, and at most 0.4 uV with vref at 0 V. The design run
+`monitor_headroom` at ss_cold shows the loop's headroom beside the trip: at code 91 every
+output stays within 0.5% of its 1.62 V value down to 1.512 V, and at code 110 down to
+1.576 V (2% down to 1.520 V), a run made with the monitor's first sizing, whose trips lay
+about 10 mV higher.
 
 The whole circuit at tt, from `make calibrate` (one ngspice run of about 100 s on this
 machine, whole circuit on transistors with the four drawn blocks extracted and the SAR in d_cosim):
@@ -201,11 +234,11 @@ extracted):
 
 | corner | code 0 | code 64 | code 127 | untrimmed current at code 64 (model) | S | t_start |
 |---|---|---|---|---|---|---|
-| tt | -0.17 | 0.09 | 0.33 | 9.41 uA | 0.0086 | 16.8 us |
-| ss_cold | -0.14 | 0.12 | -0.81 | 6.93 uA | 0.0089 | 21.3 us |
+| tt | -0.17 | 0.09 | 0.33 | 9.41 uA | 0.0086 | 16.7 us |
+| ss_cold | -0.14 | 0.12 | -0.81 | 6.93 uA | 0.0089 | 21.0 us |
 | ss_hot | -0.23 | 0.15 | -0.02 | 8.98 uA | 0.0082 | 19.2 us |
 | ff_cold | -0.15 | 0.07 | -0.08 | 11.19 uA | 0.0093 | 14.4 us |
-| ff_hot | -0.23 | 0.07 | 0.28 | 15.27 uA | 0.0137 | 14.0 us |
+| ff_hot | -0.23 | 0.07 | 0.28 | 15.27 uA | 0.0137 | 13.9 us |
 
 The soft limit is fitted only at ss_cold and ss_hot, where the supply is 1.62 V. At ss_cold
 the model is 0.81% low at code 127, where both the extended top segment and the fitted limit
@@ -239,10 +272,10 @@ copy, must each make their rows fail:
 | patch | slip | what must fail |
 |---|---|---|
 | `inverted_code_msb` | code6's driver takes its output stage from the logic input, so code6 reaches the string inverted | `calibrated_typical` |
-| `startup_nc_on_ng` | the start-up block's nc pin is wired to ng in the loop, so the loop never starts | `core_startup`, `model_agreement` |
+| `startup_nc_on_ng` | the start-up block's nc pin is wired to ng in the loop, so the loop never starts | `core_startup`, `model_startup` |
 | `sar_cmp_sense` | the SAR reads cmp the wrong way round | `logic_bench` |
 | `ready_no_por` | ready's flag is left out of the power-on reset | `logic_reset_wrong` |
-| `monitor_divider_top` | the divider's vdd label lands five units down the string, so vdd_ok rises near 1.37 V | `monitor_ok_rise`, `ready_low_on_stalled_supply` |
+| `monitor_divider_top` | the divider's vdd label lands five units down the string, so vdd_ok rises near 1.38 V | `monitor_ok_rise`, `ready_low_on_stalled_supply` |
 | `n2_unit_source_on_vss` | one N2 unit's source strap lands on vss instead of rs in the layout | LVS of bias_core |
 
 ## Layout
@@ -268,7 +301,7 @@ and its layout matches its schematic in Netgen (`signoff run
 signoff/BLOCK.toml`, SIGNOFF PASS for each). The LVS device counts are after
 parallel fingers are merged and tied-off dummies dropped. Each block alone
 meets its own row on the extracted netlist: supply sensitivity at most 0.0129
-(bias_core) and 0.0114 (trim_array) against 0.06, core start-up at most 20.6
+(bias_core) and 0.0114 (trim_array) against 0.06, core start-up at most 20.5
 us (startup) against 50 us, and output compliance 0.040% (mirror_bank) against
 1%. The planted fault `tests/faults/n2_unit_source_on_vss.patch` moves one N2
 unit's source strap from rs to vss, and LVS of bias_core must fail with it.

@@ -6,7 +6,11 @@ bamboo-bias is a 10 uA constant-gm bias generator in SKY130, delivered as hard I
 
 The current is trimmed once at every power-up. A ninth copy is steered into the off-chip 50 kohm resistor on rext, and a comparator weighs its drop against the 0.5 V on vref. A SAR controller clocked by clk starts from code 64, decides one bit per clock period and so finds the code at which the two agree. It then raises ready, holds the code and switches the comparator and the calibration copy off. In the calibrate run at tt the search ended at code 69 with ready 150 us after the start of the supply ramp, and the worst output was 0.305% from 10 uA.
 
-A search that ends at code 0 or 127 has failed, which happens when the rext pin is open or shorted. ready then stays low, the code returns to 64 and the comparator and the calibration copy are switched off, until the start-up block drops run and a new search starts. The chip should treat ready still low after the search time as a board fault.
+A search that ends at code 0 or 127 has failed, which happens when the rext pin is open or shorted. ready then stays low, the code returns to 64 and the comparator and the calibration copy are switched off, until the loop stops or the power-on reset acts. The chip should treat ready still low after the search time as a board fault.
+
+A supply monitor with a bias of its own holds every flop of the controller in reset until the supply has passed about 1.2 V, without a clock, and lets it calibrate only while the supply is above its trip (about 1.56 V rising and 1.51 V falling) and vref is above about 0.4 V. ready therefore reads low during a supply dip below the trip. A dip during the search starts it again, and a dip after calibration leaves the code as it was, so ready comes back with it. The clock may start after the supply.
+
+vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A reference that is still settling above 0.4 V is calibrated to as it is, and the code is not revisited, so vref must settle no later than the supply.
 
 ## Pins
 
@@ -19,7 +23,7 @@ A search that ends at code 0 or 127 has failed, which happens when the rext pin 
 | rext | output | calibration copy of the current, into an off-chip 50 kohm precision resistor (10 pF of pad allowed) |
 | iout0 to iout7 | output | 10 uA each, sourced into 0 V to 0.9 V |
 | code0 to code6 | output | trim code, code6 the most significant bit. A higher code gives more current |
-| ready | output | high once the search has ended and the code is held. Low during calibration and after a failed search |
+| ready | output | high once the search has ended and the code is held, while vdd is above the supply monitor's trip. Low during calibration, after a failed search and while vdd is below the trip |
 
 ## Runs
 
@@ -27,7 +31,7 @@ Every figure comes from the sign-off build in `build/signoff`. A figure's run fo
 
 | configuration | verdict | signoff |
 |---|---|---|
-| `bamboo_bias` | SIGNOFF PASS | 1.6c |
+| `bamboo_bias` | SIGNOFF OPEN | 1.6c |
 | `bias_core` | SIGNOFF PASS | 1.6c |
 | `startup` | SIGNOFF PASS | 1.6c |
 | `trim_array` | SIGNOFF PASS | 1.6c |
@@ -43,36 +47,63 @@ The rows below are those of the locked limits and of the project's own configura
 |---|---|---|---|---|---|---|
 | `calibrated_typical` | at most 4 | 0.3054 % | tt | 3.695 % | met on the schematic | extracted and schematic, `calibrate` |
 | `calibrated` | at most 4 | 0.7668 % | ff_hot | 3.233 % | met on the schematic | extracted and schematic, `calibrate` |
-| `calibrated_mismatch` | at most 4 | 1.502 % | tt sample 17 | 2.498 % | met on the schematic | extracted and schematic, `calibrate` |
+| `calibrated_mismatch` | at most 4 | 1.73 % | tt sample 15 | 2.27 % | met on the schematic | extracted and schematic, `calibrate` |
 | `calibrated_stretch` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic (stretch) | extracted and schematic, `calibrate` |
 | `supply_sensitivity` | at most 0.06 | 0.01259 | ss_cold | 0.04741 | met on the schematic | extracted and schematic, `supply` |
-| `copy_mismatch` | at most 1 | 0.4816 % | tt sample 12 | 0.5184 % | met on the schematic | extracted and schematic, `mirror` |
+| `copy_mismatch` | at most 1 | 0.4722 % | tt sample 23 | 0.5278 % | met on the schematic | extracted and schematic, `mirror` |
 | `output_compliance` | at most 1 | 0.03723 % | ss_cold | 0.9628 % | met on the schematic | extracted and schematic, `compliance` |
 | `ready_time` | at most 300 | 160 us | ss_cold | 140 us | met on the schematic | extracted and schematic, `calibrate` |
-| `core_startup` | at most 50 | 21.28 us | ss_cold | 28.72 us | met on the schematic | extracted and schematic, `startup` |
-| `loop_stability` | at most 10 | 1.125 us | ss_cold | 8.875 us | met on the schematic | extracted and schematic, `stability` |
-| `supply_current` | at most 60 | 33.59 uA | tt | 26.41 uA | met on the schematic | extracted and schematic, `calibrate` |
+| `core_startup` | at most 50 | 21.04 us | ss_cold | 28.96 us | met on the schematic | extracted and schematic, `startup` |
+| `loop_stability` | at most 10 | 1.035 us | ss_cold | 8.965 us | met on the schematic | extracted and schematic, `stability` |
+| `supply_current` | at most 60 | 32.49 uA | tt | 27.51 uA | met on the schematic | extracted and schematic, `calibrate` |
 | `model_agreement` | at most 1 | 0.808 % | ss_cold | 0.192 % | met on the schematic | model against extracted and schematic, `model` |
-| `comparator_offset` | at most 2.5 | 0.9179 mV | tt, sigma of 30 samples | 1.582 mV | met on the schematic | schematic, `comparator` |
+| `comparator_offset` | at most 2.5 | 0.8788 mV | tt, sigma of 30 samples | 1.621 mV | met on the schematic | schematic, `comparator` |
 | `logic_bench` | at most 0 | 0 | tt | 0 | met | RTL around the model, `sar_bench` |
 | `logic_reset` | at most 0 | 0 | tt | 0 | met | RTL in Icarus, `sar_reset` |
-| `flow_setup_slack` | at least 0 | 97.29 ns | tt | 97.29 ns | met | routed logic, `flow` |
-| `flow_hold_slack` | at least 0 | 0.103 ns | tt | 0.103 ns | met | routed logic, `flow` |
+| `flow_setup_slack` | at least 0 | 97.51 ns | tt | 97.51 ns | met | routed logic, `flow` |
+| `flow_hold_slack` | at least 0 | 0.105 ns | tt | 0.105 ns | met | routed logic, `flow` |
 | `flow_route_drc` | at most 0 | 0 | tt | 0 | met | routed logic, `flow` |
 | `trim_inside_range` | at least 0 | 27 | ff_hot | 27 | met on the schematic | extracted and schematic, `supply` |
 | `trim_held_through_supply_step` | at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `calibrate` |
 | `ready_low_on_stalled_supply` | at most 0.7 | 36.5 uV | ff_hot | 0.7 V | met on the schematic | extracted and schematic, `stalled_ramp` |
 | `core_loop_gain` | at most -3 | -3.132 dB | ss_hot | 0.1318 dB | met on the schematic | extracted and schematic, `loop_gain` |
 | `core_loop_phase_margin` | at least 60 | 180 deg | tt | 120 deg | met on the schematic | extracted and schematic, `loop_gain` |
-| `bias_loop_phase_margin` | at least 60 | 85.45 deg | ff_cold | 25.45 deg | met on the schematic | extracted and schematic, `loop_gain` |
+| `bias_loop_phase_margin` | at least 60 | 85.29 deg | ff_cold | 25.29 deg | met on the schematic | extracted and schematic, `loop_gain` |
 | `failed_search_open_ready` | at most 0.5 | 83.1 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_open` |
 | `failed_search_open_code` | at least 64, at most 64 | 64 | tt | 0 | met on the schematic | extracted and schematic, `pin_open` |
 | `failed_search_open_cal_en` | at most 0.5 | 82.8 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_open` |
 | `failed_search_shorted_ready` | at most 0.5 | 83.1 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_shorted` |
 | `failed_search_shorted_code` | at least 64, at most 64 | 64 | tt | 0 | met on the schematic | extracted and schematic, `pin_shorted` |
 | `failed_search_shorted_cal_en` | at most 0.5 | 82.8 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_shorted` |
-| `startup_from_partial_state` | at most 50 | 2.021 us | ss_cold vdd=1.98 | 47.98 us | met | extracted, `startup_partial` |
+| `startup_from_partial_state` | at most 50 | 2.596 us | ss_cold vdd=1.98 | 47.4 us | met | extracted, `startup_partial` |
 | `startup_from_partial_state_run_edges` | at least 1, at most 1 | 1 | ss_cold vdd=1.98 | 0 | met | extracted, `startup_partial` |
+| `monitor_ok_rise` | at least 1.4, at most 1.62 | 1.564 V | ss_cold | 56 mV | met on the schematic | schematic, `monitor` |
+| `monitor_ok_rise_mismatch` | at least 1.4, at most 1.62 | 1.573 V | tt sample 23 | 47.3 mV | met on the schematic | schematic, `monitor` |
+| `monitor_ok_fall` | at least 1.46 | 1.507 V | ss_hot | 46.8 mV | met on the schematic | schematic, `monitor` |
+| `monitor_ok_delay` | at most 2 | 1.6 us | tt | 0.4 us | met on the schematic | schematic, `monitor` |
+| `monitor_ok_early` | at most 0.3 | 0.1255 V | ff_cold | 0.1745 V | met on the schematic | schematic, `monitor` |
+| `monitor_vref_missing` | at most 0.3 | 0.348 uV | ff_hot | 0.3 V | met on the schematic | schematic, `monitor` |
+| `monitor_high_rise` | at least 1.66, at most 1.74 | 1.695 V | ff_hot | 34.8 mV | met on the schematic | schematic, `monitor` |
+| `monitor_high_hysteresis` | at least 50 | 56.29 mV | ff_cold | 6.289 mV | met on the schematic | schematic, `monitor` |
+| `monitor_por_rise` | at least 1, at most 1.4 | 1.257 V | ff_cold | 0.1428 V | met on the schematic | schematic, `monitor` |
+| `monitor_por_fall` | at most 0.9 | 0.7547 V | ff_cold | 0.1453 V | met on the schematic | schematic, `monitor` |
+| `monitor_current` | at most 2 | 1.784 uA | ff_hot | 0.2155 uA | met on the schematic | schematic, `monitor` |
+| `dip_ready_low` | at most 0.5 | 0.14 mV | ff_hot dip=1.45 | 0.4999 V | met on the schematic | extracted and schematic, `supply_dip` |
+| `dip_calibrated_before_second` | at least 1 | 1 | tt dip=1.0 | 0 | met on the schematic | extracted and schematic, `supply_dip` |
+| `dip_no_wrong_ready` | at most 0 | 0 | tt dip=1.0 | 0 | met on the schematic | extracted and schematic, `supply_dip` |
+| `dip_final_error` | at most 4 | 0.7668 % | ff_hot dip=1.0 | 3.233 % | met on the schematic | extracted and schematic, `supply_dip` |
+| `calibrated_at_trip` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `at_trip` |
+| `at_trip_ready_held` | at least 1 | 1 | tt | 0 | met on the schematic | extracted and schematic, `at_trip` |
+| `high_code_reached` | at most 4 | 0.2336 % | ss_cold rcal=34000 | 3.766 % | met on the schematic | extracted and schematic, `calibrate` |
+| `high_code_value` | at least 110 | 113 | ss_cold rcal=34000 | 3 | met on the schematic | extracted and schematic, `calibrate` |
+| `low_code_reached` | at most 4 | 0.1337 % | ff_hot rcal=65000 | 3.866 % | met on the schematic | extracted and schematic, `calibrate` |
+| `low_code_value` | at most 10 | 6 | ff_hot rcal=65000 | 4 | met on the schematic | extracted and schematic, `calibrate` |
+| `trim_applied_supply` | at least 0, at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `supply` |
+| `trim_applied_mirror` | at least 0, at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `mirror` |
+| `trim_applied_compliance` | at least 0, at most 0 | 0 | ss_cold | 0 | met on the schematic | extracted and schematic, `compliance` |
+| `trim_applied_loop_gain` | at least 0, at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `loop_gain` |
+| `model_startup` | at most 50 | 21.04 us | ss_cold | 28.96 us | met on the schematic | model against extracted and schematic, `model` |
+| `logic_reset_wrong` | at most 0 | 0 | tt | 0 | met | RTL in Icarus, `sar_reset` |
 
 ### Blocks alone
 
@@ -81,7 +112,7 @@ Each drawn block also has a row of its own, run with only that block extracted a
 | configuration | row | limit | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
 | `bias_core` | `supply_sensitivity` | at most 0.06 | 0.01293 | ss_cold | 0.04707 | met | extracted and schematic, `supply` |
-| `startup` | `core_startup` | at most 50 | 20.61 us | ss_cold | 29.39 us | met | extracted and schematic, `startup` |
+| `startup` | `core_startup` | at most 50 | 20.48 us | ss_cold | 29.52 us | met | extracted and schematic, `startup` |
 | `trim_array` | `supply_sensitivity` | at most 0.06 | 0.01135 | ss_cold | 0.04865 | met | extracted and schematic, `supply` |
 | `mirror_bank` | `output_compliance` | at most 1 | 0.03984 % | ss_cold | 0.9602 % | met | extracted and schematic, `compliance` |
 
@@ -107,7 +138,7 @@ Each drawn block also has a row of its own, run with only that block extracted a
 | `flow_setup_slack` | worst setup slack of the routed logic over the slow and fast corners |
 | `flow_hold_slack` | worst hold slack of the routed logic over the slow and fast corners |
 | `flow_route_drc` | violations left after detailed routing of the logic |
-| `trim_inside_range` | codes between the corner's trim code and the ends of the usable range 4 to 123 |
+| `trim_inside_range` | codes between the corner's trim code and the nearer end of the codes that calibrate at 1.62 V: within 4 to 123, as far as each step of 8 codes from the trim code still moves the current the right way |
 | `trim_held_through_supply_step` | ready falls during the legal supply step 1.98 V to 1.62 V in 1 us after calibration (0 or 1) |
 | `ready_low_on_stalled_supply` | highest level of ready while the supply ramps to 1.4 V in 10 us and stays there for 390 us (half of 1.4 V at most) |
 | `core_loop_gain` | peak magnitude of the core's positive-feedback loop, opened at the gate of P1, over 10 Hz to 10 GHz |
@@ -121,6 +152,33 @@ Each drawn block also has a row of its own, run with only that block extracted a
 | `failed_search_shorted_cal_en` | cal_en after the failed search with the pin shorted, so the comparator and ical are off |
 | `startup_from_partial_state` | from the release of pc and ng at the supply's final value until every output stays within 10% of its final current |
 | `startup_from_partial_state_run_edges` | rising edges of run during that start-up |
+| `monitor_ok_rise` | supply at which vdd_ok rises on a slow ramp, above the stalled 1.4 V and below the lowest legal supply |
+| `monitor_ok_rise_mismatch` | the same with fixed-seed mismatch; every sample must hold |
+| `monitor_ok_fall` | supply at which vdd_ok falls on a slow ramp, above the 1.45 V dip of the supply_dip bench |
+| `monitor_ok_delay` | from the start of a 1 us supply edge from the corner's supply to 1.3 V or to 1.45 V until vdd_ok falls, the slower of the two |
+| `monitor_ok_early` | highest level of vdd_ok while the supply is 20 mV or more below its trip, on slow ramps and 10 us ramps, and while it holds at 1.54 V after a 10 us ramp |
+| `monitor_vref_missing` | vdd_ok at the corner's supply with vref at 0 V |
+| `monitor_high_rise` | supply at which vdd_high rises on a slow ramp |
+| `monitor_high_hysteresis` | vdd_high's rising less its falling trip |
+| `monitor_por_rise` | supply at which por_n is released on a slow ramp |
+| `monitor_por_fall` | supply under which por_n is asserted again, below the 1.0 V dip that the controller must ride through |
+| `monitor_current` | the monitor's own supply current at the corner's supply |
+| `dip_ready_low` | highest level of ready during a 40 us dip to 1.0 V or 1.45 V, from 2 us after its edge, during the search and after ready |
+| `dip_calibrated_before_second` | ready high just before the second dip, so that dip falls after ready (1 or 0) |
+| `dip_no_wrong_ready` | ready high at the end on an output more than 4% from 10 uA, after both dips (1 or 0) |
+| `dip_final_error` | worst output's distance from 10 uA once the supply is back after both dips |
+| `calibrated_at_trip` | worst output's distance from 10 uA after calibrating 10 mV above vdd_ok's rising trip and stepping to the corner's supply |
+| `at_trip_ready_held` | ready high before the supply steps from the trip to the corner's supply (1 or 0) |
+| `high_code_reached` | worst output's distance from the current that puts 0.5 V on a 34 kohm calibration resistor, a target near code 113 |
+| `high_code_value` | code that the 34 kohm calibration ends at |
+| `low_code_reached` | worst output's distance from the current that puts 0.5 V on a 65 kohm calibration resistor, a target near code 6 |
+| `low_code_value` | code that the 65 kohm calibration ends at |
+| `trim_applied_supply` | code read back from the supply bench's sources less the trim code it printed |
+| `trim_applied_mirror` | code read back from the mirror bench's sources less the trim code it printed |
+| `trim_applied_compliance` | code read back from the compliance bench's sources less the trim code it printed |
+| `trim_applied_loop_gain` | code read back from the loop-gain bench's sources less the trim code it printed |
+| `model_startup` | the model's start-up time from the start-up bench, which prints the end of its 100 us window for a loop that never starts |
+| `logic_reset_wrong` | outputs that end wrong after power-up from hostile states, ten clock phases and a late clock |
 | `supply_sensitivity` (`bias_core`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the core drawn and extracted |
 | `core_startup` (`startup`) | from the start of a 10 us supply ramp until the loop carries 90% of its final current, with the start-up block drawn and extracted |
 | `supply_sensitivity` (`trim_array`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the trim array drawn and extracted |
@@ -130,19 +188,22 @@ Each drawn block also has a row of its own, run with only that block extracted a
 
 | configuration | bench | runs | extracted | schematic |
 |---|---|---|---|---|
-| `bamboo_bias` | `calibrate` | 25 | bias_core, startup, trim_array, mirror_bank | cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `at_trip` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `calibrate` | 27 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `comparator` | 30 |  | drivers, cmp_preamp, cmp_latch |
 | `bamboo_bias` | `compliance` | 1 | bias_core, startup, trim_array, mirror_bank | drivers |
 | `bamboo_bias` | `loop_gain` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `mirror` | 30 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `model` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `pin_open` | 5 | bias_core, startup, trim_array, mirror_bank | cmp_preamp, cmp_latch, drivers |
-| `bamboo_bias` | `pin_shorted` | 5 | bias_core, startup, trim_array, mirror_bank | cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `mirror` | 35 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `model` | 5 | bias_core, startup, trim_array, mirror_bank | drivers, supply_monitor |
+| `bamboo_bias` | `monitor` | 35 |  | supply_monitor |
+| `bamboo_bias` | `pin_open` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `pin_shorted` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `stability` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `stalled_ramp` | 5 | bias_core, startup, trim_array, mirror_bank | cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `stalled_ramp` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `startup` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
 | `bamboo_bias` | `startup_partial` | 1 | bias_core, startup, trim_array, mirror_bank |  |
 | `bamboo_bias` | `supply` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `supply_dip` | 10 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bias_core` | `supply` | 3 | bias_core | startup, trim_array, mirror_bank, drivers |
 | `mirror_bank` | `compliance` | 1 | mirror_bank | bias_core, startup, trim_array, drivers |
 | `startup` | `startup` | 3 | startup | bias_core, trim_array, mirror_bank, drivers |
@@ -152,7 +213,7 @@ Each drawn block also has a row of its own, run with only that block extracted a
 
 ![output current against code](datasheet_code.png)
 
-The lines are the real-number model's law at the five corners and the points are the transistor circuit at the same corner, filled where the model was fitted (its knots, codes 8 to 120 in steps of 16) and open where it is checked (codes 0, 64 and 127). Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, files `law.csv` and `checks.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
+The lines are the real-number model's law at the five corners and the points are the transistor circuit at the same corner, filled where the model was fitted (its knots, codes 8 to 120 in steps of 16) and open where it is checked (codes 0, 64 and 127). Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, files `law.csv` and `checks.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers, supply_monitor from the schematic.
 
 Error of the model against the transistors in percent, from `checks.csv` of the same runs:
 
@@ -181,11 +242,15 @@ Parameters of the model at each corner (`model_params.txt` in the same folders):
 | compression_n | 0 | 7.2884 | 5.15556 | 0 | 0 |
 | compression_knee | 0 | 2.45897e-05 | 3.45089e-05 | 0 | 0 |
 | s | 0.00855101 | 0.00885341 | 0.00822221 | 0.00925285 | 0.0136814 |
-| t_start_us | 16.776 | 21.2889 | 19.1819 | 14.4494 | 14.0201 |
-| check_fall | 1.4825 | 1.5025 | 1.3975 | 1.4825 | 1.3925 |
-| check_rise | 1.6025 | 1.6125 | 1.4925 | 1.6125 | 1.4975 |
-| check_fall_top | 1.6125 | 1.6725 | 1.4975 | 1.6625 | 1.4725 |
-| check_rise_top | 1.7075 | 1.7575 | 1.6175 | 1.7525 | 1.6175 |
+| t_start_us | 16.7023 | 21.04 | 19.1981 | 14.3721 | 13.9292 |
+| por_rise | 1.22584 | 1.254 | 1.18246 | 1.2558 | 1.15842 |
+| por_fall | 0.675153 | 0.753649 | 0.514229 | 0.753081 | 0.53028 |
+| por_delay_us | 9.184 | 11.02 | 11.093 | 7.657 | 7.949 |
+| ok_rise | 1.56294 | 1.56406 | 1.56215 | 1.56328 | 1.56162 |
+| ok_fall | 1.50916 | 1.50956 | 1.50696 | 1.51056 | 1.50824 |
+| high_rise | 1.69818 | 1.7011 | 1.69518 | 1.70072 | 1.69506 |
+| high_fall | 1.6404 | 1.6412 | 1.6344 | 1.6452 | 1.63888 |
+| vref_low | 0.391558 | 0.361007 | 0.351806 | 0.429012 | 0.422412 |
 
 ## Supply
 
@@ -197,19 +262,19 @@ The supply bench finds each corner's trim code with a DC search and then sweeps 
 
 ![output current against temperature](datasheet_temperature.png)
 
-The current at code 64 is swept over temperature at each corner's process and supply, for the transistors (lines), with the model at the corner's own temperature (squares), since it is fitted there alone. Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, file `temp.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
+The current at code 64 is swept over temperature at each corner's process and supply, for the transistors (lines), with the model at the corner's own temperature (squares), since it is fitted there alone. Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, file `temp.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers, supply_monitor from the schematic.
 
 ## Calibration
 
 ![calibration at tt](datasheet_calibration.png)
 
-The supply ramps to 1.8 V in 10 us. Once run is up the SAR tries one bit a clock period, and cmp is high while rext is above vref, that is, while the current is too high. After ready the bench steps the supply to 1.98 V, to 1.62 V in 1 us and back, and the code must hold. The bottom panel shows cmp, cal_en and ready scaled to the supply. Run: bamboo_bias, bench calibrate, corner tt, file `calibrate_wave.txt` in `build/signoff/bamboo_bias/spec/calibrate/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and cmp_preamp, cmp_latch, drivers from the schematic, with the SAR in d_cosim.
+The supply ramps to 1.8 V in 10 us. Once run and the monitor's vdd_ok are up the SAR tries one bit a clock period, and cmp is high while rext is above vref, that is, while the current is too high. After ready the bench steps the supply to 1.98 V, to 1.62 V in 1 us and back, and the code must hold. The bottom panel shows cmp, cal_en and ready scaled to the supply. Run: bamboo_bias, bench calibrate, corner tt, file `calibrate_wave.txt` in `build/signoff/bamboo_bias/spec/calibrate/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and supply_monitor, cmp_preamp, cmp_latch, drivers from the schematic, with the SAR in d_cosim.
 
 ## Start-up
 
 ![start-up at tt](datasheet_startup.png)
 
-The loop starts from the zero state on a 10 us supply ramp with code 64 held. At tt the slowest output reached 90% of its final current after 16.78 us, and run rose once. Run: bamboo_bias, bench startup, corner tt, file `startup_wave.txt` in `build/signoff/bamboo_bias/spec/startup/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
+The loop starts from the zero state on a 10 us supply ramp with code 64 held. At tt the slowest output reached 90% of its final current after 16.7 us, and run rose once. Run: bamboo_bias, bench startup, corner tt, file `startup_wave.txt` in `build/signoff/bamboo_bias/spec/startup/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
 
 ## Layout
 
@@ -218,7 +283,7 @@ The four blocks of the loop are drawn by `layout/draw.tcl`. The comparator, the 
 | block | area (um²) | DRC | LVS |
 |---|---|---|---|
 | bias_core | 4,804 | pass, no violation | pass, 13 devices and 9 ports match |
-| startup | 2,362 | pass, no violation | pass, 51 devices and 6 ports match |
+| startup | 1,375 | pass, no violation | pass, 30 devices and 6 ports match |
 | trim_array | 4,473 | pass, no violation | pass, 67 devices and 11 ports match |
 | mirror_bank | 10,684 | pass, no violation | pass, 20 devices and 14 ports match |
 
