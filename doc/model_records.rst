@@ -136,11 +136,11 @@ ff_cold     55                           460     0
 ff_hot      31                           460     0
 ==========  ===========================  ======  ======
 
-On the soft start the search decides between 1.581 and 1.594 V at every corner,
-where the model gives the same code as at 1.65 V, and ready rises 9.65 to 9.67 ms
+On the soft start the search decides between 1.572 and 1.586 V at every corner,
+where the model gives the same code as at 1.65 V, and ready rises 9.60 to 9.62 ms
 into the ramp. With vref rising after vdd, the search starts once vref passes
 vref_low (0.357 V at ss_hot to 0.431 V at ff_cold) and ends on codes 52, 71, 49,
-43 and 18 at tt, ss_cold, ss_hot, ff_cold and ff_hot, 12 to 23 codes below the
+43 and 17 at tt, ss_cold, ss_hot, ff_cold and ff_hot, 12 to 23 codes below the
 settled codes, with ready high, because the search weighs ical against the vref
 of the moment (0.36 to 0.44 V). The bench checks only that the
 controller waited for vref_low and took the code that the model gives for the

@@ -56,15 +56,17 @@ non-inverting pair of inverters in `drivers`, so each keeps the level below.
 | cmp | cmp_latch to SAR | high when rext is above vref, that is, the current is too high |
 | run | startup to SAR | high when the loop conducts, and a low run seen at two samples resets the SAR |
 | por_n | supply_monitor to SAR | low resets every flop of the SAR at once, ready's included, without a clock |
-| vdd_ok | supply_monitor to SAR | high when vdd is above the monitor's trip (about 1.56 V rising, 1.51 V falling) and vref is above about 0.4 V |
+| vdd_ok | supply_monitor to SAR | high when vdd is above the monitor's trip (about 1.56 V rising, 1.51 V falling, monitor bench on the schematic) and vref is above about 0.4 V |
 | vdd_high | supply_monitor to the drivers | high when vdd is above about 1.70 V, with 60 mV of hysteresis. The SAR does not read it yet |
 
 The supply monitor holds por_n low from the start of the supply ramp until vdd
-has passed about 1.2 V and 9 to 15 us more, so that its taps settle after a fast ramp, which resets every flop of
-the SAR asynchronously, so the controller starts at code 64 with cal_en high
-and ready low whatever its flops powered up to and whether the clock runs or
-not. por_n falls again only below about 0.5 to 0.75 V, where the flops can lose
-their state, so a dip to 1.0 V does not reset the controller.
+has passed about 1.2 V, and for 9 to 15 us more so that its taps settle after a
+fast ramp. por_n resets every flop of the SAR asynchronously, so the controller
+starts at code 64 with cal_en high and ready low, whatever its flops powered up
+to and whether the clock runs or not. por_n falls again only below about 0.5 to
+0.75 V, where the flops can lose their state, so a dip to 1.0 V does not reset
+the controller. These figures are from the monitor bench on the schematic at the
+five corners.
 
 The SAR samples cmp and steps the trial on the falling edge of clk, and the
 latch decides on the rising edge, so each trial gets half a period to settle.
