@@ -1,10 +1,12 @@
 // SAR controller for the bias trim. por_n clears every flop, and a search starts once run and
 // vdd_ok have both been high for two falling edges of clk, waits four cycles, then decides one
 // code bit a cycle, MSB first, from cmp sampled on the falling edge (the latch decides on the
-// rising edge). Until a result is held, a low run or vdd_ok sends the search back to mid-scale
-// at the next falling edge, and afterwards a low vdd_ok only masks ready while a low run seen at
-// two edges in a row starts everything over. A search that ends at code 0 or 127 has failed and
-// parks the code at mid-scale with ready and cal_en low.
+// rising edge); until a result is held, a low run or vdd_ok sends the search back to mid-scale.
+// Once calibrated, a rising recal, a settled change of vdd_high's band or the return of vdd_ok
+// starts a tracking pass that waits four cycles and walks the held code one step a cycle until
+// cmp changes sign, with ready kept high, while a fall of vdd_ok freezes the pass on its starting
+// code and a low run seen at two edges starts everything over. A search or pass that would end
+// at code 0 or 127 has failed and parks the code at mid-scale with ready and cal_en low.
 
 module sar_ctrl (
     input  logic       clk,
@@ -12,6 +14,8 @@ module sar_ctrl (
     input  logic       run,
     input  logic       por_n,
     input  logic       vdd_ok,
+    input  logic       vdd_high,
+    input  logic       recal,
     output logic [6:0] code,
     output logic       cal_en,
     output logic       ready
@@ -20,11 +24,16 @@ module sar_ctrl (
     localparam logic [6:0] MIDSCALE = 7'b1000000;
     localparam int SETTLE_CYCLES = 4;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [3:0] {
         IDLE,
         SETTLE,
         SEARCH,
-        DONE
+        DONE,
+        PASS_SETTLE,
+        PASS_FIRST,
+        PASS_DOWN,
+        PASS_UP,
+        WAIT_OK
     } state_t;
 
     state_t     state;
@@ -32,6 +41,10 @@ module sar_ctrl (
     logic [6:0] trial;
     logic       calibrated;
     logic       failed;
+    logic [6:0] start_code;
+    logic       band;
+    logic [1:0] band_count;
+    logic       tracking;
 
     logic       run_meta;
     logic       run_sync;
@@ -39,10 +52,16 @@ module sar_ctrl (
     logic       ok_meta;
     logic       ok_sync;
     logic       ok_last;
+    logic       high_meta;
+    logic       high_sync;
+    logic       recal_meta;
+    logic       recal_sync;
+    logic       recal_last;
 
     logic       held;
     logic       run_clear_n;
     logic       ok_clear_n;
+    logic       ok_both;
     logic       enabled;
     logic       run_low;
     logic       last_bit;
@@ -51,17 +70,44 @@ module sar_ctrl (
     logic [6:0] next_trial;
     logic       at_end;
 
+    logic       walking;
+    logic       band_counting;
+    logic       band_moved;
+    logic       recal_rise;
+    logic       pass_start;
+    logic [6:0] stepped;
+    logic       step_at_end;
+    logic       step_taken;
+    logic       pass_failed;
+
+    // search
     assign decided    = cmp ? (code & ~trial) : code;
     assign next_trial = decided | (trial >> 1);
     assign at_end     = (decided == 7'd0) || (decided == 7'd127);
     assign last_bit   = (state == SEARCH) && trial[0];
 
     assign held    = calibrated || failed;
-    assign enabled = run_sync && run_last && ok_sync && ok_last;
+    assign ok_both = ok_sync && ok_last;
+    assign enabled = run_sync && run_last && ok_both;
     assign run_low = !run_sync && !run_last;
     assign restart = !last_bit && (run_low || (!held && !enabled));
 
-    assign cal_en = !held;
+    // tracking pass
+    assign walking = (state == PASS_FIRST) || (state == PASS_DOWN) || (state == PASS_UP);
+
+    assign band_counting = calibrated && ok_both && (tracking || state == DONE);
+    assign band_moved    = band_counting && (high_sync != band) && (band_count == 2'd3);
+    assign recal_rise    = recal_sync && !recal_last;
+    assign pass_start    = (state == DONE) && calibrated && ok_both && (band_moved || recal_rise);
+
+    // A walk down ends without a step on the first low cmp; every other decision steps.
+    assign stepped     = cmp ? code - 7'd1 : code + 7'd1;
+    assign step_at_end = (stepped == 7'd0) || (stepped == 7'd127);
+    assign step_taken  = walking && ok_both && !band_moved && !((state == PASS_DOWN) && !cmp);
+    assign pass_failed = step_taken && step_at_end;
+
+    // cal_en comes from flops only, so that it does not glitch as the state moves
+    assign cal_en = !held || tracking;
     assign ready  = calibrated && vdd_ok;
 
     // synchronisers
@@ -75,6 +121,8 @@ module sar_ctrl (
     // because a result outlives vdd_ok: there only calibrated or failed (one of them, by
     // at_end) reads the synchronisers, the code takes its last bit either way, and a search
     // that ends with neither set restarts one period later.
+    // After a result the same holds for a pass: while vdd_ok's synchroniser is low, every edge
+    // puts the code back to the pass's starting code, so a split edge is undone at the next.
     assign run_clear_n = por_n && (run || held);
     assign ok_clear_n  = por_n && vdd_ok;
 
@@ -102,7 +150,36 @@ module sar_ctrl (
         end
     end
 
-    // search
+    always_ff @(negedge clk or negedge por_n) begin
+        if (!por_n) begin
+            high_meta  <= 1'b0;
+            high_sync  <= 1'b0;
+            recal_meta <= 1'b0;
+            recal_sync <= 1'b0;
+            recal_last <= 1'b0;
+        end else begin
+            high_meta  <= vdd_high;
+            high_sync  <= high_meta;
+            recal_meta <= recal;
+            recal_sync <= recal_meta;
+            recal_last <= recal_sync;
+        end
+    end
+
+    // band of the held code
+    // A change must be seen at four edges in a row, so a droop that crosses vdd_high's edge
+    // for less than that starts no pass.
+    always_ff @(negedge clk or negedge por_n) begin
+        if (!por_n) begin
+            band_count <= '0;
+        end else if (band_counting && (high_sync != band)) begin
+            band_count <= band_count + 2'd1;
+        end else begin
+            band_count <= '0;
+        end
+    end
+
+    // search and pass
     always_ff @(negedge clk or negedge por_n) begin
         if (!por_n) begin
             state        <= IDLE;
@@ -110,17 +187,27 @@ module sar_ctrl (
             trial        <= MIDSCALE;
             code         <= MIDSCALE;
             failed       <= 1'b0;
+            start_code   <= MIDSCALE;
+            band         <= 1'b0;
+            tracking     <= 1'b0;
         end else if (restart) begin
             state        <= IDLE;
             settle_count <= '0;
             trial        <= MIDSCALE;
             code         <= MIDSCALE;
             failed       <= 1'b0;
+            tracking     <= 1'b0;
         end else begin
+            // starting code, followed everywhere outside a pass
+            if (!tracking && state != WAIT_OK) begin
+                start_code <= code;
+            end
+
             case (state)
                 IDLE: begin
                     state        <= SETTLE;
                     settle_count <= 2'd1;
+                    band         <= high_sync;
                 end
 
                 SETTLE: begin
@@ -141,7 +228,84 @@ module sar_ctrl (
                     end
                 end
 
-                DONE: ;
+                DONE: begin
+                    if (calibrated && !ok_both) begin
+                        state <= WAIT_OK;
+                    end else if (pass_start) begin
+                        state        <= PASS_SETTLE;
+                        settle_count <= 2'd1;
+                        band         <= high_sync;
+                        tracking     <= 1'b1;
+                    end
+                end
+
+                // frozen pass, or a held code without vdd_ok
+                WAIT_OK: begin
+                    code <= start_code;
+                    if (ok_both) begin
+                        state        <= PASS_SETTLE;
+                        settle_count <= 2'd1;
+                        band         <= high_sync;
+                        tracking     <= 1'b1;
+                    end
+                end
+
+                PASS_SETTLE, PASS_FIRST, PASS_DOWN, PASS_UP: begin
+                    if (!ok_both) begin
+                        state    <= WAIT_OK;
+                        code     <= start_code;
+                        tracking <= 1'b0;
+                    end else if (band_moved) begin
+                        state        <= PASS_SETTLE;
+                        settle_count <= 2'd1;
+                        band         <= high_sync;
+                    end else if (pass_failed) begin
+                        state    <= DONE;
+                        code     <= MIDSCALE;
+                        failed   <= 1'b1;
+                        tracking <= 1'b0;
+                    end else begin
+                        if (step_taken) begin
+                            code <= stepped;
+                        end
+
+                        case (state)
+                            PASS_SETTLE: begin
+                                if (settle_count == 2'(SETTLE_CYCLES - 1)) begin
+                                    state <= PASS_FIRST;
+                                end
+                                settle_count <= settle_count + 2'd1;
+                            end
+                            PASS_FIRST: begin
+                                if (cmp) begin
+                                    state <= PASS_DOWN;
+                                end else begin
+                                    state <= PASS_UP;
+                                end
+                            end
+                            PASS_DOWN: begin
+                                if (!cmp) begin
+                                    state    <= DONE;
+                                    tracking <= 1'b0;
+                                end
+                            end
+                            default: begin
+                                if (cmp) begin
+                                    state    <= DONE;
+                                    tracking <= 1'b0;
+                                end
+                            end
+                        endcase
+                    end
+                end
+
+                // unused encodings
+                default: begin
+                    state    <= IDLE;
+                    trial    <= MIDSCALE;
+                    code     <= MIDSCALE;
+                    tracking <= 1'b0;
+                end
             endcase
         end
     end
@@ -154,6 +318,8 @@ module sar_ctrl (
             calibrated <= 1'b0;
         end else if (last_bit) begin
             calibrated <= enabled && !at_end;
+        end else if (pass_failed) begin
+            calibrated <= 1'b0;
         end
     end
 
