@@ -167,3 +167,43 @@ foreach entry $sar_phases {
 
     incr phase
 }
+
+# Tracking passes
+# A recal pulse during the search changes nothing: ready rises on the 14th falling edge after
+# the 2 us por_n pulse, 133 us after its release.
+check sar_cosim_recal_in_search_ignored {
+    set delay_us [expr {[sar_result ready_rise7] * 1e6 - 1512.0}]
+    set code [expr {round([sar_result code7])}]
+    sar_require [expr {abs($delay_us - 133.0) < 0.1 && $code == 115
+                       && abs([sar_result cal_en_fall7] - [sar_result ready_rise7]) < 10e-9}] \
+        "ready rose $delay_us us after por_n, code $code"
+}
+
+# recal is seen at the third falling edge (1725 us), then four settling periods, seven steps
+# down and the decision that ends the walk.
+check sar_cosim_recal_pass {
+    set code [expr {round([sar_result recal_code7])}]
+    set start_us [expr {[sar_result recal_rise7] * 1e6}]
+    set end_us [expr {[sar_result recal_fall7] * 1e6}]
+    sar_require [expr {$code == 108 && abs($start_us - 1725.0) < 0.1 && abs($end_us - 1835.0) < 0.1}] \
+        "code $code, cal_en high from $start_us us to $end_us us"
+}
+
+check sar_cosim_short_band_change_ignored {
+    expr {[sar_result glitch_cal_en7] < 0.1}
+}
+
+# vdd_high falls at 1900 us: two synchroniser edges and four more that see the change, then
+# four settling periods, three steps up and one back.
+check sar_cosim_band_pass {
+    set code [expr {round([sar_result band_code7])}]
+    set start_us [expr {[sar_result band_rise7] * 1e6}]
+    set end_us [expr {[sar_result band_fall7] * 1e6}]
+    sar_require [expr {$code == 111 && abs($start_us - 1955.0) < 0.1 && abs($end_us - 2035.0) < 0.1
+                       && [sar_result band_cal_en_end7] < 0.1}] \
+        "code $code, cal_en high from $start_us us to $end_us us, then [sar_result band_cal_en_end7] V"
+}
+
+check sar_cosim_ready_through_passes {
+    expr {[sar_result pass_ready_min7] > 1.7}
+}

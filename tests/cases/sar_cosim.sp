@@ -10,6 +10,11 @@ SAR controller through d_cosim against an ideal comparison of its code
 * vdd_ok for the first 40 us. In phase 6 a 1 us dip of vdd_ok between two clock edges restarts
 * the search, a 10 us dip after ready takes ready low and leaves the code, and a 2 us pulse of
 * por_n between two clock edges resets everything.
+* Phase 7 is the search that follows, with a recal pulse during it that must be ignored. After
+* ready, the threshold drops to 108.5 with a recal pulse at 1700 us, and the pass must walk the
+* code down to 108. A 20 us low on vdd_high at 1860 us is too short to start a pass. At 1900 us
+* the threshold rises to 111.5 and vdd_high falls for good, so a pass walks up to 111, and a
+* recal pulse during it must not start another.
 .param vdd=1.8
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
 vrun run 0 pwl(0 0 51.99u 0 52u {vdd}
@@ -23,10 +28,15 @@ vrun run 0 pwl(0 0 51.99u 0 52u {vdd}
 + 1221.99u {vdd} 1222u 0 1251.99u 0 1252u {vdd})
 vthreshold threshold 0 pwl(0 37.5 221.99u 37.5 222u 0.5 421.99u 0.5 422u 127.5
 + 621.99u 127.5 622u 79.5 821.99u 79.5 822u 63.5 1021.99u 63.5 1022u 64.5
-+ 1194.99u 64.5 1195u 10.5 1236.99u 10.5 1237u 115.5)
++ 1194.99u 64.5 1195u 10.5 1236.99u 10.5 1237u 115.5
++ 1699.99u 115.5 1700u 108.5 1899.99u 108.5 1900u 111.5)
 vpor por_n 0 pwl(0 0 29.99u 0 30u {vdd} 1509.99u {vdd} 1510u 0 1511.99u 0 1512u {vdd})
 vok vdd_ok 0 pwl(0 0 39.99u 0 40u {vdd} 1342.49u {vdd} 1342.5u 0 1343.49u 0 1343.5u {vdd}
 + 1489.99u {vdd} 1490u 0 1499.99u 0 1500u {vdd})
+vhigh vdd_high 0 pwl(0 0 39.99u 0 40u {vdd} 1859.99u {vdd} 1860u 0 1879.99u 0 1880u {vdd}
++ 1899.99u {vdd} 1900u 0)
+vrecal recal 0 pwl(0 0 1589.99u 0 1590u {vdd} 1609.99u {vdd} 1610u 0
++ 1699.99u 0 1700u {vdd} 1719.99u {vdd} 1720u 0 1979.99u 0 1980u {vdd} 1999.99u {vdd} 2000u 0)
 
 * Bridges
 .model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1n fall_delay=1n
@@ -36,8 +46,9 @@ vok vdd_ok 0 pwl(0 0 39.99u 0 40u {vdd} 1342.49u {vdd} 1342.5u 0 1343.49u 0 1343
 * Controller under test
 * d_cosim takes each vector MSB first.
 .model sar d_cosim simulation="build/sar/sar_wrap.so"
-ain [clk run above por_n vdd_ok] [clk_d run_d above_d por_n_d vdd_ok_d] to_logic
-asar [vdd_ok_d por_n_d run_d cmp_d clk_d] [ready_d cal_en_d c6 c5 c4 c3 c2 c1 c0] sar
+ain [clk run above por_n vdd_ok vdd_high recal] [clk_d run_d above_d por_n_d vdd_ok_d vdd_high_d recal_d]
++ to_logic
+asar [recal_d vdd_high_d vdd_ok_d por_n_d run_d cmp_d clk_d] [ready_d cal_en_d c6 c5 c4 c3 c2 c1 c0] sar
 aout [ready_d cal_en_d c6 c5 c4 c3 c2 c1 c0]
 + [ready cal_en code6 code5 code4 code3 code2 code1 code0] to_analog
 
@@ -50,8 +61,8 @@ alatch above_d clk_d NULL NULL cmp_d NULL latch
 
 .control
 set num_threads=1
-save clk run por_n vdd_ok code ready cal_en
-tran 50n 1.52m 0 1u
+save clk run por_n vdd_ok vdd_high recal code ready cal_en
+tran 50n 2.1m 0 1u
 
 * power-up, after the first falling edge with por_n low
 meas tran power_up_code find v(code) at=7u
@@ -132,6 +143,20 @@ meas tran back_code6 find v(code) at=1505u
 meas tran por_code find v(code) at=1511u
 meas tran por_ready find v(ready) at=1511u
 meas tran por_cal_en find v(cal_en) at=1511u
+
+* phase 7
+meas tran ready_rise7 when v(ready)=0.9 rise=1 td=1512u
+meas tran cal_en_fall7 when v(cal_en)=0.9 fall=1 td=1512u
+meas tran code7 find v(code) at=1690u
+meas tran recal_rise7 when v(cal_en)=0.9 rise=1 td=1700u
+meas tran recal_fall7 when v(cal_en)=0.9 fall=1 td=1700u
+meas tran recal_code7 find v(code) at=1850u
+meas tran glitch_cal_en7 max v(cal_en) from=1840u to=1950u
+meas tran band_rise7 when v(cal_en)=0.9 rise=1 td=1900u
+meas tran band_fall7 when v(cal_en)=0.9 fall=1 td=1900u
+meas tran band_code7 find v(code) at=2090u
+meas tran band_cal_en_end7 max v(cal_en) from=2040u to=2100u
+meas tran pass_ready_min7 min v(ready) from=1650u to=2100u
 .endc
 
 .end
