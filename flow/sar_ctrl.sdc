@@ -11,12 +11,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # ports
 # The comparator latch evaluates on the rising edge and cmp settles within 1 us, so cmp counts
-# from that edge. run from the start-up block, and por_n and vdd_ok from the supply monitor,
-# have no clock of their own. We give them the same window, so the asynchronous clears that
-# they release keep their recovery and removal checks at the falling edge.
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {cmp run por_n vdd_ok}]
-set_input_delay -clock clk -max 1000.0 [get_ports {cmp run por_n vdd_ok}]
-set_input_delay -clock clk -min 0.0 [get_ports {cmp run por_n vdd_ok}]
+# from that edge. run from the start-up block, por_n, vdd_ok and vdd_high from the supply
+# monitor, and recal from the chip's logic have no clock of their own. We give them the same
+# window, so the asynchronous clears that they release keep their recovery and removal checks
+# at the falling edge, and vdd_high and recal enter their synchronisers on a timed path.
+set input_ports {cmp run por_n vdd_ok vdd_high recal}
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports $input_ports]
+set_input_delay -clock clk -max 1000.0 [get_ports $input_ports]
+set_input_delay -clock clk -min 0.0 [get_ports $input_ports]
 
 # The trim string and rext need almost all of the half period after the falling edge, so
 # the outputs must settle within 100 ns of it.

@@ -44,7 +44,7 @@ lappend cases {"clock stopped high mid-search" {+case=clock_stop_high}}
 lappend cases {"loop collapse during the search" {+case=search_collapse}}
 lappend cases {"short loop collapse after ready" {+case=short_collapse}}
 lappend cases {"long loop collapse after ready" {+case=long_collapse}}
-foreach start {unknown calibrated half} {
+foreach start {unknown calibrated half pass} {
     for {set phase 0} {$phase < 10} {incr phase} {
         lappend cases [list "power-up state $start, clock phase $phase/10" \
             [list +case=hostile +start=$start +phase=$phase]]
@@ -61,6 +61,13 @@ lappend cases {"vref rising with a 1 ms time constant" {+case=late_vref}}
 foreach target {4 12 20 28 36 44 52 60 68 76 84 92 100 108 116 123} {
     lappend cases [list "target code $target at 1.62 V" [list +case=sweep +target=$target]]
 }
+lappend cases {"supply across vdd_high's edge and back, 100 us ramps" {+case=band_steps}}
+lappend cases {"supply dip to 1.0 V during a pass" {+case=pass_dip +dip_v=1.0}}
+lappend cases {"supply across vdd_high's edge and back within 60 us" {+case=quick_bands}}
+lappend cases {"recal during the search and during a pass" {+case=recal_ignored}}
+lappend cases {"50 mV droop of 40 us at 1.8 V" {+case=droop}}
+lappend cases {"supply across vdd_high's edge for 20 us" {+case=short_band}}
+lappend cases {"vref to 0.45 V and recal, then back" {+case=recal_walk}}
 
 set failed {}
 set runs 0
@@ -78,8 +85,20 @@ foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
         fail "iverilog failed at $corner: $message"
     }
 
+    # The temperature case calibrates on ss_cold's model and tracks on ss_hot's.
+    set corner_cases $cases
+    if {$corner eq "ss_cold"} {
+        set hot [file join $params ss_hot.txt]
+        if {![file readable $hot]} {
+            lappend failed "$corner: no parameter file $hot"
+        } else {
+            lappend corner_cases [list "calibrated at 0 C, recal at 85 C" \
+                [list +case=temperature +hot_params=$hot]]
+        }
+    }
+
     # simulate
-    foreach case $cases {
+    foreach case $corner_cases {
         lassign $case label plusargs
         set name "$corner, $label"
         if {[catch {exec vvp -n $image {*}$plusargs 2>@1} output]} {
@@ -104,7 +123,7 @@ foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
             } elseif {[regexp {^failures = (\d+)$} $line -> printed]} {
             } elseif {[regexp {\$finish called} $line]} {
                 set finished 1
-            } elseif {![regexp {^(case |ready rose at |search decided from |search started at )} $line]
+            } elseif {![regexp {^(case |ready rose at |search decided from |search started at |pass \d+ started at |model code )} $line]
                        && [string trim $line] ne ""} {
                 close $channel
                 fail "unexpected line on $name: $line"

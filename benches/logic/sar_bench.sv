@@ -40,6 +40,25 @@ module sar_bench;
     localparam real LATE_VREF_END_NS = 2.5e6;
     localparam real VREF_HELD_NS = 1.0e6;
 
+    // tracking passes, timed from the first ready
+    // ready rises on a falling edge, so the disturbances start 2 us after one and no input
+    // moves on a clock edge.
+    localparam real PASS_END_NS = 1.6e6;
+    localparam real AFTER_READY_NS = 52000.0;
+    localparam real RECAL_NS = 20000.0;
+    localparam real PASS_WINDOW_NS = 400000.0;
+    localparam real BAND_RAMP_NS = 100000.0;
+    localparam real BAND_EDGE = 1.7;
+    localparam real QUICK_RAMP_NS = 5000.0;
+    localparam real QUICK_HOLD_NS = 45000.0;
+    localparam real SHORT_BAND_NS = 20000.0;
+    localparam real DROOP_SUPPLY = 1.8;
+    localparam real DROOP_V = 0.05;
+    localparam real WALK_VREF = 0.45;
+    localparam int  WALK_STEPS = 5;
+    localparam int  RECAL_SEARCH_EDGE = 8;
+    localparam real RECAL_IN_PASS_NS = 2000.0;
+
     // case
     string case_name = "plain";
     string start = "unknown";
@@ -49,6 +68,7 @@ module sar_bench;
     real   r_ohm = 50000.0;
     real   latch_us = 0.0013;
     real   dip_v = 1.45;
+    string hot_params = "";
     logic  pin_open;
     real   offset;
     real   supply;
@@ -66,18 +86,20 @@ module sar_bench;
     logic       loop_run;
     logic       por_n;
     logic       vdd_ok;
+    logic       vdd_high;
+    logic       recal = 1'b0;
     logic [6:0] code;
     logic       cal_en;
     logic       ready;
     real        iout;
 
     bias_model #(.PARAMS(`MODEL_PARAMS)) model (.vdd(vdd), .vref(vref), .code(code), .cal_en(cal_en), .iout(iout),
-                                                 .run(run), .por_n(por_n), .vdd_ok(vdd_ok), .vdd_high());
+                                                 .run(run), .por_n(por_n), .vdd_ok(vdd_ok), .vdd_high(vdd_high));
 
     assign loop_run = run && !collapse;
 
-    sar_ctrl sar (.clk(clk), .cmp(cmp), .run(loop_run), .por_n(por_n), .vdd_ok(vdd_ok), .code(code),
-                  .cal_en(cal_en), .ready(ready));
+    sar_ctrl sar (.clk(clk), .cmp(cmp), .run(loop_run), .por_n(por_n), .vdd_ok(vdd_ok), .vdd_high(vdd_high),
+                  .recal(recal), .code(code), .cal_en(cal_en), .ready(ready));
 
     // calibration pin
     // The pad's 10 pF is kept as a closed-form node that restarts from its present voltage
@@ -186,7 +208,6 @@ module sar_bench;
     logic ready_seen = 1'b0;
     logic ready_fell = 1'b0;
     logic code_moved = 1'b0;
-    logic cal_en_rose = 1'b0;
     logic held = 1'b0;
     int   ready_starved = 0;
 
@@ -199,9 +220,34 @@ module sar_bench;
 
     always @(negedge ready) if (held) ready_fell = 1'b1;
     always @(code) if (held) code_moved = 1'b1;
-    always @(posedge cal_en) if (held) cal_en_rose = 1'b1;
     // ready follows vdd_ok through one gate, so the two are compared 1 ns after either moves
     always @(ready or vdd_ok) #1 if (ready === 1'b1 && vdd_ok !== 1'b1) ready_starved++;
+
+    // passes after the first ready
+    // A pass keeps ready up, so from the first ready on ready must follow vdd_ok alone.
+    int         passes = 0;
+    logic [6:0] pass_start_code;
+    logic       code_moved_low = 1'b0;
+    logic       cal_en_rose_low = 1'b0;
+    int         ready_lost = 0;
+    real        pass_start_ns = 0.0;
+    int         pass_periods = 0;
+
+    always @(posedge cal_en) begin
+        if (ready_seen) begin
+            passes++;
+            pass_start_code = code;
+            pass_start_ns = $realtime;
+            $display("pass %0d started at %.1f us, code %0d", passes, $realtime / 1000.0, code);
+        end
+    end
+
+    always @(negedge cal_en)
+        if (ready_seen) pass_periods = $rtoi(($realtime - pass_start_ns) / (2.0 * HALF_PERIOD_NS) + 0.5);
+
+    always @(code) if (held && vdd_ok !== 1'b1) code_moved_low = 1'b1;
+    always @(posedge cal_en) if (held && vdd_ok !== 1'b1) cal_en_rose_low = 1'b1;
+    always @(ready or vdd_ok) #1 if (ready_seen && vdd_ok === 1'b1 && ready !== 1'b1) ready_lost++;
 
     // decisions on a starved comparator
     // A decision read at a falling edge of the search counts against the search if the
@@ -276,12 +322,29 @@ module sar_bench;
         while (run_edges < count) @(negedge clk);
     endtask
 
+    task automatic recal_pulse();
+        recal = 1'b1;
+        #(RECAL_NS);
+        recal = 1'b0;
+    endtask
+
+    task automatic after_ready(input real delay_ns);
+        wait (ready_seen);
+        #(delay_ns);
+    endtask
+
+    // supply across vdd_high's edge from the corner's own
+    function automatic real other_band(input real from);
+        return from < BAND_EDGE ? 1.98 : 1.62;
+    endfunction
+
     // power-up state, put in at time zero while the model's outputs are still unknown
     task automatic power_up_state();
         int seed;
         seed = 2000 + phase;
         if (start == "calibrated") `SAR_CALIBRATED_STATE(seed)
         else if (start == "half") `SAR_HALF_DONE_STATE(seed)
+        else if (start == "pass") `SAR_PASS_STATE(seed)
     endtask
 
     int   expected_code;
@@ -299,6 +362,7 @@ module sar_bench;
         void'($value$plusargs("r_ohm=%f", r_ohm));
         void'($value$plusargs("latch_us=%f", latch_us));
         void'($value$plusargs("dip_v=%f", dip_v));
+        void'($value$plusargs("hot_params=%s", hot_params));
         offset = offset_mv * 1e-3;
         if (case_name == "hostile") power_up_state();
         if (case_name == "hostile") clock_delay_ns = phase * 2.0 * HALF_PERIOD_NS / 10.0;
@@ -310,6 +374,11 @@ module sar_bench;
         supply = model.vdd_nominal;
         if (case_name == "sweep") supply = LOWEST_SUPPLY;
         if (case_name == "soft_start") supply = SOFT_START_V;
+        if (case_name == "droop") supply = DROOP_SUPPLY;
+        if (case_name == "temperature" || case_name == "band_steps" || case_name == "pass_dip"
+            || case_name == "quick_bands" || case_name == "recal_ignored" || case_name == "droop"
+            || case_name == "recal_walk" || case_name == "short_band")
+            end_ns = PASS_END_NS;
 
         // a resistor that puts the threshold halfway between the target and the code above
         if (case_name == "sweep")
@@ -397,6 +466,88 @@ module sar_bench;
             check("idle_with_low_vref", 0, vdd_ok);
             check("code_with_low_vref", 64, code);
             check("cal_en_with_low_vref", 1, cal_en);
+        end else if (case_name == "temperature") begin
+            // calibrated at 0 C, then the loop at 85 C
+            after_ready(AFTER_READY_NS);
+            check("code_cold", expected_code, code);
+            model.load_params(hot_params);
+            expected_code = model_code(supply, VREF + offset);
+            expected_low = expected_code - 1;
+            expected_high = expected_code + 1;
+            $display("model code %0d with %s", expected_code, hot_params);
+            recal_pulse();
+        end else if (case_name == "band_steps") begin
+            after_ready(AFTER_READY_NS);
+            supply_ramp(other_band(supply), BAND_RAMP_NS, 100);
+            #(PASS_WINDOW_NS);
+            check("code_across_the_edge", model_code(other_band(supply), VREF + offset), code);
+            check("passes_across_the_edge", 1, passes);
+            supply_ramp(supply, BAND_RAMP_NS, 100);
+        end else if (case_name == "pass_dip") begin
+            // The dip starts 2 us after the first step of a pass that a step across vdd_high's
+            // edge started, so the code it must go back to differs from the present one.
+            after_ready(AFTER_READY_NS);
+            supply = other_band(supply);
+            expected_code = model_code(supply, VREF + offset);
+            expected_low = expected_code;
+            expected_high = expected_code;
+            supply_ramp(supply, BAND_RAMP_NS, 100);
+            wait (passes == 1);
+            @(code);
+            #(2.0 * DIP_EDGE_NS);
+            held = 1'b1;
+            fork
+                supply_dip(dip_v, DIP_NS);
+                begin
+                    #(2.0 * HALF_PERIOD_NS + 2.0 * DIP_EDGE_NS);
+                    check("code_restored", pass_start_code, code);
+                    check("cal_en_in_dip", 0, cal_en);
+                    #(DIP_NS - 2.0 * HALF_PERIOD_NS - 4.0 * DIP_EDGE_NS);
+                    check("code_restored_at_dip_end", pass_start_code, code);
+                    check("vdd_ok_at_dip_end", 0, vdd_ok);
+                end
+            join
+        end else if (case_name == "quick_bands") begin
+            // The supply leaves the band 1 us after a falling edge and is back 51 to 56 us
+            // later, so the first change completes at the sixth edge and the second at the
+            // eleventh, on the second decision of the pass that the first one started.
+            after_ready(AFTER_READY_NS);
+            @(negedge clk);
+            #(DIP_EDGE_NS);
+            supply_ramp(other_band(supply), QUICK_RAMP_NS, 50);
+            #(QUICK_HOLD_NS);
+            supply_ramp(supply, QUICK_RAMP_NS, 50);
+        end else if (case_name == "recal_ignored") begin
+            wait_edge(RECAL_SEARCH_EDGE);
+            #2000;
+            recal_pulse();
+            after_ready(AFTER_READY_NS);
+            recal_pulse();
+            wait (passes == 1);
+            #(RECAL_IN_PASS_NS);
+            recal_pulse();
+        end else if (case_name == "droop") begin
+            after_ready(AFTER_READY_NS);
+            held = 1'b1;
+            supply_dip(supply - DROOP_V, DIP_NS);
+        end else if (case_name == "short_band") begin
+            after_ready(AFTER_READY_NS);
+            held = 1'b1;
+            supply_dip(other_band(supply), SHORT_BAND_NS);
+        end else if (case_name == "recal_walk") begin
+            // vref 10% low stands for a target of 9 uA. recal stays high through each walk,
+            // since only its rising edge may start a pass.
+            after_ready(AFTER_READY_NS);
+            vref = WALK_VREF;
+            #(RECAL_NS);
+            recal = 1'b1;
+            #(PASS_WINDOW_NS);
+            check("code_at_9ua", model_code(supply, WALK_VREF + offset), code);
+            check_range("steps_walked", WALK_STEPS, 127, pass_start_code - code);
+            recal = 1'b0;
+            vref = VREF;
+            #(RECAL_NS);
+            recal = 1'b1;
         end
 
         wait_until(end_ns);
@@ -426,7 +577,7 @@ module sar_bench;
         check("starved_decision_kept", 0, starved_kept);
         if (search_fails) check("ready_never_high", 0, ready_seen);
         else if (case_name == "plain" || case_name == "clock_stop_low" || case_name == "clock_stop_high"
-            || case_name == "late_clock" || case_name == "hostile")
+            || case_name == "late_clock" || case_name == "hostile" || case_name == "recal_ignored")
             check("ready_edge", READY_EDGE, ready_edge);
         if (case_name == "hostile" || case_name == "last_dip") check("ready_rises", 1, ready_rises);
         if (case_name == "last_dip") check("ready_after_a_new_search", 1, ready_edge > READY_EDGE);
@@ -435,8 +586,27 @@ module sar_bench;
             check("code_held", 0, code_moved);
         end
         if (case_name == "held_dip") begin
+            check("code_held_while_vdd_ok_low", 0, code_moved_low);
+            check("cal_en_low_while_vdd_ok_low", 0, cal_en_rose_low);
+            check("passes", 1, passes);
+            check("ready_with_vdd_ok", 0, ready_lost);
+        end
+
+        // passes
+        if (case_name == "temperature" || case_name == "quick_bands" || case_name == "recal_ignored")
+            check("passes", 1, passes);
+        if (case_name == "band_steps" || case_name == "pass_dip" || case_name == "recal_walk")
+            check("passes", 2, passes);
+        if (case_name == "temperature" || case_name == "band_steps" || case_name == "pass_dip"
+            || case_name == "quick_bands" || case_name == "recal_ignored" || case_name == "droop"
+            || case_name == "recal_walk" || case_name == "short_band")
+            check("ready_with_vdd_ok", 0, ready_lost);
+        if (case_name == "pass_dip") check("cal_en_low_while_vdd_ok_low", 0, cal_en_rose_low);
+        // four settling periods and one on the step up, as if recal had not risen again
+        if (case_name == "recal_ignored") check("pass_periods", 5, pass_periods);
+        if (case_name == "droop" || case_name == "short_band") begin
+            check("passes", 0, passes);
             check("code_held", 0, code_moved);
-            check("cal_en_held", 0, cal_en_rose);
         end
         if (case_name == "soft_start")
             check_range("code_near_final_supply", model_code(SOFT_START_V, VREF + offset) - 1,

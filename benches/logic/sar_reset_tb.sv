@@ -10,19 +10,22 @@ module sar_reset_tb;
     localparam real POR_NS = 10000.0;
     localparam real SHORT_POR_NS = 3000.0;
     localparam real OK_NS = 12000.0;
+    localparam real HIGH_NS = 14000.0;
     localparam real RUN_NS = 20000.0;
     localparam real LATE_CLOCK_NS = 50000.0;
     localparam real LATCH_NS = 1000.0;
     localparam real END_NS = 300000.0;
     localparam int PHASES = 10;
 
-    // Groups of ten cases, one a phase: three power-up states with the clock running from the
-    // start, the same three with a clock that starts 50 us late, and the calibrated state
-    // with por_n low for less than a clock period.
+    // Groups of ten cases, one a phase: four power-up states with the clock running from the
+    // start, the same four with a clock that starts 50 us late, and the calibrated state and
+    // the pass with por_n low for less than a clock period.
     localparam int UNKNOWN = 0;
     localparam int CALIBRATED = 1;
     localparam int HALF_DONE = 2;
-    localparam int GROUPS = 7;
+    localparam int PASS = 3;
+    localparam int STATES = 4;
+    localparam int GROUPS = 10;
 
     int unknown_outputs = 0;
     int wrong_outputs = 0;
@@ -36,10 +39,11 @@ module sar_reset_tb;
     for (genvar index = 0; index < GROUPS * PHASES; index++) begin : cases
         localparam int PHASE = index % PHASES;
         localparam int GROUP = index / PHASES;
-        localparam int START = GROUP == 6 ? CALIBRATED : GROUP % 3;
-        localparam real CLOCK_NS = (GROUP >= 3 && GROUP < 6 ? LATE_CLOCK_NS : 0.0)
+        localparam logic SHORT_POR = GROUP >= 2 * STATES;
+        localparam int START = SHORT_POR ? (GROUP == 2 * STATES ? CALIBRATED : PASS) : GROUP % STATES;
+        localparam real CLOCK_NS = (GROUP >= STATES && !SHORT_POR ? LATE_CLOCK_NS : 0.0)
                                    + PHASE * 2.0 * HALF_PERIOD_NS / PHASES;
-        localparam real RELEASE_NS = GROUP == 6 ? SHORT_POR_NS : POR_NS;
+        localparam real RELEASE_NS = SHORT_POR ? SHORT_POR_NS : POR_NS;
 
         // The inputs are unknown at time zero, while the supply is still too low for the
         // blocks that drive them, and fall 1 ns later.
@@ -48,6 +52,8 @@ module sar_reset_tb;
         logic       run;
         logic       por_n;
         logic       vdd_ok;
+        logic       vdd_high;
+        logic       recal;
         logic [6:0] code;
         logic       cal_en;
         logic       ready;
@@ -55,14 +61,16 @@ module sar_reset_tb;
         int         ready_rises = 0;
 
         sar_ctrl sar (
-            .clk   (clk),
-            .cmp   (cmp),
-            .run   (run),
-            .por_n (por_n),
-            .vdd_ok(vdd_ok),
-            .code  (code),
-            .cal_en(cal_en),
-            .ready (ready)
+            .clk     (clk),
+            .cmp     (cmp),
+            .run     (run),
+            .por_n   (por_n),
+            .vdd_ok  (vdd_ok),
+            .vdd_high(vdd_high),
+            .recal   (recal),
+            .code    (code),
+            .cal_en  (cal_en),
+            .ready   (ready)
         );
 
         // clock, low until it starts
@@ -105,16 +113,21 @@ module sar_reset_tb;
             target = 7'(4 + $unsigned($random(seed)) % 120);
             if (START == CALIBRATED) `SAR_CALIBRATED_STATE(seed)
             else if (START == HALF_DONE) `SAR_HALF_DONE_STATE(seed)
+            else if (START == PASS) `SAR_PASS_STATE(seed)
 
             #1;
             por_n = 1'b0;
             vdd_ok = 1'b0;
+            vdd_high = 1'b0;
+            recal = 1'b0;
             run = 1'b0;
             #(RELEASE_NS - 1.0);
             por_n = 1'b1;
             #(OK_NS - RELEASE_NS);
             vdd_ok = 1'b1;
-            #(RUN_NS - OK_NS);
+            #(HIGH_NS - OK_NS);
+            vdd_high = 1'b1;
+            #(RUN_NS - HIGH_NS);
             run = 1'b1;
         end
 
