@@ -1,12 +1,12 @@
 // SAR controller for the bias trim. por_n clears every flop, and a search starts once run and
 // vdd_ok have both been high for two falling edges of clk, waits four cycles, then decides one
-// code bit a cycle, MSB first, from cmp sampled on the falling edge (the latch decides on the
-// rising edge); until a result is held, a low run or vdd_ok sends the search back to mid-scale.
-// Once calibrated, a rising recal, a settled change of vdd_high's band or the return of vdd_ok
-// starts a tracking pass that waits four cycles and walks the held code one step a cycle until
-// cmp changes sign, with ready kept high, while a fall of vdd_ok freezes the pass on its starting
-// code and a low run seen at two edges starts everything over. A search or pass that would end
-// at code 0 or 127 has failed and parks the code at mid-scale with ready and cal_en low.
+// code bit a cycle, MSB first, from cmp sampled on the falling edge, going back to mid-scale
+// whenever run or vdd_ok falls before the result. After the result, a rising recal, a settled
+// change of vdd_high's band or the return of vdd_ok starts a tracking pass with ready held high:
+// after four cycles it walks the code one step a cycle until cmp changes sign, a fall of vdd_ok
+// puts back the code it started from, and a low run seen at two edges starts everything over.
+// A search or pass that would end at code 0 or 127 fails, parking the code at mid-scale with
+// ready and cal_en low.
 
 module sar_ctrl (
     input  logic       clk,
@@ -150,6 +150,7 @@ module sar_ctrl (
         end
     end
 
+    // band and recal, cleared by por_n only
     always_ff @(negedge clk or negedge por_n) begin
         if (!por_n) begin
             high_meta  <= 1'b0;
@@ -166,7 +167,7 @@ module sar_ctrl (
         end
     end
 
-    // band of the held code
+    // band count
     // A change must be seen at four edges in a row, so a droop that crosses vdd_high's edge
     // for less than that starts no pass.
     always_ff @(negedge clk or negedge por_n) begin
