@@ -1,6 +1,6 @@
 * bamboo-bias top level (hand-written)
 
-.subckt bamboo_bias vdd vss clk vref rext
+.subckt bamboo_bias vdd vss clk vref recal rext
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + code0 code1 code2 code3 code4 code5 code6 ready
 
@@ -24,9 +24,10 @@ xdrivers vdd vss clk clk_buf cal_en_logic cal_en
 
 * SAR controller in d_cosim
 * The deck defines the model sar_ctrl with the path of the compiled wrapper.
-asar_in [vdd_ok_logic por_n_logic run_logic cmp_logic clk_buf] [vdd_ok_bit por_n_bit run_bit cmp_bit clk_bit]
-+ logic_in
-asar [vdd_ok_bit por_n_bit run_bit cmp_bit clk_bit]
+* recal comes from the chip's logic, so it meets the controller's input directly.
+asar_in [recal vdd_high_logic vdd_ok_logic por_n_logic run_logic cmp_logic clk_buf]
++ [recal_bit vdd_high_bit vdd_ok_bit por_n_bit run_bit cmp_bit clk_bit] logic_in
+asar [recal_bit vdd_high_bit vdd_ok_bit por_n_bit run_bit cmp_bit clk_bit]
 + [ready_bit cal_en_bit code_bit6 code_bit5 code_bit4 code_bit3 code_bit2 code_bit1 code_bit0] sar_ctrl
 asar_out [ready_bit cal_en_bit code_bit6 code_bit5 code_bit4 code_bit3 code_bit2 code_bit1 code_bit0]
 + [ready_logic cal_en_logic code_logic6 code_logic5 code_logic4 code_logic3 code_logic2 code_logic1 code_logic0]
@@ -39,11 +40,10 @@ asar_out [ready_bit cal_en_bit code_bit6 code_bit5 code_bit4 code_bit3 code_bit2
 + input_load=1e-15 t_rise=2n t_fall=2n
 
 * estimated wiring of the comparator, the monitor and the drivers, which are not drawn
-* vdd_high goes no further than its driver until the controller reads it.
-xwires vss pre_p pre_m cmp clk_buf por_n vdd_ok vdd_high vdd_high_logic bamboo_bias_wires
+xwires vss pre_p pre_m cmp clk_buf por_n vdd_ok vdd_high vdd_high_logic recal bamboo_bias_wires
 .ends bamboo_bias
 
-.subckt bamboo_bias_wires vss pre_p pre_m cmp clk_buf por_n vdd_ok vdd_high vdd_high_logic
+.subckt bamboo_bias_wires vss pre_p pre_m cmp clk_buf por_n vdd_ok vdd_high vdd_high_logic recal
 cpre_p pre_p vss 5f
 cpre_m pre_m vss 5f
 ccmp cmp vss 5f
@@ -51,5 +51,6 @@ cclk clk_buf vss 15f
 cpor_n por_n vss 5f
 cvdd_ok vdd_ok vss 5f
 cvdd_high vdd_high vss 5f
-cvdd_high_logic vdd_high_logic vss 2f
+cvdd_high_logic vdd_high_logic vss 5f
+crecal recal vss 5f
 .ends bamboo_bias_wires

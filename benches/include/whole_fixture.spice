@@ -5,16 +5,22 @@
 
 vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 rclk clk_src clk 1k
-* vref stays at 0.5 V; its exponential form lets a design run delay it with alter
-vref_src vref_src 0 dc 0.5 exp(0.5 0.5 0 1 0 1)
+* vref stays at 0.5 V; a bench delays it by altering the exponential or steps it with the pwl
+vref_src vref_mid 0 dc 0.5 exp(0.5 0.5 0 1 0 1)
+vref_step vref_src vref_mid pwl(0 0 1 0)
 rref vref_src vref 1k
+
+* recal from the chip's logic, low unless a bench alters its pwl (0 low, 1 high)
+vrecal_level recal_level 0 pwl(0 0 1 0)
+brecal recal_src 0 v = v(vdd) * v(recal_level)
+rrecal recal_src recal 1k
 
 * off-chip resistor with its pad capacitance
 .param rcal = 50k
 rext rext 0 {rcal}
 cpad rext 0 10p
 
-xdut vdd 0 clk vref rext
+xdut vdd 0 clk vref recal rext
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + code0 code1 code2 code3 code4 code5 code6 ready bamboo_bias
 
