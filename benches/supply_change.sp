@@ -47,53 +47,106 @@ let judged = ok_high and (time gt (ready_s + 1u)) and ((time lt ok_back) or (tim
 let ready_frac = v(ready) / (v(vdd) + 1e-3)
 let ready_low_frac = vecmin(ready_frac * judged + 10 * (1 - judged))
 
-* one trim step at the held code, from the half-LSB segment
-* The segment is half an LSB of the string, so the outputs' move when the last pass raises
-* cal_en, with the code unchanged for its four settling periods, is half a step.
-meas tran last_pass when xdut.cal_en=0.9 rise=last
-let held_from = last_pass - 6u
-let held_to = last_pass - 1u
-let half_from = last_pass + 25u
-let half_to = last_pass + 35u
-let half_step = 0
-let k = 0
-repeat 8
-  meas tran held_now avg i(vm$&k) from=$&held_from to=$&held_to
-  meas tran half_now avg i(vm$&k) from=$&half_from to=$&half_to
-  let half_step = half_step + abs(half_now - held_now) / held_now / 8
-  let k = k + 1
-end
-let step_pct = 200 * half_step
-
-* largest move of any output from one period to the next while ready is high
-* Each output is read 0.5 us before a falling clock edge. A pair counts where ready stays high
-* from 2.5 us before the first reading to 2.5 us after the second, which keeps out the monitor's
-* delay on a dip's edges.
-let move_pct = 0
-let period = 2
-while period lt 82
+* code, cal_en, ready and outputs once a clock period
+* Each is read 0.5 us before a falling clock edge, at the end of the half period that a trial
+* has to settle. A period counts as ready where ready stays high from 2.5 us before its reading
+* to 2.5 us after the next one, which keeps out the monitor's delay on a dip's edges.
+let periods = 81
+let sample_code = vector(periods)
+let sample_cal = vector(periods)
+let sample_ready = vector(periods)
+let sample_current = vector(8 * periods)
+let period = 1
+while period lt periods
   let at_now = period * 10u - 0.5u
-  let at_before = at_now - 10u
-  if at_before gt (ready_s + 2.5u)
-    let window_from = at_before - 2.5u
-    let window_to = at_now + 2.5u
-    meas tran ready_window min v(ready) from=$&window_from to=$&window_to
-    if ready_window gt 0.8
-      let k = 0
-      repeat 8
-        meas tran now find i(vm$&k) at=$&at_now
-        meas tran before find i(vm$&k) at=$&at_before
-        let move = 100 * abs(now - before) / before
-        if move gt move_pct
-          let move_pct = move
-        end
-        let k = k + 1
-      end
+  meas tran supply_now find v(vdd) at=$&at_now
+  let code_now = 0
+  let bit = 0
+  repeat 7
+    meas tran pin_now find v(code$&bit) at=$&at_now
+    let code_now = code_now + (pin_now gt (supply_now / 2)) * 2 ^ bit
+    let bit = bit + 1
+  end
+  let sample_code[period] = code_now
+  meas tran cal_now find xdut.cal_en at=$&at_now
+  let sample_cal[period] = cal_now gt (supply_now / 2)
+  let window_from = at_now - 2.5u
+  let window_to = at_now + 12.5u
+  meas tran ready_window min v(ready) from=$&window_from to=$&window_to
+  let sample_ready[period] = (ready_window gt 0.8) and (window_from gt ready_s)
+  let k = 0
+  repeat 8
+    meas tran now find i(vm$&k) at=$&at_now
+    let sample_current[8 * period + k] = now
+    let k = k + 1
+  end
+  let period = period + 1
+end
+
+* one code step at each code, from the passes' own single steps with cal_en high
+let step_at = vector(128) * 0
+let sample_move = vector(periods)
+let period = 2
+while period lt periods
+  let prior = period - 1
+  let code_step = abs(sample_code[period] - sample_code[prior])
+  let move = 0
+  let k = 0
+  repeat 8
+    let now = sample_current[8 * period + k]
+    let before = sample_current[8 * prior + k]
+    let output_move = 100 * abs(now - before) / abs(before)
+    if output_move gt move
+      let move = output_move
+    end
+    let k = k + 1
+  end
+  let sample_move[period] = move
+  if sample_ready[prior] and sample_cal[prior] and sample_cal[period] and (code_step eq 1)
+    let lower = sample_code[prior]
+    if sample_code[period] lt lower
+      let lower = sample_code[period]
+    end
+    let step_at[lower] = move
+  end
+  let period = period + 1
+end
+let smallest_step = vecmax(step_at)
+let largest_step = vecmax(step_at)
+let code_index = 0
+repeat 128
+  if (step_at[code_index] gt 0) and (step_at[code_index] lt smallest_step)
+    let smallest_step = step_at[code_index]
+  end
+  let code_index = code_index + 1
+end
+
+* largest move of any output from one period to the next while ready is high, in code steps
+* A move across codes counts in the step that the run measured there, and any other move in the
+* smallest step it measured.
+let move_pct = 0
+let move_steps = 0
+let period = 2
+while (period lt periods) and (smallest_step gt 0)
+  let prior = period - 1
+  if sample_ready[prior]
+    let yardstick = smallest_step
+    let lower = sample_code[prior]
+    if sample_code[period] lt lower
+      let lower = sample_code[period]
+    end
+    if (sample_code[period] ne sample_code[prior]) and (step_at[lower] gt 0)
+      let yardstick = step_at[lower]
+    end
+    if sample_move[period] gt move_pct
+      let move_pct = sample_move[period]
+    end
+    if sample_move[period] gt (move_steps * yardstick)
+      let move_steps = sample_move[period] / yardstick
     end
   end
   let period = period + 1
 end
-let move_steps = move_pct / step_pct
 
 meas tran last_end when xdut.cal_en=0.9 fall=last
 let window_from = 800u
@@ -102,6 +155,7 @@ let window_to = 820u
 .include $ROOT/benches/include/output_currents.spice
 .control
 let ready_us = ready_s * 1e6
+meas tran last_pass when xdut.cal_en=0.9 rise=last
 let pass_us = last_pass * 1e6
 let pass_end_us = last_end * 1e6
 echo "ready_us = $&ready_us"
@@ -110,9 +164,13 @@ echo "dip_in_pass = $&dip_in_pass"
 echo "last_pass_us = $&pass_us"
 echo "last_pass_end_us = $&pass_end_us"
 echo "ready_low_frac = $&ready_low_frac"
-echo "step_pct = $&step_pct"
+echo "smallest_step_pct = $&smallest_step"
+echo "largest_step_pct = $&largest_step"
 echo "move_pct = $&move_pct"
-echo "move_steps = $&move_steps"
+* no single step measured leaves the figure out, so its row fails
+if smallest_step gt 0
+  echo "move_steps = $&move_steps"
+end
 
 set wr_singlescale
 set wr_vecnames

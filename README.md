@@ -9,7 +9,9 @@ controller finds the code at which the two agree. The controller then raises rea
 the code, and switches the comparator and the calibration copy off. Eight cascoded PMOS
 outputs carry the trimmed current to the amplifier channels. A supply monitor with a bias of
 its own resets the controller at power-up and lets it calibrate only while the supply and
-the reference leave the loop and the comparator enough headroom.
+the reference leave the loop and the comparator enough headroom. After the first result a
+tracking pass walks the held code back to 10 uA, one step a clock period with ready kept
+high, whenever the supply changes band or the chip raises `recal`.
 
 ```
   clk ─> drivers ─ clk_buf ─> cmp_latch <─ cmp_preamp <─ rext (50 kohm, 10 pF, off chip)
@@ -17,13 +19,13 @@ the reference leave the loop and the comparator enough headroom.
            │   │                  │ cmp        │  └─ vref (0.5 V)
            │   │                  v            │ pg (tail)
            │   └──── sar_ctrl (SystemVerilog in d_cosim) ──> code[6:0], ready, cal_en
-           │                 ^    │ code, cal_en
+           │                 ^  ^ │ code, cal_en    recal (from the chip's logic)
            │                 │    v
            │                 │  trim_array ─ rs ─ bias_core ─ pg, pc ─> mirror_bank ─> iout[7:0]
            │                 │                      ^  │                    └─ ical ─> rext
            ├──── run ────────┼─────────── startup (detector, injector)
            │                 │
-           └── por_n, vdd_ok ┴─ supply_monitor <─ vdd, vref
+           └── por_n, vdd_ok, vdd_high ┴─ supply_monitor <─ vdd, vref
 ```
 
 The PMOS mirror runs in moderate to weak inversion (240/3 devices, V_SG near 1.1 V at
@@ -41,10 +43,11 @@ The top level is the subcircuit `bamboo_bias` in `spice/bamboo_bias.spice`.
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | clk | input | 100 kHz calibration clock |
 | vref | input | 0.5 V reference for the comparator |
+| recal | input | a rising edge after ready asks for a tracking pass; synchronised in the SAR, ignored before the first result, after a failed search and during a pass |
 | rext | output | calibration copy into the off-chip 50 kohm resistor (10 pF of pad) |
 | iout0 to iout7 | output | 10 uA each, sourced into 0 V to 0.9 V |
 | code0 to code6 | output | trim code, high bit shorts its segment, so a higher code gives more current |
-| ready | output | high once calibration is done and the code is held, while vdd is above the monitor's trip; low during calibration, after a failed search and while vdd is below the trip |
+| ready | output | high once calibration is done and the code is held, while vdd is above the monitor's trip. It stays high through every tracking pass. It is low before the first result, after a failed search and while vdd is below the trip |
 
 Inside, every net that crosses between the logic and the analog blocks passes a
 non-inverting pair of inverters in `drivers`, so each keeps the level below.
@@ -57,7 +60,7 @@ non-inverting pair of inverters in `drivers`, so each keeps the level below.
 | run | startup to SAR | high when the loop conducts, and a low run seen at two samples resets the SAR |
 | por_n | supply_monitor to SAR | low resets every flop of the SAR at once, ready's included, without a clock |
 | vdd_ok | supply_monitor to SAR | high when vdd is above the monitor's trip (about 1.56 V rising, 1.51 V falling, monitor bench on the schematic) and vref is above about 0.4 V |
-| vdd_high | supply_monitor to the drivers | high when vdd is above about 1.70 V, with 60 mV of hysteresis. The SAR does not read it yet |
+| vdd_high | supply_monitor to SAR | high when vdd is above about 1.70 V, with 60 mV of hysteresis. A change that four samples see starts a tracking pass |
 
 The supply monitor holds por_n low from the start of the supply ramp until vdd
 has passed about 1.2 V, and for 9 to 15 us more so that its taps settle after a
@@ -86,6 +89,40 @@ that the loop has stopped, and it clears the held code and starts a new search,
 while a dip of run that one sample sees is ignored, so a legal supply step does
 not erase the trim.
 
+The held code is right only at the supply and temperature it was found at. The
+current drifts by about 0.35%/C at a held code (+29.6% from 0 to 85 C at
+ss_cold, in the model bench's temperature runs at code 64 on the extracted
+loop), so a part trimmed cold and run 10 C warmer is 3.5% off. A tracking pass
+trims it back without dropping ready. Three events start one after the first
+result:
+
+| event | seen by the SAR as |
+|---|---|
+| the supply crosses vdd_high's edge (about 1.70 V up, 1.64 V down) | the synchronised vdd_high differs from the band of the held code at four falling edges in a row |
+| vdd_ok returns after a dip below the monitor's trip | both of vdd_ok's synchroniser flops high again |
+| the chip raises recal | a rising edge after two synchroniser flops |
+
+A pass raises cal_en, waits four periods for ical and rext to settle, and then
+reads cmp once a period. The first reading sets the direction. Walking down, the
+code drops by one while cmp reads high, and the first low reading ends the
+pass on that code. Walking up, the code rises by one while cmp reads low, and
+the first high reading steps back once and ends the pass. Either way the pass
+ends on the code that a full search would choose, with no limit on the number
+of steps. While cal_en is high the half-LSB segment is in the string, so every
+output sits half a step low for the pass's length even when the code does not
+move, and moves by at most one step a period otherwise.
+
+A fall of vdd_ok during a pass freezes it. The code goes back to where the pass
+started, cal_en falls and ready reads low, and the pass starts again from its
+settling periods once vdd_ok is back. A band change that completes during a
+pass restarts its settling periods from the present code. recal is ignored
+before the first result, after a failed search and during a pass. A pass that
+would step onto code 0 or 127 ends as a failed search, with ready low. So after
+the first result ready falls only while vdd_ok is low, after a failed pass, or
+when a stopped loop starts a new search. A supply that stays within one band,
+such as a 50 mV droop on a 1.8 V rail, starts no pass, and no pass runs on a
+timer, because each one costs half a step on every output for its length.
+
 A search that ends at code 0 or 127 has failed, because every corner and
 crossing calibrates between codes 21 and 97 at 50 kohm. This happens when the
 calibration pin is open or shorted. ready then stays low, the code returns to
@@ -93,15 +130,22 @@ calibration pin is open or shorted. ready then stays low, the code returns to
 por_n resets the controller.
 
 For the integrator, ready high means that the outputs carry the trimmed current
-at the present supply. Three rules follow from the sequence:
+at the present supply, as of the last search or pass. These rules follow from
+the sequence:
 
 - During a supply dip below the monitor's trip, ready is low. A dip during the
-  search restarts it, and a dip after calibration leaves the code as it was.
+  search restarts it, and a dip after calibration leaves the code as it was
+  and starts a pass once vdd_ok returns.
 - The clock may start late. por_n does not need it, and the search starts on
   the first clock edges after run and vdd_ok are both high.
 - vref must be within 0.5% of 0.5 V whenever vdd_ok is high. vdd_ok stays low
   while vref is under about 0.4 V, but a reference that is still settling above
-  that is calibrated to as it is, and the code is not revisited.
+  that is calibrated to as it is. If the reference can settle after the supply,
+  raise recal once it has settled.
+- Raise recal after warm-up and whenever the die temperature has moved by more
+  than about 5 C since the last search or pass. Hold it high for at least two
+  clock periods. A pass takes about 9 periods plus one a step, and the outputs
+  sit half a step low while it runs.
 
 After a failed search the eight outputs carry the untrimmed mid-scale current
 (9.42 uA at tt in the schematic design run `code_sweep`), which can be off by
@@ -251,14 +295,22 @@ around the model in Icarus with a comparator model and the pin's resistor and
 pad, over the five corners' parameter files. Its cases are comparator offsets of
 ±7.5 mV (3 sigma of the specification's bound) with ±1% of resistor, an open and
 a shorted pin, a slow latch, a clock that stops mid-search, the loop stopping
-during the search and after ready, three hostile power-up states (every flop
-unknown, calibrated on a random code, a search half done) at ten clock phases, a
-clock that starts 50 us late, supply dips of 40 us to 1.45 V and to 1.0 V during
-the search, over the last decision and after ready, a soft start to 1.65 V over
-10 ms, vref rising after vdd with a 1 ms time constant, and a sweep of targets
-from code 4 to 123 at 1.62 V. Each case expects the code that the model gives,
-found without the SAR's algorithm. `scripts/sar_reset.tcl` starts the RTL in
-Icarus from the same three hostile states, with por_n, run and vdd_ok rising at
+during the search and after ready, four hostile power-up states (every flop
+unknown, calibrated on a random code, a search half done, a tracking pass
+under way) at ten clock phases, a clock that starts 50 us late, supply dips of
+40 us to 1.45 V and to 1.0 V during the search, over the last decision and after
+ready, a soft start to 1.65 V over 10 ms, vref rising after vdd with a 1 ms time
+constant, and a sweep of targets from code 4 to 123 at 1.62 V. The tracking
+pass has cases of its own: the supply across vdd_high's edge and back, a 1.0 V
+dip during a pass, two band changes 50 us apart, a 20 us excursion across the
+edge and a 50 mV droop at 1.8 V (neither may start a pass), recal during the
+search and during a pass (both ignored), vref moved to 0.45 V with recal (a walk
+of seven or eight steps and back), and a part calibrated on ss_cold's
+parameters that then runs on ss_hot's and sees recal. Each case expects the
+code that the model gives, found without the SAR's algorithm, and from the
+first ready on ready must follow vdd_ok alone. `scripts/sar_reset.tcl` starts
+the RTL in Icarus from the same four hostile states, with por_n, run and vdd_ok
+rising at
 ten phases of the clock, with the clock running and with a clock that starts
 50 us after the supply, and once with por_n low for only 3 us. It counts the
 outputs left unknown and the outputs that end wrong after a search against a
@@ -268,7 +320,7 @@ clears from por_n, run and vdd_ok timed as recovery and removal. Records too
 long for CI, the trim law over every code and a calibration yield of 10,000
 draws a corner, come from the model and are in `doc/model_records.rst`.
 
-Six planted faults, each a patch in `tests/faults/` that signoff applies to a
+Seven planted faults, each a patch in `tests/faults/` that signoff applies to a
 copy, must each make their rows fail:
 
 | patch | slip | what must fail |
@@ -277,6 +329,7 @@ copy, must each make their rows fail:
 | `startup_nc_on_ng` | the start-up block's nc pin is wired to ng in the loop, so the loop never starts | `core_startup`, `model_startup` |
 | `sar_cmp_sense` | the SAR reads cmp the wrong way round | `logic_bench` |
 | `ready_no_por` | ready's flag is left out of the power-on reset | `logic_reset_wrong` |
+| `pass_step_reversed` | a tracking pass steps the code up while cmp reads high and down while it reads low | `logic_bench` |
 | `monitor_divider_top` | the divider's vdd label lands five units down the string, so vdd_ok rises near 1.38 V | `monitor_ok_rise`, `ready_low_on_stalled_supply` |
 | `n2_unit_source_on_vss` | one N2 unit's source strap lands on vss instead of rs in the layout | LVS of bias_core |
 
@@ -344,14 +397,14 @@ failed is listed in `signoff/pending`, which is the list of open items.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics, one block a file (bias_core and startup are kept by hand as columns from vdd to vss, and cmp_preamp and cmp_latch by hand too; mirror_bank and trim_array are typed out by `xschem/regular_schematics.py` beside them, supply_monitor by `xschem/supply_monitor_writer.py`, the drivers by `scripts/gen_drivers.tcl`) |
+| `xschem/` | leaf schematics, one block a file, each kept in xschem with the reason for each size noted beside the device |
 | `spice/` | hand-written levels above the leaves: `bias_loop.spice` and the top level `bamboo_bias.spice` |
 | `layout/` | the Magic script that draws the four analog blocks of the loop |
 | `rtl/` | the SAR controller and its d_cosim wrapper |
 | `model/` | the real-number model of the loop and its parameter files, one a corner |
 | `flow/` | the SAR's settings and constraints for the OpenROAD flow |
 | `benches/` | the sign-off benches, with shared fixtures in `benches/include/`, the model bench's decks in `benches/model/`, the logic benches in `benches/logic/` and design runs in `benches/design/` |
-| `scripts/` | the supply-sensitivity measurement, the model bench, the logic benches' and flow's commands, the model records, the datasheet writer and the schematic generators |
+| `scripts/` | the supply-sensitivity measurement, the model bench, the logic benches' and flow's commands, the model records and the datasheet writer |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
 | `doc/` | the datasheet and its plots, the design review, the design failures met, the model records, the layout plots and `layout_png.py`, which draws them with KLayout |
