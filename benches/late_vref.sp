@@ -24,21 +24,15 @@ meas tran supply_low min v(vdd) from=$&judged_from to=780u
 let ready_low_frac = ready_low / supply_low
 
 * outputs on the code that the search found, before recal
-let early_target = 0.5 / @rext[resistance]
-let early_error_pct = 0
-let k = 0
-repeat 8
-  meas tran early avg i(vm$&k) from=540u to=555u
-  let error = 100 * abs(early - early_target) / early_target
-  if error gt early_error_pct
-    let early_error_pct = error
-  end
-  let k = k + 1
-end
+let window_target = 0.5 / @rext[resistance]
+let window_from = 540u
+let window_to = 555u
 let code_at = 555u
 .endc
+.include $ROOT/benches/include/window_error.spice
 .include $ROOT/benches/include/code_at.spice
 .control
+let early_error_pct = window_error
 let code_early = code_read
 
 let window_from = 760u

@@ -37,17 +37,13 @@ let walk_steps = code_start - code_walked
 
 * outputs after the first walk against vref / 50 kohm
 meas tran vref_walked avg v(vref) from=420u to=440u
-let walk_target = vref_walked / @rext[resistance]
-let walk_error_pct = 0
-let k = 0
-repeat 8
-  meas tran walked avg i(vm$&k) from=420u to=440u
-  let error = 100 * abs(walked - walk_target) / walk_target
-  if error gt walk_error_pct
-    let walk_error_pct = error
-  end
-  let k = k + 1
-end
+let window_target = vref_walked / @rext[resistance]
+let window_from = 420u
+let window_to = 440u
+.endc
+.include $ROOT/benches/include/window_error.spice
+.control
+let walk_error_pct = window_error
 
 let window_from = 680u
 let window_to = 700u

@@ -447,3 +447,28 @@ vdd_ok comparator now has a 32/1 tail, a 20/1 pair and an 8/1 gain-stage load,
 which gives 1.6 us on the shallow edge at ss_cold and ss_hot (monitor bench), for
 about 0.17 uA more at tt. The monitor bench now times both edges and reports the
 slower.
+
+cal_en glitches as the pass's state moves
+-----------------------------------------
+
+The first tracking pass decoded cal_en from the state (high while not held or
+in any of the pass's states). In Icarus the state's bits changed one after the
+other at the falling edge, and cal_en showed zero-time glitches as the pass
+moved from its settling periods to its first decision. In the whole circuit
+such a glitch would put ical, the preamp's tail and the half-LSB segment in
+and out of the loop for the length of the bridge's edge. cal_en now comes from
+flops only (not held, or the tracking flag), which the logic bench and the
+reset test run clean.
+
+Output moves measured against the wrong step
+--------------------------------------------
+
+The first supply_change deck measured one trim step as twice the move that the
+half-LSB segment makes when a pass raises cal_en. The segment is half an LSB of
+the string's resistance, but at a major carry one code step is larger than an
+LSB: at ff_hot the passes step between codes 31 and 32, where bits 0 to 4 give
+way to bit 5, and the move of 1.71% read as 1.74 steps against a limit of 1.5
+(scratch ``signoff sim`` at ff_hot). The deck now measures the step at each
+code where a pass takes a single step with cal_en high, and counts every move
+in those steps, so the same run reads 1.05 steps. A move across two codes still
+reads as about two.
