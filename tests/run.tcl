@@ -3,31 +3,34 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set passed 0
-set failed 0
-set misses {}
+
+# The counts live in their own namespace, because the test files run at global level and may
+# use names such as failed for their own results.
+namespace eval tally {
+    variable passed 0
+    variable failed 0
+    variable misses {}
+}
 
 # A case body returns true on success; an error counts as a failure.
 proc check {name body} {
-    global passed failed
     if {[catch {uplevel 1 $body} ok]} {
         puts "FAIL $name: $ok"
-        incr failed
+        incr tally::failed
     } elseif {[string is true -strict $ok]} {
         puts "ok   $name"
-        incr passed
+        incr tally::passed
     } else {
         puts "FAIL $name: returned $ok"
-        incr failed
+        incr tally::failed
     }
 }
 
 # A listed miss is a case that is known to fail; it is run and reported, and does not fail the run.
 proc known_miss {name reason body} {
-    global misses
     if {[catch {uplevel 1 $body} ok] || ![string is true -strict $ok]} {
         puts "miss $name: $reason"
-        lappend misses $name
+        lappend tally::misses $name
     } else {
         puts "ok   $name (listed miss now passes: $reason)"
     }
@@ -37,12 +40,12 @@ foreach file [lsort [glob -nocomplain -directory $here test_*.tcl]] {
     puts "# [file tail $file]"
     if {[catch {source $file} message]} {
         puts "FAIL [file tail $file]: $message"
-        incr failed
+        incr tally::failed
     }
 }
 
-if {[llength $misses]} {
-    puts "listed misses: [join $misses {, }]"
+if {[llength $tally::misses]} {
+    puts "listed misses: [join $tally::misses {, }]"
 }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "$tally::passed passed, $tally::failed failed"
+exit [expr {$tally::failed > 0}]
