@@ -1,13 +1,14 @@
 // Real-number model of the bias loop at one corner, with the supply monitor. The trim string is
 // the trim array's fixed resistance less the steps that the set code bits short, plus the
 // half-LSB segment while cal_en is high. The core's current against R_S is a power law between
-// knots characterised with the supply at 1.98 V, each segment with its own exponent, and the
-// supply moves it by S. At the top codes and low supply the loop's devices run out of headroom,
-// so the current then bends over a soft limit fitted at the corner's supply. The loop conducts,
-// and run is high, from t_start after the supply passes 0.1 V until it falls back under it, so
-// a dip to 1 V leaves it conducting. The monitor compares vdd with fixed thresholds, each with
-// hysteresis. por_n rises por_delay_us after vdd passes por_rise, and vdd_ok and vdd_high also
-// need por_n high and vref above vref_low.
+// knots, the loop's currents at 1.98 V with the soft limit taken out, each segment with its own
+// exponent, and the supply moves it by S. At the top codes and low supply the loop runs out of
+// headroom, so the string's drop I R_S bends over a knee that rises with the supply:
+// I (1 + (I R_S / knee)^n)^(-1/n), with knee = slope (vdd - floor). The loop conducts, and run is
+// high, from t_start after the supply passes 0.1 V until it falls back under it, so a dip to 1 V
+// leaves it conducting. The monitor compares vdd with fixed thresholds, each with hysteresis.
+// por_n rises por_delay_us after vdd passes por_rise, and vdd_ok and vdd_high also need por_n
+// high and vref above vref_low.
 
 `timescale 1ns / 1ps
 
@@ -36,7 +37,8 @@ module bias_model #(
     real knot_i [0:KNOTS-1];
     real knot_supply;
     real compression_n;
-    real compression_knee;
+    real compression_slope;
+    real compression_floor;
     real supply_sensitivity;
     real t_start_us;
     real por_rise;
@@ -83,8 +85,10 @@ module bias_model #(
                     count = $sscanf(line, "%s = %f", name, knot_supply);
                 else if (name == "compression_n")
                     count = $sscanf(line, "%s = %f", name, compression_n);
-                else if (name == "compression_knee")
-                    count = $sscanf(line, "%s = %f", name, compression_knee);
+                else if (name == "compression_slope")
+                    count = $sscanf(line, "%s = %f", name, compression_slope);
+                else if (name == "compression_floor")
+                    count = $sscanf(line, "%s = %f", name, compression_floor);
                 else if (name == "s")
                     count = $sscanf(line, "%s = %f", name, supply_sensitivity);
                 else if (name == "t_start_us")
@@ -112,7 +116,7 @@ module bias_model #(
                 if (count != 2) $fatal(1, "bias_model: bad line in %s: %s", path, line);
             end
             $fclose(file);
-            if (known != 19) $fatal(1, "bias_model: %s holds %0d of the 19 parameters", path, known);
+            if (known != 20) $fatal(1, "bias_model: %s holds %0d of the 20 parameters", path, known);
         end
     endtask
 
@@ -142,16 +146,27 @@ module bias_model #(
     endfunction
 
     // headroom limit, none where the fit found no compression
-    function automatic real compressed(input real current);
-        if (compression_n <= 0.0)
-            return current;
-        return current * (1.0 + (current / compression_knee) ** compression_n) ** (-1.0 / compression_n);
+    // Under the floor the knee is gone, and so is the current, which the law reaches smoothly.
+    function automatic real compressed(input real current, input real resistance, input real supply);
+        real knee;
+        begin
+            if (compression_n <= 0.0)
+                return current;
+            knee = compression_slope * (supply - compression_floor);
+            if (knee <= 0.0)
+                return 0.0;
+            return current * (1.0 + (current * resistance / knee) ** compression_n) ** (-1.0 / compression_n);
+        end
     endfunction
 
     // output current at a code and supply, with the loop conducting
     function automatic real current(input logic [6:0] trim, input logic half, input real supply);
-        return compressed(core_current(string_resistance(trim, half))
-                          * (1.0 + supply_sensitivity * (supply - knot_supply) / 1.8));
+        real resistance;
+        begin
+            resistance = string_resistance(trim, half);
+            return compressed(core_current(resistance) * (1.0 + supply_sensitivity * (supply - knot_supply) / 1.8),
+                              resistance, supply);
+        end
     endfunction
 
     // start-up

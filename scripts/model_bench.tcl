@@ -109,36 +109,6 @@ if {[catch {trim_steps $resistance} string]} {
 lassign $string r_zero r_step
 set r_half [expr {[dict get $trim r_code1_cal] - [dict get $trim r_code1]}]
 
-# core current against R_S at the knots, supply sensitivity
-set knots {8 24 40 56 72 88 104 120}
-set knot_supply 1.98
-set figures {i_supply_low i_supply_mid i_supply_high}
-foreach code $knots {
-    lappend figures i_code$code i_high_code$code
-}
-set core [run_deck benches/model/characterise.sp characterise $figures]
-dict with core {
-    set sensitivity [expr {($i_supply_high - $i_supply_low) / $i_supply_mid / ((1.98 - 1.62) / 1.8)}]
-}
-set knot_r {}
-set knot_i {}
-foreach code $knots {
-    lappend knot_r [string_resistance $r_zero $r_step $code]
-    lappend knot_i [dict get $core i_high_code$code]
-}
-
-# headroom limit at the corner's supply, from the two top knots
-# Each knot's current at the corner's supply is set against its 1.98 V knot moved by S.
-set shares {}
-foreach index {6 7} {
-    set law [expr {[lindex $knot_i $index] * (1 + $sensitivity * ($vdd - $knot_supply) / 1.8)}]
-    lappend shares $law [expr {[dict get $core i_code[lindex $knots $index]] / $law}]
-}
-if {[catch {compression_fit {*}$shares} compression]} {
-    fail $compression
-}
-lassign $compression compression_n compression_knee
-
 # start-up time from the start-up bench
 # The bench prints the end of its 100 us window for a loop that never starts. Then no model is
 # fitted and no parameter file is written, and the start-up time is the only figure printed, so
@@ -151,31 +121,63 @@ if {$t_start_us >= 100} {
     exit 0
 }
 
+# core current against R_S at the knots at four supplies, supply sensitivity
+set knots {8 24 40 56 72 88 104 120}
+set knot_supply 1.98
+set knot_millivolts {1620 1710 1800 1980}
+set own_millivolts [expr {round($vdd * 1000)}]
+if {$own_millivolts ni $knot_millivolts} {
+    fail "the corner's supply $vdd V is not one of the knots' supplies"
+}
+set figures {i_supply_low i_supply_mid i_supply_high}
+foreach code $knots {
+    foreach millivolts $knot_millivolts {
+        lappend figures "knot $code $millivolts"
+    }
+}
+set core [run_deck benches/model/characterise.sp characterise $figures]
+dict with core {
+    set sensitivity [expr {($i_supply_high - $i_supply_low) / $i_supply_mid / ((1.98 - 1.62) / 1.8)}]
+}
+set knot_r {}
+foreach code $knots {
+    lappend knot_r [string_resistance $r_zero $r_step $code]
+}
+set knot_currents [dict create]
+foreach millivolts $knot_millivolts {
+    dict set knot_currents [expr {$millivolts / 1000.0}] [lmap code $knots {dict get $core "knot $code $millivolts"}]
+}
+
+# soft limit from the knots at every supply, then the law's knots with the limit taken out
+if {[catch {compression_fit $knot_r $knot_currents $sensitivity $knot_supply} compression]} {
+    fail $compression
+}
+lassign $compression compression_n compression_slope compression_floor
+set knot_i {}
+foreach resistance $knot_r current [dict get $knot_currents $knot_supply] {
+    if {[catch {unlimited $current $resistance $knot_supply {*}$compression} law]} {
+        fail $law
+    }
+    lappend knot_i $law
+}
+
 # supply monitor thresholds from the monitor bench
 set monitor_figures {por_rise por_fall por_delay_us ok_rise ok_fall high_rise high_fall vref_low}
 set monitor [run_deck benches/monitor.sp monitor $monitor_figures]
 
-# parameters
-proc ohms {values} {
-    lmap value $values {format %.1f $value}
-}
-proc amps {values} {
+# parameters, every number to six significant digits
+proc printed {values} {
     lmap value $values {format %.6g $value}
 }
-set r_zero [ohms $r_zero]
-set r_step [ohms $r_step]
-set r_half [ohms $r_half]
-set knot_r [ohms $knot_r]
-set knot_i [amps $knot_i]
-set compression_n [format %.6g $compression_n]
-set compression_knee [format %.6g $compression_knee]
-set sensitivity [format %.6g $sensitivity]
-set params "corner = $corner\nvdd = $vdd\ntemp = $temperature\nr_zero = $r_zero\nr_step = $r_step\nr_half = $r_half\n"
-append params "knot_code = $knots\nknot_r = $knot_r\nknot_i = $knot_i\nknot_supply = $knot_supply\n"
-append params "compression_n = $compression_n\ncompression_knee = $compression_knee\n"
-append params "s = $sensitivity\nt_start_us = $t_start_us\n"
+set params "corner = $corner\n"
+foreach {name value} [list vdd $vdd temp $temperature r_zero $r_zero r_step $r_step \
+        r_half $r_half knot_code $knots knot_r $knot_r knot_i $knot_i knot_supply $knot_supply \
+        compression_n $compression_n compression_slope $compression_slope compression_floor $compression_floor \
+        s $sensitivity t_start_us $t_start_us] {
+    append params "$name = [printed $value]\n"
+}
 foreach name $monitor_figures {
-    append params "$name = [dict get $monitor $name]\n"
+    append params "$name = [printed [dict get $monitor $name]]\n"
 }
 write_file model_params.txt $params
 
@@ -197,12 +199,22 @@ if {[dict size $law] != 128} {
     fail "the model printed [dict size $law] codes, not 128"
 }
 write_file law.csv $rows
+set model_ends [dict create]
+foreach {all code millivolts current} [regexp -all -inline -line {^end (\d+) (\d+) (\S+)$} $output] {
+    dict set model_ends "$code $millivolts" $current
+}
+if {[dict size $model_ends] != 6} {
+    fail "the model printed [dict size $model_ends] currents at the supply ends, not 6"
+}
 
-# loop at the checked codes, every output against the model
+# loop at the checked codes, every output against the model, at the corner's supply and both ends
 set figures {}
 foreach code {0 64 127} {
     for {set output 0} {$output < 8} {incr output} {
         lappend figures "check $code $output"
+        foreach millivolts {1620 1980} {
+            lappend figures "end $code $millivolts $output"
+        }
     }
 }
 set check [run_deck benches/model/check.sp check $figures]
@@ -210,7 +222,7 @@ set error_pct 0
 set rows "code,role,i_transistor_ua,i_model_ua,error_pct\n"
 foreach code $knots {
     set model [dict get $law $code]
-    set transistor [dict get $core i_code$code]
+    set transistor [dict get $core "knot $code $own_millivolts"]
     append rows [format "%d,fit,%.5f,%.5f,%.4f\n" $code [expr {$transistor * 1e6}] [expr {$model * 1e6}] \
         [expr {100 * ($model / $transistor - 1)}]]
 }
@@ -228,6 +240,30 @@ foreach code {0 64 127} {
     set error_pct [expr {max($error_pct, abs($worst))}]
 }
 write_file checks.csv $rows
+
+# supply ends other than the corner's own
+set errors {}
+set rows "code,vdd,i_transistor_ua,i_model_ua,error_pct\n"
+foreach millivolts {1620 1980} {
+    foreach code {0 64 127} {
+        set model [dict get $model_ends "$code $millivolts"]
+        set transistors {}
+        for {set output 0} {$output < 8} {incr output} {
+            lappend transistors [dict get $check "end $code $millivolts $output"]
+        }
+        if {[catch {worst_error $model $transistors} worst]} {
+            fail "code $code at $millivolts mV: $worst"
+        }
+        set total [tcl::mathop::+ {*}$transistors]
+        append rows [format "%d,%.2f,%.5f,%.5f,%.4f\n" $code [expr {$millivolts / 1000.0}] \
+            [expr {$total / 8 * 1e6}] [expr {$model * 1e6}] $worst]
+        lappend errors [list [expr {$millivolts / 1000.0}] $worst]
+    }
+}
+write_file ends.csv $rows
+if {[catch {worst_at_ends $errors $vdd} error_ends_pct]} {
+    fail $error_ends_pct
+}
 
 # loop against temperature at code 64, the model at the corner's own temperature
 # The corner's temperature comes from the check at code 64 where the sweep misses it.
@@ -265,3 +301,4 @@ puts "i64_ua = [format %.4f [expr {[dict get $law 64] * 1e6}]]"
 puts "s = [format %.5f $sensitivity]"
 puts "t_start_us = [format %.3f $t_start_us]"
 puts "error_pct = [format %.4f $error_pct]"
+puts "error_ends_pct = [format %.4f [expr {abs($error_ends_pct)}]]"

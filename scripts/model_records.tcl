@@ -30,7 +30,7 @@ proc write_file {path text} {
     close $channel
 }
 
-# one Icarus run; every line must be a figure, a law or monitor row or the closing $finish
+# one Icarus run; every line must be a figure, a law, supply-end or monitor row or the closing $finish
 proc run_bench {module source corner path args} {
     global root work
     set image [file join $work ${module}_$corner.vvp]
@@ -47,7 +47,7 @@ proc run_bench {module source corner path args} {
     foreach line [split $output \n] {
         if {[regexp {\$finish called} $line]} {
             set finished 1
-        } elseif {![regexp {^(law \d+ \S+ \S+ \S+|monitor \S+ \S+ \S+ \S+|\w+ = \S+)$} $line]} {
+        } elseif {![regexp {^(law \d+ \S+ \S+ \S+|end \d+ \d+ \S+|monitor \S+ \S+ \S+ \S+|\w+ = \S+)$} $line]} {
             fail "unexpected line from $module at $corner: $line"
         }
     }

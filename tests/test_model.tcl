@@ -28,18 +28,80 @@ check model_trim_steps_bad_input_fails {
     expr {[catch {trim_steps $backwards}] && [catch {trim_steps [dict remove $model_resistance 96]}]}
 }
 
-# headroom limit with known exponent and knee
-proc model_kept {current n knee} {
-    expr {(1 + ($current / $knee) ** $n) ** (-1.0 / $n)}
+# soft limit with a known exponent, slope and floor
+# The law's knots are 10 uA (R / 15 kohm)^-2, moved by S = 0.009, and the loop's currents at the
+# four supplies are that law brought down by the limit, so the fit must give the limit back.
+set model_knot_r [lmap code {8 24 40 56 72 88 104 120} {string_resistance $model_zero $model_steps $code}]
+
+proc model_knot_currents {n slope floor} {
+    global model_knot_r
+    set currents [dict create]
+    foreach supply {1.62 1.71 1.8 1.98} {
+        dict set currents $supply [lmap resistance $model_knot_r {
+            limited [expr {10e-6 * ($resistance / 15000.0) ** -2 * (1 + 0.009 * ($supply - 1.98) / 1.8)}] \
+                $resistance $supply $n $slope $floor
+        }]
+    }
+    return $currents
+}
+
+check model_limit_known {
+    set free 30e-6
+    set drop [expr {$free * 10000.0}]
+    set knee [expr {0.5 * (1.62 - 1.1)}]
+    set expected [expr {$free * (1 + ($drop / $knee) ** 8) ** (-1.0 / 8)}]
+    set limited [limited $free 10000.0 1.62 8 0.5 1.1]
+    set back [unlimited $limited 10000.0 1.62 8 0.5 1.1]
+    expr {abs($limited / $expected - 1) < 1e-12 && abs($limited / $free - 0.8372) < 1e-3
+          && abs($back / $free - 1) < 1e-12 && [limited $free 10000.0 1.05 8 0.5 1.1] == 0.0
+          && [limited $free 10000.0 1.62 0 0 0] == $free}
+}
+
+check model_unlimited_past_knee_fails {
+    catch {unlimited 30e-6 10000.0 1.62 8 0.5 1.1}
 }
 
 check model_compression_known {
-    lassign [compression_fit 17e-6 [model_kept 17e-6 5.0 30e-6] 24e-6 [model_kept 24e-6 5.0 30e-6]] n knee
-    expr {abs($n - 5.0) < 1e-6 && abs($knee / 30e-6 - 1) < 1e-6}
+    lassign [compression_fit $model_knot_r [model_knot_currents 10.0 0.45 1.05] 0.009 1.98] n slope floor
+    expr {abs($n / 10.0 - 1) < 1e-4 && abs($slope / 0.45 - 1) < 1e-4 && abs($floor / 1.05 - 1) < 1e-4}
+}
+
+check model_compression_second_known {
+    lassign [compression_fit $model_knot_r [model_knot_currents 6.0 0.9 1.3] 0.009 1.98] n slope floor
+    expr {abs($n / 6.0 - 1) < 1e-4 && abs($slope / 0.9 - 1) < 1e-4 && abs($floor / 1.3 - 1) < 1e-4}
 }
 
 check model_compression_none {
-    expr {[compression_fit 17e-6 1.0 24e-6 0.99999] eq {0 0} && [compression_fit 17e-6 0.99 24e-6 0.995] eq {0 0}}
+    expr {[compression_fit $model_knot_r [model_knot_currents 0 0 0] 0.009 1.98] eq {0 0 0}}
+}
+
+check model_compression_bad_input_fails {
+    set currents [model_knot_currents 10.0 0.45 1.05]
+    set short [dict replace $currents 1.71 [lrange [dict get $currents 1.71] 0 end-1]]
+    set garbled [dict replace $currents 1.8 [lreplace [dict get $currents 1.8] 2 2 twelve]]
+    set negative [dict replace $currents 1.62 [lreplace [dict get $currents 1.62] 0 0 -1e-6]]
+    set one_supply [dict remove $currents 1.71 1.8]
+    set no_top [dict remove $currents 1.98]
+    expr {[catch {compression_fit $model_knot_r $short 0.009 1.98}]
+          && [catch {compression_fit $model_knot_r $garbled 0.009 1.98}]
+          && [catch {compression_fit $model_knot_r $negative 0.009 1.98}]
+          && [catch {compression_fit $model_knot_r $one_supply 0.009 1.98}]
+          && [catch {compression_fit $model_knot_r $no_top 0.009 1.98}]
+          && [catch {compression_fit [lrange $model_knot_r 0 end-1] $currents 0.009 1.98}]
+          && [catch {compression_fit $model_knot_r $currents nine 1.98}]}
+}
+
+# worst error at the supply ends, the corner's own left out
+check model_ends_both_orders {
+    set first [worst_at_ends {{1.62 0.4} {1.8 -2.0} {1.98 -0.7}} 1.8]
+    set second [worst_at_ends {{1.98 -0.7} {1.8 -2.0} {1.62 0.4}} 1.8]
+    set low [worst_at_ends {{1.62 0.9} {1.98 -0.3}} 1.98]
+    expr {$first == -0.7 && $second == -0.7 && $low == 0.9}
+}
+
+check model_ends_bad_input_fails {
+    expr {[catch {worst_at_ends {{1.62 0.4}} 1.62}] && [catch {worst_at_ends {{1.62 x} {1.98 0.1}} 1.8}]
+          && [catch {worst_at_ends {{1.62}} 1.8}] && [catch {worst_at_ends {} 1.8}]}
 }
 
 # worst error, either order, and bad inputs
@@ -66,7 +128,7 @@ proc model_params {path args} {
         lappend knot_i [expr {10e-6 * ($resistance / 15000.0) ** -2}]
     }
     set values [dict create vdd 1.8 r_zero $model_zero r_step $model_steps r_half 45 knot_r $knot_r \
-        knot_i $knot_i knot_supply 1.98 compression_n 0 compression_knee 0 s 0 t_start_us 20 \
+        knot_i $knot_i knot_supply 1.98 compression_n 0 compression_slope 0 compression_floor 0 s 0 t_start_us 20 \
         por_rise 1.2 por_fall 0.8 por_delay_us 3 ok_rise 1.55 ok_fall 1.5 high_rise 1.7 high_fall 1.64 \
         vref_low 0.4]
     foreach {name value} $args {
@@ -102,6 +164,9 @@ proc model_law {folder args} {
     foreach {all code resistance current} [regexp -all -inline -line {^law (\d+) (\S+) (\S+) \S+$} $output] {
         dict set law $code [list $resistance $current]
     }
+    foreach {all code millivolts current} [regexp -all -inline -line {^end (\d+) (\d+) (\S+)$} $output] {
+        dict set law end $code $millivolts $current
+    }
     foreach {all ok_fall ok_rise high_fall high_rise} \
             [regexp -all -inline -line {^monitor (\S+) (\S+) (\S+) (\S+)$} $output] {
         dict set law monitor [list $ok_fall $ok_rise $high_fall $high_rise]
@@ -117,19 +182,37 @@ check model_power_law_known {
         set expected [expr {10e-6 * ([string_resistance $model_zero $model_steps $code] / 15000.0) ** -2}]
         set worst [expr {max($worst, abs($current / $expected - 1))}]
     }
-    expr {[dict size $law] == 129 && $worst < 1e-6}
+    expr {[dict size $law] == 130 && $worst < 1e-6}
 }
 
 check model_supply_and_headroom_known {
-    set law [model_law limited s 0.05 compression_n 4 compression_knee 20e-6]
+    set law [model_law limited s 0.05 compression_n 8 compression_slope 0.5 compression_floor 1.2]
     lassign [dict get $law 127] resistance current
     set free [expr {10e-6 * ($resistance / 15000.0) ** -2 * (1 + 0.05 * (1.8 - 1.98) / 1.8)}]
-    set expected [expr {$free * [model_kept $free 4.0 20e-6]}]
-    expr {abs($current / $expected - 1) < 1e-6}
+    set expected [expr {$free * (1 + ($free * $resistance / (0.5 * (1.8 - 1.2))) ** 8) ** (-1.0 / 8)}]
+    expr {abs($current / $expected - 1) < 1e-6 && $expected / $free < 0.995}
+}
+
+# supply ends through the port: the knee at 1.62 V takes more off code 127 than at 1.98 V
+check model_ends_known {
+    set law [model_law ends s 0.05 compression_n 8 compression_slope 0.5 compression_floor 1.2]
+    set worst 0
+    foreach code {0 64 127} {
+        foreach millivolts {1620 1980} {
+            set supply [expr {$millivolts / 1000.0}]
+            set resistance [string_resistance $model_zero $model_steps $code]
+            set free [expr {10e-6 * ($resistance / 15000.0) ** -2 * (1 + 0.05 * ($supply - 1.98) / 1.8)}]
+            set expected [expr {$free * (1 + ($free * $resistance / (0.5 * ($supply - 1.2))) ** 8) ** (-1.0 / 8)}]
+            set worst [expr {max($worst, abs([dict get $law end $code $millivolts] / $expected - 1))}]
+            set kept($millivolts) [expr {$expected / $free}]
+        }
+    }
+    expr {[dict size [dict get $law end]] == 3 && $worst < 1e-6 && $kept(1620) < $kept(1980) - 0.01}
 }
 
 check model_missing_parameter_fails {
-    expr {[catch {model_law missing knot_supply drop}] && [catch {model_law garbled r_zero twenty}]}
+    expr {[catch {model_law missing knot_supply drop}] && [catch {model_law garbled r_zero twenty}]
+          && [catch {model_law no_floor compression_floor drop}]}
 }
 
 # monitor trips on a 1 mV sweep: vdd_ok 1.5 V falling and 1.55 V rising, vdd_high 1.64 and 1.7 V

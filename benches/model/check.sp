@@ -1,16 +1,41 @@
-* model check: the loop at codes 0, 64 and 127, and against temperature at code 64
+* model check: the loop at codes 0, 64 and 127 at both supply ends and the corner's own, and against temperature at code 64
 .include $ROOT/spice/bias_loop.spice
 .include $ROOT/benches/include/loop_fixture.spice
 .include $ROOT/benches/include/loop_loads.spice
 
 .control
-let vhigh = @vsup[dc]
+let vown = @vsup[dc]
 
+* supply ends
+foreach millivolts 1620 1980
+  let supply = $millivolts / 1000
+  alter vsup dc = $&supply
+  foreach code 0 127 64
+    let rest = $code
+    let k = 0
+    repeat 7
+      let level = supply * (rest - 2 * floor(rest / 2))
+      let rest = floor(rest / 2)
+      alter vcode$&k dc = $&level
+      let k = k + 1
+    end
+    op
+    let k = 0
+    repeat 8
+      let current = abs(i(vm$&k))
+      echo "end $code $millivolts $&k = $&current"
+      let k = k + 1
+    end
+  end
+end
+
+* corner's own supply, code 64 last for the temperature sweep
+alter vsup dc = $&vown
 foreach code 0 127 64
   let rest = $code
   let k = 0
   repeat 7
-    let level = vhigh * (rest - 2 * floor(rest / 2))
+    let level = vown * (rest - 2 * floor(rest / 2))
     let rest = floor(rest / 2)
     alter vcode$&k dc = $&level
     let k = k + 1

@@ -1,5 +1,5 @@
 // Model's output and calibration currents at every code, at the corner's supply, after start-up,
-// and the supply monitor's trips on a slow sweep
+// codes 0, 64 and 127 at both supply ends, and the supply monitor's trips on a slow sweep
 
 `timescale 1ns / 1ps
 
@@ -54,6 +54,18 @@ module model_law_tb;
             $display("law %0d %.6e %.6e %.6e", trial, model.string_resistance(code, 1'b0), iout,
                      model.current(code, 1'b1, model.vdd_nominal));
         end
+
+        // codes 0, 64 and 127 at the supply ends
+        for (int millivolts = 1620; millivolts <= 1980; millivolts += 360) begin
+            vdd = millivolts / 1000.0;
+            for (int checked = 0; checked < 3; checked++) begin
+                code = checked == 0 ? 7'd0 : checked == 1 ? 7'd64 : 7'd127;
+                #10;
+                $display("end %0d %0d %.6e", code, millivolts, iout);
+            end
+        end
+        vdd = model.vdd_nominal;
+        #10;
 
         // up past vdd_high, down under vdd_ok but above por_fall, and back
         sweep(2.1);
