@@ -73,7 +73,9 @@ signoff: all
 datasheet:
 	/usr/bin/python3 scripts/datasheet.py build/signoff doc
 
+# committed model parameters against those that the sign-off run's model bench wrote
 test: unit signoff datasheet
+	tclsh scripts/check_params.tcl model/params build/signoff/bamboo_bias/spec/model $(CORNERS)
 
 # main job: the whole circuit calibrating at the typical corner
 CALIBRATE_LOG := build/signoff/bamboo_bias.sim.calibrate/spec/calibrate/tt/run.log
