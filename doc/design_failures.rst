@@ -472,3 +472,29 @@ way to bit 5, and the move of 1.71% read as 1.74 steps against a limit of 1.5
 code where a pass takes a single step with cal_en high, and counts every move
 in those steps, so the same run reads 1.05 steps. A move across two codes still
 reads as about two.
+
+A soft limit on the current that could not follow the supply
+------------------------------------------------------------
+
+The model's soft limit was fitted only at 1.62 V, and only at the slow
+corners, and it applied at every supply. At ss_hot the model then fell 3.0%
+under its own transistor knot at code 120 and 1.98 V. A knee in current that
+rises linearly with the supply still left code 127 at ff_hot and 1.62 V about
+2.5% low in scratch fits, because the loop runs out of headroom on the
+string's drop: at ff_hot and 1.62 V, V(rs) levels off near 0.31 V while the
+current keeps rising as R_S falls. The limit now acts on I·R_S with a knee that
+rises linearly with the supply, fitted by least squares to the knots at 1.62,
+1.71 and 1.80 V at every corner. The 1.98 V knots already carried 0.2% to 0.4%
+of compression at code 120 (ff_hot), which the old limit counted twice, so the
+knots are now stored with the limit taken out. The model bench gives at most
+0.70% at codes 0, 64 and 127 at the corners' own supplies and 0.55% at the
+other ends (``make model-params`` runs at the five corners).
+
+A unit-test runner that lost failures
+-------------------------------------
+
+``tests/run.tcl`` kept its pass and fail counts in global variables, and
+``tests/test_sar_cosim.tcl`` sets a global ``failed`` of its own. A failure in
+any test file run before it was wiped out, and the runner printed "0 failed"
+and exited 0. A mutation of the new model fit showed it. The runner now keeps
+its counts in a namespace of its own.

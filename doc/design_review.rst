@@ -499,19 +499,132 @@ from their schematics.
        end with ready high on a wrong code.
      - medium
      - vdd_ok stays low while vref is under about 0.4 V. The README and the
-       datasheet state that vref must be settled when vdd_ok rises.
-     - Monitor bench: vref_low 0.36 to 0.44 V at the five corners, vdd_ok with vref at 0 V at most
-       0.3 uV. Design run ``late_vref`` at tt (vref with a 100 us time
-       constant, a run made before the faster comparator): vdd_ok rises at
-       169 us with vref at 0.399 V, ready at 300 us on code 63 with the
-       outputs 7.7% low, which is what the sequencing rule is there to
-       prevent. Logic bench: the search waits for vref_low
-       at every corner.
+       datasheet state that vref must be settled when vdd_ok rises, and that
+       recal trims again once a late reference has settled (finding 41).
+     - Monitor bench: vref_low 0.36 to 0.44 V at the five corners, vdd_ok with
+       vref at 0 V at most 0.3 uV. Sign-off ``late_vref`` (finding 41) keeps
+       the case of the earlier design run of the same name. Logic bench: the
+       search waits for vref_low at every corner.
+
+Review of the revised plan and the supply monitor
+-------------------------------------------------
+
+The revised plan (supply monitor, power-on reset, tracking pass, top cell,
+noise) was read against its own numbers, and the landed design with its
+supply monitor was run through CI in a fresh clone and read as schematics,
+RTL and benches. Findings 27 to 31 belong to the drawing of the macro and to
+noise, which are later work, and finding 34 is in the table above. "Sign-off"
+is the clean-clone run of ``make test`` named in the README, whole circuit with
+bias_core, startup, trim_array and mirror_bank extracted and the comparator,
+the supply monitor and the drivers from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 23
+     - The model's soft limit, fitted at 1.62 V, applied at every supply: at
+       ss_hot the model was 3.0% under its own transistor knot at code 120 and
+       1.98 V.
+     - medium
+     - [[MODEL_FIX]]
+     - [[MODEL_RUN]]
+   * - 24
+     - The logic bench and the records read model/params, which only
+       ``make model-params`` refreshes, and nothing compared it with the
+       parameters that the same run's model bench writes.
+     - medium
+     - [[STALE_FIX]]
+     - [[STALE_RUN]]
+   * - 32
+     - A band edge on the nominal 1.8 V supply would let a 50 mV droop start
+       two passes, each moving every output by half a step with ready high.
+     - high
+     - vdd_high's edge at about 1.70 V with about 60 mV of hysteresis, and a
+       band change counts only once four falling edges in a row see it.
+     - Sign-off ``droop_no_pass`` (50 mV for 40 us at 1.8 V, every corner):
+       [[DROOP]]. Logic bench: the droop and a 20 us excursion across
+       the edge start no pass at any corner's parameters.
+   * - 33
+     - A step limit on the pass would turn temperature drift into a dropped
+       ready: a part calibrated at 0 C and run at 40 C is about ten steps off.
+     - high
+     - No step limit. The pass walks one step a period until cmp changes
+       sign, and only a step onto code 0 or 127 fails it.
+     - Logic bench: calibrated on ss_cold's parameters (code 91), switched to
+       ss_hot's and given recal, the pass ends on ss_hot's model code 72 with
+       ready high throughout. Sign-off ``recal_walk`` on transistors: [[WALK]].
+   * - 36
+     - A dip to 1.0 V during a pass would walk the code on a starved
+       comparator, about 3 steps low with ready high.
+     - high
+     - A fall of vdd_ok freezes the pass and puts back its starting code, and
+       the pass starts again once vdd_ok is back.
+     - Sign-off ``supply_change`` with the dip timed from the second pass's
+       cal_en, so it lands just after that pass's first decision at every
+       corner (``pass_dip_landed``): [[CHANGE]]. Logic bench
+       ``pass_dip``: the starting code is back and cal_en low while vdd_ok is
+       low, at every corner's parameters.
+   * - 37
+     - The plan asked ready to stay at least vdd/2 through a 1.0 V dip during
+       a pass, while the locked dip row needs ready low while vdd_ok is low.
+     - medium
+     - One rule: after the first result ready falls only while vdd_ok is low,
+       after a failed pass, or when a stopped loop starts a new search.
+     - Sign-off ``pass_ready_held``: ready's lowest level over vdd wherever
+       vdd_ok is high after the first ready, [[READY]]. ``dip_ready_low``
+       unchanged at [[DIPREADY]]. Every new logic bench case checks that ready
+       follows vdd_ok alone from the first ready on.
+   * - 38
+     - A pass of many steps was shown only on the model.
+     - medium
+     - A transistor run that moves the target by a known amount.
+     - Sign-off ``recal_walk``: vref to 0.45 V and recal, then back, at every
+       corner. [[WALK2]]
+   * - 39
+     - Three schematics were typed out by scripts, which an edit in xschem
+       would silently lose at the next run of the writer.
+     - medium
+     - mirror_bank, trim_array, supply_monitor and drivers are kept in xschem
+       with the reason for each size beside the device, and the writers are
+       gone.
+     - Each block's netlist from the Makefile's rule (xschem with the kit's
+       xschemrc) before and after, compared as whole files and as sorted
+       device lines: mirror_bank (20 devices), trim_array (67),
+       supply_monitor (170) and drivers (60) are the same byte for byte,
+       device names, nodes, models and parameters included. The planted faults
+       ``inverted_code_msb`` and ``monitor_divider_top`` were refreshed against
+       the new sheets and change the netlists exactly as before.
+   * - 40
+     - The current drifts about 0.35%/C at a held code, so a part trimmed at
+       power-up and warmed by 10 C is 3.5% off with ready high, with no way
+       to ask for a new trim.
+     - high
+     - A ``recal`` input whose rising edge after ready starts a pass. The
+       README and the datasheet tell the integrator to raise it after warm-up
+       and whenever the die has moved by more than about 5 C. No pass runs on
+       a timer.
+     - Logic bench temperature case (finding 33). Sign-off ``recal_walk``.
+   * - 41
+     - vref rising with a 100 us time constant after the supply ends 7.7% low
+       at tt with ready high.
+     - medium
+     - The sequencing rule stays, with recal as the remedy once the reference
+       has settled.
+     - Sign-off ``late_vref`` (recal at 560 us, once vref is within 0.5%):
+       [[LATE]].
 
 Open after this build
 ---------------------
 
 The supply monitor and the comparator are not drawn, so their rows run on the
-schematic, and the monitor's area goal stands open. A reference that settles
-after the supply is calibrated to as it is, which the sequencing rule leaves to
-the integrator, and a second calibration pass on a supply change is not built.
+schematic, and the monitor's area goal stands open. The whole circuit has not
+been run from Verilator's random initial state, because ngspice's Verilator
+shim for d_cosim passes no run-time options to the model, so the power-up
+states are shown by the Icarus reset test only. Output noise is not measured
+yet.
