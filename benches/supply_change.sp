@@ -39,11 +39,12 @@ meas tran cal_at_dip find xdut.cal_en at=dip_start
 let dip_in_pass = cal_at_dip gt 0.9
 
 * ready wherever vdd_ok is high after the first ready
-* ready follows vdd_ok through the logic's bridges, so the first microsecond after vdd_ok's
-* return from the dip is left out.
+* ready follows vdd_ok through the logic's bridges a few nanoseconds later, so a microsecond
+* either side of vdd_ok's return from the dip is left out. Its edge crosses vdd/2, where the
+* mask starts, before the 0.9 V at which it is timed.
 meas tran ok_back when xdut.vdd_ok=0.9 rise=2
 let ok_high = xdut.vdd_ok gt half
-let judged = ok_high and (time gt (ready_s + 1u)) and ((time lt ok_back) or (time gt (ok_back + 1u)))
+let judged = ok_high and (time gt (ready_s + 1u)) and ((time lt (ok_back - 1u)) or (time gt (ok_back + 1u)))
 let ready_frac = v(ready) / (v(vdd) + 1e-3)
 let ready_low_frac = vecmin(ready_frac * judged + 10 * (1 - judged))
 
