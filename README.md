@@ -255,9 +255,18 @@ simulations. It builds the string's resistance from the trim array's fixed part
 and the steps that the set code bits short, plus the half-LSB segment while
 cal_en is high. The core's current against R_S is a power law between eight
 knots (codes 8 to 120 in steps of 16), each segment with its own exponent,
-taken with the supply at 1.98 V. The supply moves the current by S, and at the
-top codes and low supply a soft limit, `I (1 + (I / I_knee)^n)^(-1/n)`, carries
-the compression of the loop's devices leaving saturation. The loop conducts
+taken with the supply at 1.98 V, and the supply moves it by S. At the top codes
+and the low end of the supply the loop runs out of headroom on the string's
+drop, so a soft limit on that drop carries the compression of the loop's
+devices leaving saturation:
+
+```
+I_out = I_free (1 + (I_free R_S / V_knee)^n)^(-1/n),   V_knee = k (vdd - V_floor)
+```
+
+The knee rises with the supply, so the limit bites at 1.62 V and hardly at
+1.98 V, and the knots are stored with the limit taken out, so the model meets
+them at 1.98 V. The loop conducts
 t_start after the supply comes up, and run stays high until the supply falls
 back under 0.1 V, so the model's loop rides through dips that the transistors'
 may not. The supply monitor is modelled by its thresholds: por_n rises
@@ -267,12 +276,18 @@ follows high_rise and high_fall.
 
 The command bench `model` (`scripts/model_bench.tcl`, with its fitting steps in
 `scripts/model_fit.tcl`) finds every parameter at the corner from runs of the
-extracted blocks: the string alone at codes 1, 2, 3, 4, 8, 16, 32 and 96, the
-loop at the knots at both supplies, a supply sweep at code 72, the start-up bench, which
-must see the loop start within its window, and the monitor bench. It then runs the model in Icarus over all
-128 codes and compares it with fresh runs of the loop at codes 0, 64 and 127,
-which are never fitting points. `make model-params` copies each corner's
-parameters into `model/params/`, where the logic bench and the records read them.
+extracted blocks: the start-up bench, which must see the loop start within its
+window, the string alone at codes 1, 2, 3, 4, 8, 16, 32 and 96, the loop at the
+knots at 1.62, 1.71, 1.80 and 1.98 V, a supply sweep at code 72 and the monitor
+bench. n, k and V_floor are fitted by least squares to the knots below 1.98 V.
+It then runs the model in Icarus over all 128 codes and compares it with fresh
+runs of the loop at codes 0, 64 and 127, which are never fitting points, at the
+corner's own supply (`error_pct`, the specification's row) and at whichever of
+1.62 V and 1.98 V is not the corner's own (`error_ends_pct`, both at tt).
+`make model-params` copies each corner's parameters into `model/params/`, where
+the logic bench and the records read them, and `make test` fails where those
+files differ from what the same sign-off run's model bench wrote by more than a
+unit in the sixth significant digit (`scripts/check_params.tcl`).
 
 Model against the transistors at the codes it is checked at, in percent, from the model
 bench in `signoff run signoff/bamboo_bias.toml` (transistors with the four drawn blocks
