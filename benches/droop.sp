@@ -1,11 +1,11 @@
 * droop: a 50 mV droop of 40 us on a 1.8 V supply after ready, which must start no pass
 
-vsup vdd 0 pwl(0 0 10u {vdd} 200u {vdd} 201u {vdd - 0.05} 240u {vdd - 0.05} 241u {vdd})
+vsup vdd 0 pwl(0 0 10u {vdd} 180u {vdd} 181u {vdd - 0.05} 220u {vdd - 0.05} 221u {vdd})
 .include $ROOT/benches/include/whole_fixture.spice
 
 .control
 save vdd ready xdut.vdd_high xdut.cal_en code0 code1 code2 code3 code4 code5 code6
-tran 50n 330u 0 100n
+tran 50n 270u 0 100n
 
 let points = length(time)
 let half = v(vdd) / 2
@@ -19,11 +19,11 @@ let late = time[1,points-1] gt ready_s
 let starts = (cal_before le half_after) and (cal_after gt half_after) and late
 let passes = mean(starts) * length(starts)
 
-meas tran high_low min xdut.vdd_high from=190u to=330u
-meas tran supply_low min v(vdd) from=190u to=330u
+meas tran high_low min xdut.vdd_high from=170u to=270u
+meas tran supply_low min v(vdd) from=170u to=270u
 let high_low_frac = high_low / supply_low
 let judged_from = ready_s + 1u
-meas tran ready_low min v(ready) from=$&judged_from to=330u
+meas tran ready_low min v(ready) from=$&judged_from to=270u
 let ready_low_frac = ready_low / supply_low
 
 let ready_us = ready_s * 1e6

@@ -7,7 +7,7 @@ vsup vdd 0 pwl(0 0 10u {vdd} 100u {vdd} 101u {dip} 140u {dip} 141u {vdd}
 .control
 save vdd ready xdut.run xdut.vdd_ok xdut.por_n xdut.cal_en code0 code1 code2 code3 code4 code5 code6
 save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
-tran 20n 580u 0 100n
+tran 20n 500u 0 100n
 
 * ready over each dip, from 2 us after the edge starts, the monitor's allowed delay
 meas tran search_dip_peak max v(ready) from=102u to=140u
@@ -20,8 +20,8 @@ let ready_dip_peak = vecmax(peaks)
 * the second dip must find the part calibrated
 meas tran ready_before_dip find v(ready) at=329u
 
-let window_from = 560u
-let window_to = 580u
+let window_from = 480u
+let window_to = 500u
 .endc
 .include $ROOT/benches/include/output_currents.spice
 .control

@@ -36,14 +36,17 @@ PINS = [
     (["vss"], "supply", "ground"),
     (["clk"], "input", "100 kHz calibration clock"),
     (["vref"], "input", "0.5 V reference for the calibration comparator"),
+    (["recal"], "input", "a rising edge after ready asks for a tracking pass. Ignored before the "
+                         "first result and during a pass"),
     (["rext"], "output", "calibration copy of the current, into an off-chip 50 kohm "
                          "precision resistor (10 pF of pad allowed)"),
     ([f"iout{k}" for k in range(8)], "output", "10 uA each, sourced into 0 V to 0.9 V"),
     ([f"code{k}" for k in range(7)], "output", "trim code, code6 the most significant bit. "
                                                "A higher code gives more current"),
     (["ready"], "output", "high once the search has ended and the code is held, while vdd is "
-                          "above the supply monitor's trip. Low during calibration, after a "
-                          "failed search and while vdd is below the trip"),
+                          "above the supply monitor's trip, and through every tracking pass. Low "
+                          "during the first search, after a failed search or pass and while vdd "
+                          "is below the trip"),
 ]
 
 
@@ -710,9 +713,18 @@ def write(build, out):
         "the search starts it again, and a dip after calibration leaves the code as it was, so "
         "ready comes back with it. The clock may start after the supply.")
     add("")
+    add("After the first result a tracking pass trims the code again, with ready held high. It "
+        "starts when the supply crosses the monitor's band edge (about 1.70 V rising and 1.64 V "
+        "falling) and stays across it for four clock periods, when vdd_ok returns after a dip, and "
+        "on a rising edge of recal. The pass raises cal_en, waits four periods and then moves the "
+        "code one step a period until cmp changes sign, so the outputs sit half a step low while "
+        "it runs and move by at most one step a period. A pass that would reach code 0 or 127 "
+        "fails like a search. The current drifts by about 0.35%/C at a held code, so recal should "
+        "be raised after warm-up and whenever the die has moved by more than about 5 C.")
+    add("")
     add("vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A "
-        "reference that is still settling above 0.4 V is calibrated to as it is, and the code is "
-        "not revisited, so vref must settle no later than the supply.")
+        "reference that is still settling above 0.4 V is calibrated to as it is, so a reference "
+        "that can settle after the supply needs recal once it has settled.")
     add("")
     add("## Pins")
     add("")
