@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sar layout plots unit test signoff datasheet calibrate model-params records sar-reset flow clean
+.PHONY: all netlists sar layout plots unit test pending signoff datasheet calibrate model-params records sar-reset flow clean
 
 all: netlists sar layout
 
@@ -74,14 +74,21 @@ datasheet:
 	/usr/bin/python3 scripts/datasheet.py build/signoff doc
 
 # committed model parameters against those that the sign-off run's model bench wrote
-test: unit signoff datasheet
+# the open items, printed ahead of the run
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pending unit signoff datasheet
 	tclsh scripts/check_params.tcl model/params build/signoff/bamboo_bias/spec/model $(CORNERS)
 
-# main job: the whole circuit calibrating at the typical corner
+# main job: the whole circuit calibrating, printed at the typical corner
+# The calibrate bench runs at its rows' own corners, because the 34 kohm and 65 kohm rows
+# hold only at ss_cold and ff_hot. JOBS=N limits the cores.
 CALIBRATE_LOG := build/signoff/bamboo_bias.sim.calibrate/spec/calibrate/tt/run.log
 
 calibrate: all
-	signoff sim signoff/bamboo_bias.toml calibrate --corner tt --samples 0
+	signoff sim signoff/bamboo_bias.toml calibrate --samples 0 $(if $(JOBS),-j $(JOBS))
 	@grep -E '^(iout[0-7]_ua|code|ready_us|error_pct|supply_ua) = ' $(CALIBRATE_LOG)
 
 # logic checks outside signoff, in build/logic and build/flow

@@ -498,3 +498,29 @@ A unit-test runner that lost failures
 any test file run before it was wiped out, and the runner printed "0 failed"
 and exited 0. A mutation of the new model fit showed it. The runner now keeps
 its counts in a namespace of its own.
+
+A late reference's first code read during a pass
+------------------------------------------------
+
+The first late-reference deck read the code that the search had found at 555
+us, once vref had settled, and its outputs from 540 us. At the slow corners the
+supply of 1.62 V sits under vdd_high's falling edge only once vref is close to
+0.5 V. While vref was still low the search latched the high band, so the
+settling reference itself moved the band and started a pass at 480 us
+(ss_cold) and 510 us (ss_hot), and the deck read a code part way through it
+with the half-LSB segment in the string: 89 and 4.46% at ss_cold, 64 and 11.8%
+at ss_hot (clean-clone CI run before the merge of the late reference into
+recal_walk). recal at 560 us then fell inside that pass and was ignored, which
+the deck did not show. recal_walk now reads the first code from 5 to 20 us
+after ready and prints when the first pass started, which at ss_cold gives code
+85, 8.50% low, and a pass from 480 us (scratch ``signoff sim`` at ss_cold).
+
+make calibrate judged rows at the wrong corner
+----------------------------------------------
+
+``make calibrate`` ran the calibrate bench with ``--corner tt``, which puts
+every row of the bench at tt. The rows for a 34 kohm and a 65 kohm resistor
+hold only at ss_cold and ff_hot, where the top and bottom codes are hardest to
+reach, and at tt they read codes 94 and 48, so ``signoff sim`` exited 1 after
+printing the currents and make failed, ever since those rows came in. The
+target now runs the bench at its rows' own corners and prints tt's figures.

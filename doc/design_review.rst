@@ -502,8 +502,8 @@ from their schematics.
        datasheet state that vref must be settled when vdd_ok rises, and that
        recal trims again once a late reference has settled (finding 41).
      - Monitor bench: vref_low 0.36 to 0.44 V at the five corners, vdd_ok with
-       vref at 0 V at most 0.3 uV. Sign-off ``late_vref`` (finding 41) keeps
-       the case of the earlier design run of the same name. Logic bench: the
+       vref at 0 V at most 0.35 uV. The first part of sign-off ``recal_walk``
+       (finding 41) keeps the case of the earlier design run ``late_vref``. Logic bench: the
        search waits for vref_low at every corner.
 
 Review of the revised plan and the supply monitor
@@ -532,15 +532,27 @@ the supply monitor and the drivers from their schematics.
        ss_hot the model was 3.0% under its own transistor knot at code 120 and
        1.98 V.
      - medium
-     - [[MODEL_FIX]]
-     - [[MODEL_RUN]]
+     - The soft limit acts on the string's drop I·R_S, with a knee
+       k (vdd - V_floor) that rises with the supply, fitted by least squares
+       to the knots at 1.62, 1.71 and 1.80 V. The 1.98 V knots are stored
+       with the limit taken out.
+     - Sign-off model bench at codes 0, 64 and 127: at most 0.70% at the
+       corners' own supplies (``model_agreement``, ss_cold, code 127) and
+       0.55% at the other supply ends (``model_agreement_ends``, tt, code 127
+       at 1.62 V).
    * - 24
      - The logic bench and the records read model/params, which only
        ``make model-params`` refreshes, and nothing compared it with the
        parameters that the same run's model bench writes.
      - medium
-     - [[STALE_FIX]]
-     - [[STALE_RUN]]
+     - ``make test`` compares model/params with the ``model_params.txt``
+       that the same run's model bench wrote at each corner, within a unit in
+       the sixth significant digit (``scripts/check_params.tcl``).
+     - Unit tests of the check: equal files and a rounding difference pass,
+       a changed value, a changed sign, a list value, a second corner, a
+       missing file, a missing parameter, a wrong value count and a garbled
+       line fail. In the sign-off run model/params matched at the five
+       corners.
    * - 32
      - A band edge on the nominal 1.8 V supply would let a 50 mV droop start
        two passes, each moving every output by half a step with ready high.
@@ -548,7 +560,8 @@ the supply monitor and the drivers from their schematics.
      - vdd_high's edge at about 1.70 V with about 60 mV of hysteresis, and a
        band change counts only once four falling edges in a row see it.
      - Sign-off ``droop_no_pass`` (50 mV for 40 us at 1.8 V, every corner):
-       [[DROOP]]. Logic bench: the droop and a 20 us excursion across
+       0 passes at every corner, with vdd_high at least 0.9999 of the supply
+       throughout. Logic bench: the droop and a 20 us excursion across
        the edge start no pass at any corner's parameters.
    * - 33
      - A step limit on the pass would turn temperature drift into a dropped
@@ -558,7 +571,9 @@ the supply monitor and the drivers from their schematics.
        sign, and only a step onto code 0 or 127 fails it.
      - Logic bench: calibrated on ss_cold's parameters (code 91), switched to
        ss_hot's and given recal, the pass ends on ss_hot's model code 72 with
-       ready high throughout. Sign-off ``recal_walk`` on transistors: [[WALK]].
+       ready high throughout. Sign-off ``recal_walk`` on transistors: walks
+       of 7 to 9 steps down from the calibrated codes and back, at every
+       corner.
    * - 36
      - A dip to 1.0 V during a pass would walk the code on a starved
        comparator, about 3 steps low with ready high.
@@ -567,7 +582,9 @@ the supply monitor and the drivers from their schematics.
        the pass starts again once vdd_ok is back.
      - Sign-off ``supply_change`` with the dip timed from the second pass's
        cal_en, so it lands just after that pass's first decision at every
-       corner (``pass_dip_landed``): [[CHANGE]]. Logic bench
+       corner (``pass_dip_landed``): two passes completed and the dip inside
+       the second at every corner, and a final error of at most 0.77%
+       (ff_hot) on the calibrate bench's codes. Logic bench
        ``pass_dip``: the starting code is back and cal_en low while vdd_ok is
        low, at every corner's parameters.
    * - 37
@@ -577,15 +594,18 @@ the supply monitor and the drivers from their schematics.
      - One rule: after the first result ready falls only while vdd_ok is low,
        after a failed pass, or when a stopped loop starts a new search.
      - Sign-off ``pass_ready_held``: ready's lowest level over vdd wherever
-       vdd_ok is high after the first ready, [[READY]]. ``dip_ready_low``
-       unchanged at [[DIPREADY]]. Every new logic bench case checks that ready
+       vdd_ok is high after the first ready, at least 0.999 (ss_hot).
+       ``dip_ready_low`` unchanged at 0.15 mV worst (ff_hot, 1.45 V). Every new logic bench case checks that ready
        follows vdd_ok alone from the first ready on.
    * - 38
      - A pass of many steps was shown only on the model.
      - medium
      - A transistor run that moves the target by a known amount.
      - Sign-off ``recal_walk``: vref to 0.45 V and recal, then back, at every
-       corner. [[WALK2]]
+       corner. Steps 8, 7, 8, 9 and 9 at tt, ss_cold, ss_hot, ff_cold and
+       ff_hot, at most 0.44% from vref / 50 kohm after the walk (ff_cold) and
+       0.77% from 10 uA after the walk back (ff_hot), on the calibrated codes,
+       with ready at least 0.9999 of vdd.
    * - 39
      - Three schematics were typed out by scripts, which an edit in xschem
        would silently lose at the next run of the writer.
@@ -616,8 +636,12 @@ the supply monitor and the drivers from their schematics.
      - medium
      - The sequencing rule stays, with recal as the remedy once the reference
        has settled.
-     - Sign-off ``late_vref`` (recal at 560 us, once vref is within 0.5%):
-       [[LATE]].
+     - Sign-off ``recal_walk``, its first part (recal at 560 us, once vref
+       is within 0.5%): the search found codes 63, 85, 63, 52 and 27, 3.9% to
+       12.1% low, and the first pass ended on 69, 91, 72, 55 and 31, at most
+       0.77% from 10 uA (ff_hot). At ss_cold and ss_hot the settling reference
+       moved vdd_high's band and started that pass at 480 and 510 us, before
+       recal, which fell inside it and was ignored.
 
 Open after this build
 ---------------------

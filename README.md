@@ -144,7 +144,7 @@ the sequence:
   raise recal once it has settled.
 - Raise recal after warm-up and whenever the die temperature has moved by more
   than about 5 C since the last search or pass. Hold it high for at least two
-  clock periods. A pass takes about 9 periods plus one a step, and the outputs
+  clock periods. A pass ends 6 or 7 periods plus one a step after recal rises, and the outputs
   sit half a step low while it runs.
 
 After a failed search the eight outputs carry the untrimmed mid-scale current
@@ -155,7 +155,7 @@ time as a board fault and not rely on the bias accuracy.
 ## Results
 
 Every figure below is from `signoff run signoff/bamboo_bias.toml` in the clean-clone run of
-`.ci/run` at commit 42314f6 unless the row says otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
+`.ci/run` at commit 84a7687 unless the row says otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
 extracted layout, and the comparator, the supply monitor and the drivers from their schematics, which is why
 signoff labels the rows "on the schematic". The limits are the specification's.
 
@@ -173,11 +173,11 @@ signoff labels the rows "on the schematic". The limits are the specification's.
 | loop settling after a 1.62/1.98 V step | 10 us | 1.04 us worst | ss_cold |
 | supply current after calibration, less outputs | 60 uA | 32.5 uA | tt |
 | comparator offset, 30 samples | 2.5 mV sigma | 0.88 mV | tt |
-| model against transistors at codes 0, 64 and 127 | 1% | 0.81% worst | ss_cold (code 127) |
-| failed checks of the logic bench | 0 | 0 | 355 runs over the five corners' models |
-| outputs unknown after reset | 0 | 0 | Icarus, 70 power-ups from hostile states |
-| setup slack of the routed SAR, slow and fast, 5% derate | 0 ns | 97.5 ns | sky130hd, slow Liberty |
-| hold slack of the routed SAR | 0 ns | 0.105 ns | sky130hd, fast Liberty |
+| model against transistors at codes 0, 64 and 127 | 1% | 0.70% worst | ss_cold (code 127) |
+| failed checks of the logic bench | 0 | 0 | 441 runs over the five corners' models |
+| outputs unknown after reset | 0 | 0 | Icarus, 100 power-ups from hostile states |
+| setup slack of the routed SAR, slow and fast, 5% derate | 0 ns | 97.3 ns | sky130hd, slow Liberty |
+| hold slack of the routed SAR | 0 ns | 0.115 ns | sky130hd, fast Liberty |
 | routing violations of the SAR | 0 | 0 | sky130hd, detailed routing |
 
 The calibrated codes are 69, 91, 72, 55 and 31 at tt, ss_cold, ss_hot, ff_cold and
@@ -198,14 +198,15 @@ Rows of the project's own hold the cases that the design reviews added:
 | code after a failed search | 64 | 64 | all corners |
 | cal_en after a failed search | at most 0.5 V | 83 uV worst | ff_hot |
 | start-up from pc and ng high at 1.98 V | 50 us, one run edge | 2.60 us, one edge | ss_cold |
-| ready during supply dips to 1.0 V and 1.45 V, from 2 us after the edge | at most 0.5 V | 0.14 mV worst | ff_hot, 1.45 V |
+| ready during supply dips to 1.0 V and 1.45 V, from 2 us after the edge | at most 0.5 V | 0.15 mV worst | ff_hot, 1.45 V |
 | ready high at the end on an output more than 4% off, after both dips | never | never | all corners, both depths |
 | worst output after both dips | 4% | 0.77% worst | ff_hot (code 31) |
 | calibrated 10 mV above vdd_ok's rising trip, then stepped to the corner's supply | 2% | 0.77% worst | ff_hot (trip 1.561 V) |
 | calibration to 34 kohm at ss_cold, against 0.5 V over the resistor | 4%, code 110 or more | 0.23%, code 113 | ss_cold |
 | calibration to 65 kohm at ff_hot, against 0.5 V over the resistor | 4%, code 10 or less | 0.13%, code 6 | ff_hot |
 | model's start-up time | at most 50 us | 21.0 us | ss_cold |
-| outputs ending wrong after power-up from hostile states | 0 | 0 | Icarus, 70 power-ups |
+| outputs ending wrong after power-up from hostile states | 0 | 0 | Icarus, 100 power-ups |
+| model against transistors at codes 0, 64 and 127 at the other supply ends | 1% | 0.55% worst | tt (code 127, 1.62 V) |
 
 The core's loop never reaches 0 dB, so its phase margin is reported as 180
 degrees. The supply dips are 40 us long with 1 us edges, one during the search
@@ -213,8 +214,46 @@ at 100 us and one after ready at 330 us. In every `supply_dip` run the loop kept
 conducting through the dip, so run stayed high. The dip during the search sent
 the code back to 64 and the search started again once vdd_ok returned, with
 ready at 280 us, and after the second dip ready came back on the held code within
-2 us of the supply (waveforms of the ten runs). The calibrated codes of all
+2 us of the supply. The return of vdd_ok then started a pass, which ended by
+460 us on the same code (waveforms of the ten runs). The calibrated codes of all
 these runs equal those of the calibrate bench.
+
+The tracking pass and recal have rows of the project's own, from the same run:
+
+| row | limit | figure | where |
+|---|---|---|---|
+| passes completed as the supply crosses vdd_high's edge and back, a 1.0 V dip freezing the second | 2 | 2 | all corners |
+| cal_en high as that dip starts | yes | yes | all corners |
+| largest move of an output from one clock period to the next while ready is high | 1.5 steps | 1.05 steps worst | ff_hot (codes 31 and 32) |
+| ready over vdd wherever vdd_ok is high after the first ready | at least 0.5 | 0.999 least | ss_hot |
+| worst output after both passes and the dip | 2% | 0.77% worst | ff_hot (code 31) |
+| steps of the pass that recal starts after vref steps to 0.45 V | at least 5 | 7 least | ss_cold |
+| worst output against vref / 50 kohm after that pass | 2% | 0.44% worst | ff_cold |
+| worst output after vref returns and a second recal walks back | 2% | 0.77% worst | ff_hot |
+| worst output after a reference that settles 100 us behind the supply, and recal | 2% | 0.77% worst | ff_hot |
+| ready over vdd from the first ready to the end of `recal_walk` | at least 0.5 | 0.9999 least | ss_cold |
+| passes started by a 50 mV droop of 40 us at 1.8 V | 0 | 0 | all corners |
+
+`supply_change` ramps the supply across the band edge and back in 100 us each way,
+and its second pass restarted once vdd_ok was back from the dip and ended by 760
+us (ss_cold and ss_hot). The final codes equal those of the calibrate bench. In
+`recal_walk` the reference rises after the supply with a 100 us time constant,
+and the first search decides on it:
+
+| corner | vdd_ok rises | ready | code found, error | first pass starts | code after it, error | walk |
+|---|---|---|---|---|---|---|
+| tt | 169 us, vref 0.399 V | 300 us | 63, 7.69% low | 580 us, recal | 69, 0.31% | 69 to 61 and back |
+| ss_cold | 146 us, vref 0.372 V | 280 us | 85, 8.50% low | 480 us, band | 91, 0.10% | 91 to 84 and back |
+| ss_hot | 140 us, vref 0.364 V | 280 us | 63, 12.1% low | 510 us, band | 72, 0.27% | 72 to 64 and back |
+| ff_cold | 212 us, vref 0.433 V | 350 us | 52, 3.88% low | 580 us, recal | 55, 0.51% | 55 to 46 and back |
+| ff_hot | 203 us, vref 0.428 V | 340 us | 27, 4.96% low | 580 us, recal | 31, 0.77% | 31 to 22 and back |
+
+At the slow corners the supply of 1.62 V lies under vdd_high's falling edge only
+once vref is close to 0.5 V, so the search latched the high band, and the
+settling reference then moved the band and started a pass before recal rose at
+560 us. recal fell inside that pass and was ignored. A pass ended 6 or 7 clock
+periods plus one a step after recal rose, so the walks of 7 to 9 steps took 130
+to 160 us.
 
 The supply monitor, from the monitor bench in the same sign-off run (schematic):
 
@@ -223,7 +262,7 @@ The supply monitor, from the monitor bench in the same sign-off run (schematic):
 | vdd_ok rising trip (V) | 1.563 | 1.564 | 1.562 | 1.563 | 1.561 |
 | vdd_ok falling trip (V) | 1.509 | 1.510 | 1.507 | 1.510 | 1.508 |
 | vdd_ok fall after a 1 us edge to 1.45 V (us) | 1.60 | 1.60 | 1.60 | 1.38 | 1.38 |
-| vdd_high rising trip (V) and hysteresis (mV) | 1.698, 58 | 1.701, 60 | 1.695, 59 | 1.701, 56 | 1.695, 57 |
+| vdd_high rising trip (V) and hysteresis (mV) | 1.698, 58 | 1.701, 60 | 1.695, 61 | 1.701, 56 | 1.695, 57 |
 | por_n released at (V), asserted again under (V) | 1.228, 0.675 | 1.257, 0.752 | 1.187, 0.514 | 1.257, 0.755 | 1.161, 0.530 |
 | monitor current (uA) | 1.32 | 0.97 | 0.98 | 1.78 | 1.78 |
 
@@ -237,8 +276,9 @@ output stays within 0.5% of its 1.62 V value down to 1.512 V, and at code 110 do
 1.576 V (2% down to 1.520 V), a run made with the monitor's first sizing, whose trips lay
 about 10 mV higher.
 
-The whole circuit at tt, from `make calibrate` (one ngspice run of about 100 s on this
-machine, whole circuit on transistors with the four drawn blocks extracted and the SAR in d_cosim):
+The whole circuit at tt, from `make calibrate JOBS=1` (the calibrate bench at its rows' seven
+corners and resistors one at a time, 256 s on this machine, whole circuit on transistors with the
+four drawn blocks extracted and the SAR in d_cosim):
 
 | output | iout0 | iout1 | iout2 | iout3 | iout4 | iout5 | iout6 | iout7 |
 |---|---|---|---|---|---|---|---|---|
@@ -293,17 +333,16 @@ Model against the transistors at the codes it is checked at, in percent, from th
 bench in `signoff run signoff/bamboo_bias.toml` (transistors with the four drawn blocks
 extracted):
 
-| corner | code 0 | code 64 | code 127 | untrimmed current at code 64 (model) | S | t_start |
-|---|---|---|---|---|---|---|
-| tt | -0.17 | 0.09 | 0.33 | 9.41 uA | 0.0086 | 16.7 us |
-| ss_cold | -0.14 | 0.12 | -0.81 | 6.93 uA | 0.0089 | 21.0 us |
-| ss_hot | -0.23 | 0.15 | -0.02 | 8.98 uA | 0.0082 | 19.2 us |
-| ff_cold | -0.15 | 0.07 | -0.08 | 11.19 uA | 0.0093 | 14.4 us |
-| ff_hot | -0.23 | 0.07 | 0.28 | 15.27 uA | 0.0137 | 13.9 us |
+| corner | own supply: codes 0, 64, 127 | other ends: codes 0, 64, 127 | untrimmed current at code 64 (model) | S | t_start |
+|---|---|---|---|---|---|
+| tt | 1.80 V: -0.17, 0.09, -0.09 | 1.62 V: -0.17, 0.08, -0.55. 1.98 V: -0.17, 0.11, -0.12 | 9.41 uA | 0.0086 | 16.7 us |
+| ss_cold | 1.62 V: -0.14, 0.12, -0.70 | 1.98 V: -0.13, 0.14, -0.31 | 6.93 uA | 0.0089 | 21.0 us |
+| ss_hot | 1.62 V: -0.23, 0.16, -0.02 | 1.98 V: -0.19, 0.20, -0.17 | 8.98 uA | 0.0082 | 19.2 us |
+| ff_cold | 1.98 V: -0.15, 0.07, -0.10 | 1.62 V: -0.14, 0.02, -0.51 | 11.19 uA | 0.0093 | 14.4 us |
+| ff_hot | 1.98 V: -0.23, 0.07, -0.23 | 1.62 V: -0.36, -0.13, -0.42 | 15.27 uA | 0.0137 | 13.9 us |
 
-The soft limit is fitted only at ss_cold and ss_hot, where the supply is 1.62 V. At ss_cold
-the model is 0.81% low at code 127, where both the extended top segment and the fitted limit
-take off too much (about 0.3% and 0.5%, against a scratch run of the loop at 1.98 V).
+At four of the five corners the largest error is at code 127 and 1.62 V, where the soft limit carries most of the
+current's compression.
 
 The logic has three checks of its own. `scripts/sar_bench.tcl` runs the SAR RTL
 around the model in Icarus with a comparator model and the pin's resistor and
@@ -387,10 +426,12 @@ Two commands do all the set-up work:
 
 | command | what it does |
 |---|---|
-| `make calibrate` | builds the leaf netlists, the layouts and the SAR library, runs the whole circuit calibrating at tt, and prints the eight currents, the code, the time to ready, the error and the supply current |
+| `make calibrate` | builds the leaf netlists, the layouts and the SAR library, runs the whole circuit calibrating at the calibrate bench's corners, and prints tt's eight currents, code, time to ready, error and supply current (`JOBS=N` limits the cores) |
 | `make test` | builds everything, runs the unit tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/`, and writes the datasheet |
 
-`.ci/run` installs the Debian packages the build uses and calls `make test`. Other targets:
+`.ci/run` installs the Debian packages the build uses, prints the open items and calls
+`make test`. In a fresh clone with an empty HOME it took 1081 s (18 minutes) on this machine's
+8 cores at commit 84a7687. Other targets:
 
 | target | what it does |
 |---|---|
