@@ -429,8 +429,8 @@ Two commands do all the set-up work:
 | `make calibrate` | builds the leaf netlists, the layouts and the SAR library, runs the whole circuit calibrating at the calibrate bench's corners, and prints tt's eight currents, code, time to ready, error and supply current (`JOBS=N` limits the cores) |
 | `make test` | builds everything, runs the unit tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/`, and writes the datasheet |
 
-`.ci/run` installs the Debian packages the build uses, prints the open items and calls
-`make test`. In a fresh clone with an empty HOME it took 1081 s (18 minutes) on this machine's
+`.ci/run` installs the Debian packages the build uses and calls `make test`, which prints the
+open items first. In a fresh clone with an empty HOME it took 1081 s (18 minutes) on this machine's
 8 cores at commit 84a7687. Other targets:
 
 | target | what it does |
