@@ -430,8 +430,8 @@ Two commands do all the set-up work:
 | `make test` | builds everything, runs the unit tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/`, and writes the datasheet |
 
 `.ci/run` installs the Debian packages the build uses and calls `make test`, which prints the
-open items first. In a fresh clone with an empty HOME it took 1081 s (18 minutes) on this machine's
-8 cores at commit 84a7687. Other targets:
+open items first. In a fresh clone with an empty HOME it took 1081 s on this machine's 8 cores
+at commit 84a7687 and 1117 s (19 minutes) at 5af282a, with the same figures. Other targets:
 
 | target | what it does |
 |---|---|

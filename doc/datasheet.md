@@ -10,7 +10,9 @@ A search that ends at code 0 or 127 has failed, which happens when the rext pin 
 
 A supply monitor with a bias of its own holds every flop of the controller in reset until the supply has passed about 1.2 V, without a clock, and lets it calibrate only while the supply is above its trip (about 1.56 V rising and 1.51 V falling) and vref is above about 0.4 V. ready therefore reads low during a supply dip below the trip. A dip during the search starts it again, and a dip after calibration leaves the code as it was, so ready comes back with it. The clock may start after the supply.
 
-vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A reference that is still settling above 0.4 V is calibrated to as it is, and the code is not revisited, so vref must settle no later than the supply.
+After the first result a tracking pass trims the code again, with ready held high. It starts when the supply crosses the monitor's band edge (about 1.70 V rising and 1.64 V falling) and stays across it for four clock periods, when vdd_ok returns after a dip, and on a rising edge of recal. The pass raises cal_en, waits four periods and then moves the code one step a period until cmp changes sign, so the outputs sit half a step low while it runs and move by at most one step a period. A pass that would reach code 0 or 127 fails like a search. The current drifts by about 0.35%/C at a held code, so recal should be raised after warm-up and whenever the die has moved by more than about 5 C.
+
+vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A reference that is still settling above 0.4 V is calibrated to as it is, so a reference that can settle after the supply needs recal once it has settled.
 
 ## Pins
 
@@ -20,10 +22,11 @@ vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's tri
 | vss | supply | ground |
 | clk | input | 100 kHz calibration clock |
 | vref | input | 0.5 V reference for the calibration comparator |
+| recal | input | a rising edge after ready asks for a tracking pass. Ignored before the first result and during a pass |
 | rext | output | calibration copy of the current, into an off-chip 50 kohm precision resistor (10 pF of pad allowed) |
 | iout0 to iout7 | output | 10 uA each, sourced into 0 V to 0.9 V |
 | code0 to code6 | output | trim code, code6 the most significant bit. A higher code gives more current |
-| ready | output | high once the search has ended and the code is held, while vdd is above the supply monitor's trip. Low during calibration, after a failed search and while vdd is below the trip |
+| ready | output | high once the search has ended and the code is held, while vdd is above the supply monitor's trip, and through every tracking pass. Low during the first search, after a failed search or pass and while vdd is below the trip |
 
 ## Runs
 
@@ -56,12 +59,12 @@ The rows below are those of the locked limits and of the project's own configura
 | `core_startup` | at most 50 | 21.04 us | ss_cold | 28.96 us | met on the schematic | extracted and schematic, `startup` |
 | `loop_stability` | at most 10 | 1.035 us | ss_cold | 8.965 us | met on the schematic | extracted and schematic, `stability` |
 | `supply_current` | at most 60 | 32.49 uA | tt | 27.51 uA | met on the schematic | extracted and schematic, `calibrate` |
-| `model_agreement` | at most 1 | 0.808 % | ss_cold | 0.192 % | met on the schematic | model against extracted and schematic, `model` |
+| `model_agreement` | at most 1 | 0.702 % | ss_cold | 0.298 % | met on the schematic | model against extracted and schematic, `model` |
 | `comparator_offset` | at most 2.5 | 0.8788 mV | tt, sigma of 30 samples | 1.621 mV | met on the schematic | schematic, `comparator` |
 | `logic_bench` | at most 0 | 0 | tt | 0 | met | RTL around the model, `sar_bench` |
 | `logic_reset` | at most 0 | 0 | tt | 0 | met | RTL in Icarus, `sar_reset` |
-| `flow_setup_slack` | at least 0 | 97.51 ns | tt | 97.51 ns | met | routed logic, `flow` |
-| `flow_hold_slack` | at least 0 | 0.105 ns | tt | 0.105 ns | met | routed logic, `flow` |
+| `flow_setup_slack` | at least 0 | 97.28 ns | tt | 97.28 ns | met | routed logic, `flow` |
+| `flow_hold_slack` | at least 0 | 0.115 ns | tt | 0.115 ns | met | routed logic, `flow` |
 | `flow_route_drc` | at most 0 | 0 | tt | 0 | met | routed logic, `flow` |
 | `trim_inside_range` | at least 0 | 27 | ff_hot | 27 | met on the schematic | extracted and schematic, `supply` |
 | `trim_held_through_supply_step` | at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `calibrate` |
@@ -88,7 +91,7 @@ The rows below are those of the locked limits and of the project's own configura
 | `monitor_por_rise` | at least 1, at most 1.4 | 1.257 V | ff_cold | 0.1428 V | met on the schematic | schematic, `monitor` |
 | `monitor_por_fall` | at most 0.9 | 0.7547 V | ff_cold | 0.1453 V | met on the schematic | schematic, `monitor` |
 | `monitor_current` | at most 2 | 1.784 uA | ff_hot | 0.2155 uA | met on the schematic | schematic, `monitor` |
-| `dip_ready_low` | at most 0.5 | 0.14 mV | ff_hot dip=1.45 | 0.4999 V | met on the schematic | extracted and schematic, `supply_dip` |
+| `dip_ready_low` | at most 0.5 | 0.146 mV | ff_hot dip=1.45 | 0.4999 V | met on the schematic | extracted and schematic, `supply_dip` |
 | `dip_calibrated_before_second` | at least 1 | 1 | tt dip=1.0 | 0 | met on the schematic | extracted and schematic, `supply_dip` |
 | `dip_no_wrong_ready` | at most 0 | 0 | tt dip=1.0 | 0 | met on the schematic | extracted and schematic, `supply_dip` |
 | `dip_final_error` | at most 4 | 0.7668 % | ff_hot dip=1.0 | 3.233 % | met on the schematic | extracted and schematic, `supply_dip` |
@@ -103,7 +106,19 @@ The rows below are those of the locked limits and of the project's own configura
 | `trim_applied_compliance` | at least 0, at most 0 | 0 | ss_cold | 0 | met on the schematic | extracted and schematic, `compliance` |
 | `trim_applied_loop_gain` | at least 0, at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `loop_gain` |
 | `model_startup` | at most 50 | 21.04 us | ss_cold | 28.96 us | met on the schematic | model against extracted and schematic, `model` |
+| `model_agreement_ends` | at most 1 | 0.552 % | tt | 0.448 % | met on the schematic | model against extracted and schematic, `model` |
 | `logic_reset_wrong` | at most 0 | 0 | tt | 0 | met | RTL in Icarus, `sar_reset` |
+| `pass_count` | at least 2, at most 2 | 2 | tt | 0 | met on the schematic | extracted and schematic, `supply_change` |
+| `pass_dip_landed` | at least 1 | 1 | tt | 0 | met on the schematic | extracted and schematic, `supply_change` |
+| `pass_output_move` | at most 1.5 | 1.051 | ff_hot | 0.4493 | met on the schematic | extracted and schematic, `supply_change` |
+| `pass_ready_held` | at least 0.5 | 0.999 | ss_hot | 0.499 | met on the schematic | extracted and schematic, `supply_change` |
+| `pass_final_error` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `supply_change` |
+| `recal_walk_steps` | at least 5 | 7 | ss_cold | 2 | met on the schematic | extracted and schematic, `recal_walk` |
+| `recal_walk_error` | at most 2 | 0.4437 % | ff_cold | 1.556 % | met on the schematic | extracted and schematic, `recal_walk` |
+| `recal_walk_back_error` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `recal_walk` |
+| `recal_walk_ready_held` | at least 0.5 | 0.9999 | ss_cold | 0.4999 | met on the schematic | extracted and schematic, `recal_walk` |
+| `late_vref_recal_error` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `recal_walk` |
+| `droop_no_pass` | at most 0 | 0 | tt vdd=1.8 | 0 | met on the schematic | extracted and schematic, `droop` |
 
 ### Blocks alone
 
@@ -178,7 +193,19 @@ Each drawn block also has a row of its own, run with only that block extracted a
 | `trim_applied_compliance` | code read back from the compliance bench's sources less the trim code it printed |
 | `trim_applied_loop_gain` | code read back from the loop-gain bench's sources less the trim code it printed |
 | `model_startup` | the model's start-up time from the start-up bench, which prints the end of its 100 us window for a loop that never starts |
+| `model_agreement_ends` | model against transistors at trim codes 0, 64 and 127 at the supply ends, 1.62 V and 1.98 V, that are not the corner's own |
 | `logic_reset_wrong` | outputs that end wrong after power-up from hostile states, ten clock phases and a late clock |
+| `pass_count` | passes completed with vdd_ok high after the supply crosses vdd_high's band edge and back, a dip to 1.0 V freezing the second |
+| `pass_dip_landed` | cal_en high when the 1.0 V dip starts, so the dip falls inside the second pass (1 or 0) |
+| `pass_output_move` | largest move of any output from one clock period to the next while ready is high, in trim steps at the held code (one step plus the half-LSB segment) |
+| `pass_ready_held` | lowest level of ready over vdd wherever vdd_ok is high after the first ready, through both passes and the dip |
+| `pass_final_error` | worst output's distance from 10 uA after both passes and the dip |
+| `recal_walk_steps` | code steps that the pass after recal takes when vref steps from 0.5 V to 0.45 V after calibration |
+| `recal_walk_error` | worst output's distance from vref / 50 kohm after that pass, with vref at 0.45 V |
+| `recal_walk_back_error` | worst output's distance from 10 uA after vref returns to 0.5 V and a second recal walks back |
+| `recal_walk_ready_held` | lowest level of ready over vdd from the first ready through the pass after the late reference and both walks |
+| `late_vref_recal_error` | worst output's distance from 10 uA when vref rises after the supply with a 100 us time constant and recal follows once it has settled, or a pass that the settling reference started has ended |
+| `droop_no_pass` | passes started by a 50 mV droop of 40 us on a 1.8 V supply after ready |
 | `supply_sensitivity` (`bias_core`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the core drawn and extracted |
 | `core_startup` (`startup`) | from the start of a 10 us supply ramp until the loop carries 90% of its final current, with the start-up block drawn and extracted |
 | `supply_sensitivity` (`trim_array`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the trim array drawn and extracted |
@@ -192,17 +219,20 @@ Each drawn block also has a row of its own, run with only that block extracted a
 | `bamboo_bias` | `calibrate` | 27 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `comparator` | 30 |  | drivers, cmp_preamp, cmp_latch |
 | `bamboo_bias` | `compliance` | 1 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `droop` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `loop_gain` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
 | `bamboo_bias` | `mirror` | 35 | bias_core, startup, trim_array, mirror_bank | drivers |
 | `bamboo_bias` | `model` | 5 | bias_core, startup, trim_array, mirror_bank | drivers, supply_monitor |
 | `bamboo_bias` | `monitor` | 35 |  | supply_monitor |
 | `bamboo_bias` | `pin_open` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `pin_shorted` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `recal_walk` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `stability` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
 | `bamboo_bias` | `stalled_ramp` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `startup` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
 | `bamboo_bias` | `startup_partial` | 1 | bias_core, startup, trim_array, mirror_bank |  |
 | `bamboo_bias` | `supply` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
+| `bamboo_bias` | `supply_change` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `supply_dip` | 10 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
 | `bias_core` | `supply` | 3 | bias_core | startup, trim_array, mirror_bank, drivers |
 | `mirror_bank` | `compliance` | 1 | mirror_bank | bias_core, startup, trim_array, drivers |
@@ -219,11 +249,11 @@ Error of the model against the transistors in percent, from `checks.csv` of the 
 
 | corner | code 0 | code 64 | code 127 |
 |---|---|---|---|
-| tt | -0.17 | 0.09 | 0.33 |
-| ss_cold | -0.14 | 0.12 | -0.81 |
-| ss_hot | -0.23 | 0.15 | -0.02 |
-| ff_cold | -0.15 | 0.07 | -0.08 |
-| ff_hot | -0.23 | 0.07 | 0.28 |
+| tt | -0.17 | 0.09 | -0.09 |
+| ss_cold | -0.14 | 0.12 | -0.70 |
+| ss_hot | -0.23 | 0.16 | -0.02 |
+| ff_cold | -0.15 | 0.07 | -0.10 |
+| ff_hot | -0.23 | 0.07 | -0.23 |
 
 Parameters of the model at each corner (`model_params.txt` in the same folders):
 
@@ -233,14 +263,15 @@ Parameters of the model at each corner (`model_params.txt` in the same folders):
 | vdd | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
 | temp | 27 | 0 | 85 | 0 | 85 |
 | r_zero | 20983.1 | 23496.4 | 24431.3 | 17830.3 | 18536.9 |
-| r_step | 86.5 180.3 368.3 744.6 1497.2 3002.6 6013.6 | 96.4 201.3 411.8 833.2 1676.1 3362.0 6734.1 | 98.5 207.5 426.3 864.4 1740.8 3493.7 7000.1 | 74.9 154.6 314.4 634.2 1273.7 2552.9 5111.2 | 74.4 157.0 323.0 655.3 1320.1 2649.8 5309.2 |
+| r_step | 86.5 180.3 368.3 744.6 1497.2 3002.6 6013.6 | 96.4 201.3 411.8 833.2 1676.1 3362 6734.1 | 98.5 207.5 426.3 864.4 1740.8 3493.7 7000.1 | 74.9 154.6 314.4 634.2 1273.7 2552.9 5111.2 | 74.4 157 323 655.3 1320.1 2649.8 5309.2 |
 | r_half | 42.4 | 47.2 | 48.1 | 36.9 | 36.3 |
 | knot_code | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 |
-| knot_r | 20238.5 18741.3 17235.9 15738.7 14224.9 12727.7 11222.3 9725.1 | 22663.2 20987.1 19301.2 17625.1 15929.1 14253.0 12567.1 10891.0 | 23566.9 21826.1 20073.2 18332.4 16566.8 14826.0 13073.1 11332.3 | 17196.1 15922.4 14643.2 13369.5 12084.9 10811.2 9532.0 8258.3 | 17881.6 16561.5 15231.8 13911.7 12572.4 11252.3 9922.6 8602.5 |
-| knot_i | 5.20701e-06 6.01126e-06 7.06886e-06 8.48527e-06 1.04738e-05 1.33076e-05 1.75608e-05 2.4171e-05 | 3.98065e-06 4.55682e-06 5.30462e-06 6.29374e-06 7.66384e-06 9.60002e-06 1.24917e-05 1.69916e-05 | 4.92788e-06 5.68752e-06 6.69705e-06 8.06962e-06 1.00407e-05 1.2925e-05 1.73791e-05 2.44524e-05 | 6.15418e-06 7.1248e-06 8.39556e-06 1.00877e-05 1.24371e-05 1.57492e-05 2.0655e-05 2.8212e-05 | 7.85863e-06 9.22361e-06 1.10657e-05 1.35812e-05 1.71885e-05 2.23419e-05 3.00826e-05 4.19368e-05 |
+| knot_r | 20238.5 18741.3 17235.9 15738.7 14224.9 12727.7 11222.3 9725.1 | 22663.2 20987.1 19301.2 17625.1 15929.1 14253 12567.1 10891 | 23566.9 21826.1 20073.2 18332.4 16566.8 14826 13073.1 11332.3 | 17196.1 15922.4 14643.2 13369.5 12084.9 10811.2 9532 8258.3 | 17881.6 16561.5 15231.8 13911.7 12572.4 11252.3 9922.6 8602.5 |
+| knot_i | 5.20701e-06 6.01126e-06 7.06886e-06 8.48527e-06 1.04738e-05 1.33077e-05 1.75612e-05 2.41752e-05 | 3.98065e-06 4.55682e-06 5.30462e-06 6.29374e-06 7.66384e-06 9.60002e-06 1.24917e-05 1.69917e-05 | 4.92788e-06 5.68752e-06 6.69705e-06 8.06963e-06 1.00407e-05 1.29252e-05 1.73806e-05 2.44666e-05 | 6.15418e-06 7.1248e-06 8.39556e-06 1.00877e-05 1.24371e-05 1.57493e-05 2.06557e-05 2.82184e-05 | 7.85863e-06 9.22362e-06 1.10657e-05 1.35813e-05 1.71889e-05 2.23444e-05 3.01024e-05 4.21394e-05 |
 | knot_supply | 1.98 | 1.98 | 1.98 | 1.98 | 1.98 |
-| compression_n | 0 | 7.2884 | 5.15556 | 0 | 0 |
-| compression_knee | 0 | 2.45897e-05 | 3.45089e-05 | 0 | 0 |
+| compression_n | 11.284 | 13.5952 | 9.616 | 11.1933 | 10.3933 |
+| compression_slope | 0.426357 | 0.419182 | 0.461568 | 0.43633 | 0.469414 |
+| compression_floor | 1.02105 | 1.10743 | 0.949962 | 1.06911 | 0.952443 |
 | s | 0.00855101 | 0.00885341 | 0.00822221 | 0.00925285 | 0.0136814 |
 | t_start_us | 16.7023 | 21.04 | 19.1981 | 14.3721 | 13.9292 |
 | por_rise | 1.22584 | 1.254 | 1.18246 | 1.2558 | 1.15842 |
