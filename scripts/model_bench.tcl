@@ -166,6 +166,18 @@ set monitor_figures {por_rise por_fall por_delay_us ok_rise ok_fall high_rise hi
 set monitor [run_deck benches/monitor.sp monitor $monitor_figures]
 
 # parameters, every number to six significant digits
+# mean of the eight outputs printed under key, and the model's worst error against them
+proc against_outputs {check key model what} {
+    set transistors {}
+    for {set output 0} {$output < 8} {incr output} {
+        lappend transistors [dict get $check "$key $output"]
+    }
+    if {[catch {worst_error $model $transistors} worst]} {
+        fail "$what: $worst"
+    }
+    return [list [expr {[tcl::mathop::+ {*}$transistors] / 8}] $worst]
+}
+
 proc printed {values} {
     lmap value $values {format %.6g $value}
 }
@@ -228,15 +240,8 @@ foreach code $knots {
 }
 foreach code {0 64 127} {
     set model [dict get $law $code]
-    set transistors {}
-    for {set output 0} {$output < 8} {incr output} {
-        lappend transistors [dict get $check "check $code $output"]
-    }
-    if {[catch {worst_error $model $transistors} worst]} {
-        fail "code $code: $worst"
-    }
-    set total [tcl::mathop::+ {*}$transistors]
-    append rows [format "%d,check,%.5f,%.5f,%.4f\n" $code [expr {$total / 8 * 1e6}] [expr {$model * 1e6}] $worst]
+    lassign [against_outputs $check "check $code" $model "code $code"] mean worst
+    append rows [format "%d,check,%.5f,%.5f,%.4f\n" $code [expr {$mean * 1e6}] [expr {$model * 1e6}] $worst]
     set error_pct [expr {max($error_pct, abs($worst))}]
 }
 write_file checks.csv $rows
@@ -247,16 +252,10 @@ set rows "code,vdd,i_transistor_ua,i_model_ua,error_pct\n"
 foreach millivolts {1620 1980} {
     foreach code {0 64 127} {
         set model [dict get $model_ends "$code $millivolts"]
-        set transistors {}
-        for {set output 0} {$output < 8} {incr output} {
-            lappend transistors [dict get $check "end $code $millivolts $output"]
-        }
-        if {[catch {worst_error $model $transistors} worst]} {
-            fail "code $code at $millivolts mV: $worst"
-        }
-        set total [tcl::mathop::+ {*}$transistors]
+        lassign [against_outputs $check "end $code $millivolts" $model "code $code at $millivolts mV"] \
+            mean worst
         append rows [format "%d,%.2f,%.5f,%.5f,%.4f\n" $code [expr {$millivolts / 1000.0}] \
-            [expr {$total / 8 * 1e6}] [expr {$model * 1e6}] $worst]
+            [expr {$mean * 1e6}] [expr {$model * 1e6}] $worst]
         lappend errors [list [expr {$millivolts / 1000.0}] $worst]
     }
 }
