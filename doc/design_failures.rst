@@ -509,11 +509,12 @@ supply of 1.62 V sits under vdd_high's falling edge only once vref is close to
 settling reference itself moved the band and started a pass at 480 us
 (ss_cold) and 510 us (ss_hot), and the deck read a code part way through it
 with the half-LSB segment in the string: 89 and 4.46% at ss_cold, 64 and 11.8%
-at ss_hot (clean-clone CI run before the merge of the late reference into
-recal_walk). recal at 560 us then fell inside that pass and was ignored, which
+at ss_hot (clean-clone run of ``.ci/run`` at 76240ca, whole circuit with the four
+drawn blocks extracted). recal at 560 us then fell inside that pass and was ignored, which
 the deck did not show. recal_walk now reads the first code from 5 to 20 us
 after ready and prints when the first pass started, which at ss_cold gives code
-85, 8.50% low, and a pass from 480 us (scratch ``signoff sim`` at ss_cold).
+85, 8.50% low, and a pass from 480 us (scratch ``signoff sim`` at ss_cold, and the
+clean-clone run at 84a7687).
 
 make calibrate judged rows at the wrong corner
 ----------------------------------------------
