@@ -1,4 +1,4 @@
-* supply_change: after ready the supply crosses vdd_high's band edge and back, with a dip to 1.0 V during the second pass
+* supply_change: after ready the supply crosses vdd_high's band edge and back, with a dip to 1.0 V during the second pass, then recal
 
 * The supply ramps to the far end of the range and back in 100 us each: 1.62 V to 1.98 V at the
 * slow corners, 1.98 V to 1.62 V at the fast ones and 1.8 V to 1.62 V at tt.
@@ -14,22 +14,24 @@ rtimer timer 0 1e12
 bdip vdd base v = -(v(base) - 1.0) * min(max((v(timer) - 4.2) / 0.1, 0), 1) * min(max((8.3 - v(timer)) / 0.1, 0), 1)
 .include $ROOT/benches/include/whole_fixture.spice
 
+* recal is high for 30 us from 825 us, after the last window of the band passes
 .control
+alter @vrecal_level[pwl] = [ 0 0 825u 0 825.005u 1 855u 1 855.005u 0 ]
 save vdd ready timer xdut.vdd_ok xdut.vdd_high xdut.cal_en code0 code1 code2 code3 code4 code5 code6
 save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
-tran 20n 820u 0 100n
+tran 20n 940u 0 100n
 
 let points = length(time)
 let half = v(vdd) / 2
 meas tran ready_s when v(ready)=0.9 rise=1
 
-* passes completed: cal_en falling with vdd_ok high from 1 us after the first ready
+* passes completed: cal_en falling with vdd_ok high from 1 us after the first ready until recal
 * A pass frozen by the dip drops cal_en while vdd_ok is low, so it does not count.
 let cal_before = xdut.cal_en[0,points-2]
 let cal_after = xdut.cal_en[1,points-1]
 let half_after = half[1,points-1]
 let ok_after = xdut.vdd_ok[1,points-1] gt half_after
-let late = time[1,points-1] gt (ready_s + 1u)
+let late = (time[1,points-1] gt (ready_s + 1u)) and (time[1,points-1] lt 820u)
 let ends = (cal_before gt half_after) and (cal_after le half_after) and ok_after and late
 let passes = mean(ends) * length(ends)
 
@@ -52,7 +54,7 @@ let ready_low_frac = vecmin(ready_frac * judged + 10 * (1 - judged))
 * Each is read 0.5 us before a falling clock edge, at the end of the half period that a trial
 * has to settle. A period counts as ready where ready stays high from 2.5 us before its reading
 * to 2.5 us after the next one, which keeps out the monitor's delay on a dip's edges.
-let periods = 81
+let periods = 93
 let sample_code = vector(periods)
 let sample_cal = vector(periods)
 let sample_ready = vector(periods)
@@ -149,14 +151,14 @@ while (period lt periods) and (smallest_step gt 0)
   let period = period + 1
 end
 
-meas tran last_end when xdut.cal_en=0.9 fall=last
+meas tran last_end when xdut.cal_en=0.9 fall=last to=820u
 let window_from = 800u
 let window_to = 820u
 .endc
 .include $ROOT/benches/include/output_currents.spice
 .control
 let ready_us = ready_s * 1e6
-meas tran last_pass when xdut.cal_en=0.9 rise=last
+meas tran last_pass when xdut.cal_en=0.9 rise=last to=820u
 let pass_us = last_pass * 1e6
 let pass_end_us = last_end * 1e6
 echo "ready_us = $&ready_us"
@@ -171,6 +173,47 @@ echo "move_pct = $&move_pct"
 * no single step measured leaves the figure out, so its row fails
 if smallest_step gt 0
   echo "move_steps = $&move_steps"
+end
+
+* outputs as 1 us means from the first ready, through each pass and for 20 us after it
+* A window runs from each rise of cal_en after the first ready to 20 us after the fall that
+* follows it, and the first one from ready itself. A pass still running at the end leaves the
+* figure out, so its row fails.
+let cal_high = xdut.cal_en gt half
+let cal_up = (cal_high[1,points-1] - cal_high[0,points-2]) gt 0
+let rises = mean(cal_up and (time[1,points-1] gt (ready_s + 1u))) * (points - 1)
+let edge_from = vector(rises + 1)
+let edge_to = vector(rises + 1)
+let edge_from[0] = ready_s
+let edge_to[0] = ready_s + 20u
+let edge_complete = 1
+let edge_rise = ready_s + 1u
+let window = 1
+while window le rises
+  meas tran edge_rise when xdut.cal_en=0.9 rise=1 from=$&edge_rise
+  let edge_fall = 0
+  meas tran edge_fall when xdut.cal_en=0.9 fall=1 from=$&edge_rise
+  if edge_fall le edge_rise
+    let edge_complete = 0
+  end
+  let edge_from[window] = edge_rise
+  let edge_to[window] = edge_fall + 20u
+  let edge_rise = edge_rise + 1u
+  let window = window + 1
+end
+let window_target = 0.5 / @rext[resistance]
+.endc
+.include $ROOT/benches/include/edge_error.spice
+.control
+let recal_us = edge_from[rises] * 1e6
+let recal_end_us = (edge_to[rises] - 20u) * 1e6
+echo "recal_pass_us = $&recal_us"
+echo "recal_pass_end_us = $&recal_end_us"
+echo "edge_windows = $&window"
+echo "edge_judged = $edge_judged_value"
+if ($edge_judged_value gt 0) and (edge_complete gt 0)
+  echo "edge_error_pct = $edge_error_value"
+  echo "edge_peak_pct = $edge_peak_value"
 end
 
 set wr_singlescale
