@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := bias_core startup trim_array mirror_bank cmp_preamp cmp_latch drivers supply_monitor
+LEAVES := bias_core startup trim_array mirror_bank cmp_preamp cmp_latch cal_ramp drivers supply_monitor
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -21,7 +21,8 @@ xreference pg pg vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=240 nf=8 ad=34.8 as=34.8 
 
 xdrivers vdd 0 clk clk_buf cal_en_in cal_en 0 0 0 0 0 0 0 code0 code1 code2 code3 code4 code5 code6
 + 0 ready cmp cmp_out 0 run_out 0 por_n_out 0 vdd_ok_out 0 vdd_high_out drivers
-xpreamp vdd 0 rext vref pg cal_en outp outm cmp_preamp
+xramp vdd 0 pg cal_en cal_soft cal_ramp
+xpreamp vdd 0 rext vref pg cal_soft outp outm cmp_preamp
 xlatch vdd 0 outp outm clk_buf cal_en cmp cmp_latch
 
 * estimated wire loads

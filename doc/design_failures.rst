@@ -525,3 +525,43 @@ hold only at ss_cold and ff_hot, where the top and bottom codes are hardest to
 reach, and at tt they read codes 94 and 48, so ``signoff sim`` exited 1 after
 printing the currents and make failed, ever since those rows came in. The
 target now runs the bench at its rows' own corners and prints tt's figures.
+
+Outputs that dipped at every edge of cal_en
+-------------------------------------------
+
+cal_en used to pull two nodes to vdd while it was low: the preamp's tail gate
+and pcal, the gate of ical's cascode. At each rising edge they were joined to
+pg and pc, and their charge lifted both bias nets, so all eight outputs fell by
+about half within 10 ns and were still 36% low as a 1 us mean, with ready high.
+At each falling edge the outputs dipped again by 5 to 10%. The row
+``pass_edge_error`` came in to show it, as a 1 us running mean in
+``supply_change`` from the first ready through every pass (36.0% at tt, 52.3%
+at the worst time step, ``signoff sim`` at tt with the four drawn blocks
+extracted).
+
+Three fixes were tried on the extracted loop in scratch runs, with recal
+raised once after the first ready:
+
+1. Every gate left on pg or pc, with ical cut by an NMOS switch at its
+   cascode's drain and the tail by a PMOS switch at its drain, both driven by
+   cal_en. The 240/3 tail and ical's copy then went from saturation to zero
+   V_DS within nanoseconds, and their channel charge (about 0.15 pC each,
+   measured at the gates) still reached pg at once: 9.4% low as a 1 us mean at
+   the end of the search (tt). An 80/1 tail has a ninth of that charge, but
+   with it the search at ss_hot ended at code 85, 20% high, because the
+   comparator read low with rext above vref. Why was not looked into.
+2. The same switches driven by ramps of several microseconds from the new
+   ``cal_ramp`` cell, a PMOS switch in the tail's drain on a falling ramp and
+   ical's switch on a rising one. At tt the edges then read 2.2% as a 1 us
+   mean, which is what the half-LSB segment's own switch gives when ical and
+   the preamp never switch at all. At ff_hot that switch alone gave 4.1% at the
+   end of the search, and a pass that stepped from code 31 to 32 and back gave
+   6.8% and 7.8%, because six trim switches change at once across that carry.
+3. The half-LSB segment on the ramp as well. Its edges then read 1.3% at
+   ff_hot, and the carry still gave 6.8%. But the segment now switched about
+   9.5 us after cal_en, where ``supply_change`` samples each period, so in
+   ``signoff sim`` at tt ``pass_output_move`` read 2.14 steps against its 1.5.
+
+The design keeps the second fix in a form with one ramp polarity: the
+preamp's loads end in NMOS switches on cal_soft, which turn its tail off as
+gently as ical's switch, and the half-LSB segment stays on cal_en.

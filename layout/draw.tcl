@@ -179,53 +179,54 @@ proc draw_mirror_bank {} {
             via via1 $xd $yo
         }
         via via2 $xo $yo
-        vwire metal3 $xo $yo [expr {$top - 0.2}] 0.4
-        set name [expr {$k < 8 ? "iout$k" : "ical"}]
-        pin $name metal3 [expr {$xo - 0.2}] [expr {$top - 0.8}] [expr {$xo + 0.2}] $top
+        if {$k < 8} {
+            vwire metal3 $xo $yo [expr {$top - 0.2}] 0.4
+            pin iout$k metal3 [expr {$xo - 0.2}] [expr {$top - 0.8}] [expr {$xo + 0.2}] $top
+        }
     }
 
-    # pc on the top gate contacts of copies 0 to 7
-    rect metal1 [expr {$xk(0) - 2.415}] [expr {$yc + 7.705}] [expr {$xk(7) + 2.415}] [expr {$yc + 8.0}]
+    # pc on the top gate contacts of all nine cascodes
+    rect metal1 [expr {$xk(0) - 2.415}] [expr {$yc + 7.705}] [expr {$xk(8) + 2.415}] [expr {$yc + 8.0}]
 
-    # pcal on the bottom gate contacts of the ical cascode
-    rect metal1 [expr {$xk(8) - 2.415}] [expr {$yc - 8.0}] 33.0 [expr {$yc - 7.705}]
-
-    # calibration switch right of the ical cascode, gates contacted on top only
+    # ical switch right of the ical cascode, gate contacted on top only
     set ys [expr {$yc - 2}]
-    device pullup sky130_fd_pr__pfet_01v8 31.0 $ys w 1 l 0.15 nf 1 guard 1 botc 0
     device pass sky130_fd_pr__nfet_01v8 34.5 $ys w 1 l 0.15 nf 1 guard 1 botc 0
 
-    # pull-up source and body to the ical cascode's ring
-    rect locali 28.265 [expr {$ys - 0.25}] 30.865 [expr {$ys - 0.05}]
+    # ical cascode's drain down to the switch
+    set xd [expr {$xk(8) + 0.65}]
+    set yw [expr {$ys - 0.3}]
+    vwire metal3 $xd $yw [expr {$yc + 4}] 0.4
+    via via2 $xd $yw
+    hwire metal2 $yw $xd 32.75 0.4
+    via via1 32.75 $yw
+    hwire metal1 $yw 32.3 34.28 0.3
 
-    # pcal
-    hwire metal1 [expr {$ys - 0.3}] 31.22 34.28 0.3
-    via via1 32.75 [expr {$ys - 0.3}]
-    vwire metal2 32.75 [expr {$yc - 7.85}] [expr {$ys - 0.3}] 0.4
-    via via1 32.75 [expr {$yc - 7.85}]
-
-    # cal_en
-    rect metal1 30.855 [expr {$ys + 0.505}] 34.645 [expr {$ys + 0.8}]
+    # cal_soft
+    rect metal1 32.3 [expr {$ys + 0.505}] 34.645 [expr {$ys + 0.8}]
     via via1 32.75 [expr {$ys + 0.65}]
     vwire metal2 32.75 [expr {$ys + 0.65}] [expr {$ys + 1.3}] 0.4
     via via2 32.75 [expr {$ys + 1.3}]
     vwire metal3 32.75 [expr {$ys + 1.3}] [expr {$top - 0.2}] 0.4
-    pin cal_en metal3 32.55 [expr {$top - 0.8}] 32.95 $top
+    pin cal_soft metal3 32.55 [expr {$top - 0.8}] 32.95 $top
 
-    # pc
+    # ical from the switch to the top edge
     set yn [expr {$ys - 0.2}]
-    set yp [expr {$yc + 7.85}]
     vwire metal1 34.72 [expr {$yn - 0.03}] [expr {$yn + 0.03}] 0.26
     via via1 34.72 $yn
-    hwire metal2 $yn 34.72 36.5 0.4
-    vwire metal2 36.5 $yn $yp 0.4
+    hwire metal2 $yn 34.72 35.5 0.4
+    via via2 35.5 $yn
+    vwire metal3 35.5 $yn [expr {$top - 0.2}] 0.4
+    pin ical metal3 35.3 [expr {$top - 0.8}] 35.7 $top
+
+    # pc
+    set yp [expr {$yc + 7.85}]
     hwire metal2 $yp 21.0 36.5 0.4
     via via1 21.0 $yp
     via via2 36.5 $yp
     vwire metal3 36.5 $yp [expr {$top - 0.2}] 0.4
     pin pc metal3 36.3 [expr {$top - 0.8}] 36.7 $top
 
-    # vss from the pass device's guard ring
+    # vss from the switch's guard ring
     via viali 35.29 $ys
     rect metal1 35.175 [expr {$ys - 0.145}] 38.6 [expr {$ys + 0.145}]
     via via1 38.3 $ys

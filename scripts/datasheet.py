@@ -562,6 +562,13 @@ def load_calibration(build):
     return wave
 
 
+def load_edges(build):
+    edges = {}
+    for corner in CORNERS:
+        edges[corner] = printed(build / TOP / "spec" / "supply_change" / corner, "edge_error_pct")
+    return edges
+
+
 def load_startup(build):
     folder = build / TOP / "spec" / "startup" / "tt"
     path = folder / "startup_wave.txt"
@@ -650,6 +657,7 @@ def write(build, out):
     supply = load_supply(build)
     calibration = load_calibration(build)
     startup = load_startup(build)
+    pass_edges = load_edges(build)
     pictures = layout_pictures(out)
     layout = layout_rows(build, blocks)
 
@@ -696,7 +704,8 @@ def write(build, out):
         "50 kohm resistor on rext, and a comparator weighs its drop against the 0.5 V on vref. "
         "A SAR controller clocked by clk starts from code 64, decides one bit per clock period and "
         "so finds the code at which the two agree. It then raises ready, holds the code and switches the "
-        "comparator and the calibration copy off. In the calibrate run at tt the search ended at "
+        "comparator and the calibration copy off, each over a ramp of several microseconds, so that "
+        "their gates' charge does not reach the outputs' bias at once. In the calibrate run at tt the search ended at "
         f"code {int(calibration['printed_code'])} with ready "
         f"{significant(calibration['printed_ready_us'])} us after the start of the supply ramp, "
         f"and the worst output was {significant(calibration['printed_error_pct'], 3)}% from 10 uA.")
@@ -721,6 +730,15 @@ def write(build, out):
         "it runs and move by at most one step a period. A pass that would reach code 0 or 127 "
         "fails like a search. The current drifts by about 0.35%/C at a held code, so recal should "
         "be raised after warm-up and whenever the die has moved by more than about 5 C.")
+    add("")
+    worst = max(CORNERS, key=lambda corner: pass_edges[corner])
+    add("Within a period the outputs also move for a microsecond or two at each edge of cal_en and "
+        "at each code step, while ready is high. As a 1 us mean against 10 uA, from the first "
+        "ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst "
+        "output was "
+        + ", ".join(f"{significant(pass_edges[corner], 3)}% at {corner}" for corner in CORNERS)
+        + f". The largest, at {worst}, comes from a code step across a major carry, where several "
+        "trim switches change at once.")
     add("")
     add("vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A "
         "reference that is still settling above 0.4 V is calibrated to as it is, so a reference "
@@ -891,8 +909,9 @@ def write(build, out):
     # layout
     add("## Layout")
     add("")
-    add("The four blocks of the loop are drawn by `layout/draw.tcl`. The comparator, the drivers "
-        "and the SAR are not drawn, and neither is the routing between the blocks. Area, DRC and "
+    add("The four blocks of the loop are drawn by `layout/draw.tcl`. The comparator, the ramps of "
+        "cal_en, the supply monitor, the drivers and the SAR are not drawn, and neither is the routing "
+        "between the blocks. Area, DRC and "
         "LVS are from `report.json` of each block's configuration. The pictures are drawn from "
         "`build/layout/BLOCK.gds` by `doc/layout_png.py` (`make plots`).")
     add("")

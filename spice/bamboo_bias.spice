@@ -11,8 +11,9 @@ xloop vdd vss code0 code1 code2 code3 code4 code5 code6 cal_en run pg
 * power-on reset and supply thresholds, biased apart from the loop
 xmonitor vdd vss vref por_n vdd_ok vdd_high supply_monitor
 
-* calibration comparator
-xpreamp vdd vss rext vref pg cal_en pre_p pre_m cmp_preamp
+* calibration comparator, the preamp switched by a slow copy of cal_en
+xramp vdd vss pg cal_en cal_soft cal_ramp
+xpreamp vdd vss rext vref pg cal_soft pre_p pre_m cmp_preamp
 xlatch vdd vss pre_p pre_m clk_buf cal_en cmp cmp_latch
 
 * crossings between logic and analog nets

@@ -36,6 +36,31 @@ proc known_miss {name reason body} {
     }
 }
 
+# One batch ngspice run of a deck with -D definitions: its exit status and the figures it printed
+# as "name = value". ROOT points the deck's includes at the checkout.
+proc ngspice_figures {deck defines} {
+    global root env
+    set env(ROOT) $root
+    set arguments {}
+    dict for {name value} $defines {
+        lappend arguments -D $name=$value
+    }
+    set status 0
+    if {[catch {exec ngspice -b {*}$arguments $deck 2>@1} output options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "could not run ngspice: $output"
+        }
+        set status 1
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [dict create status $status figures $figures]
+}
+
 foreach file [lsort [glob -nocomplain -directory $here test_*.tcl]] {
     puts "# [file tail $file]"
     if {[catch {source $file} message]} {

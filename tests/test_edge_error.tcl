@@ -2,9 +2,6 @@
 
 set edge_root [file dirname [file dirname [file normalize [info script]]]]
 set edge_deck [file join $edge_root tests cases edge_error_known.sp]
-set edge_out [file join $edge_root build tests edge_error]
-file delete -force $edge_out
-file mkdir $edge_out
 
 # A quiet case: nothing moves, ready is low from 12 to 13 us, windows 2 to 9 us and 14 to 18 us.
 set edge_quiet {
@@ -16,26 +13,8 @@ set edge_quiet {
 
 # One run with the quiet case changed by the given pairs: exit status and the printed figures
 proc edge_run {args} {
-    global edge_deck edge_out edge_root edge_quiet env
-    set env(ROOT) $edge_root
-    set defines {}
-    dict for {name value} [dict merge $edge_quiet $args] {
-        lappend defines -D $name=$value
-    }
-    set status 0
-    if {[catch {exec ngspice -b {*}$defines $edge_deck 2>@1} output options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "could not run ngspice: $output"
-        }
-        set status 1
-    }
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [dict create status $status figures $figures]
+    global edge_deck edge_quiet
+    return [ngspice_figures $edge_deck [dict merge $edge_quiet $args]]
 }
 
 proc edge_near {run name expected tolerance} {

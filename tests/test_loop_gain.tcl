@@ -29,22 +29,8 @@ proc loop_known {gm} {
 
 # One run: exit status and the printed figures
 proc loop_run {gm loop} {
-    global loop_deck loop_out loop_root env
-    set env(ROOT) $loop_root
-    set status 0
-    if {[catch {exec ngspice -b -D gm=$gm -D loop=$loop $loop_deck 2>@1} output options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "could not run ngspice: $output"
-        }
-        set status 1
-    }
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [dict create status $status figures $figures]
+    global loop_deck
+    return [ngspice_figures $loop_deck [dict create gm $gm loop $loop]]
 }
 
 proc loop_near {value expected tolerance} {

@@ -8,7 +8,7 @@ C {iopin.sym} -700 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=vss}
 C {iopin.sym} -700 -320 0 0 {name=p3 lab=pg}
 C {iopin.sym} -700 -280 0 0 {name=p4 lab=pc}
-C {ipin.sym} -700 -240 0 0 {name=p5 lab=cal_en}
+C {ipin.sym} -700 -240 0 0 {name=p5 lab=cal_soft}
 C {opin.sym} -700 -200 0 0 {name=p6 lab=iout0}
 C {opin.sym} -700 -160 0 0 {name=p7 lab=iout1}
 C {opin.sym} -700 -120 0 0 {name=p8 lab=iout2}
@@ -21,7 +21,7 @@ C {opin.sym} -700 120 0 0 {name=p14 lab=ical}
 T {Output copies} -20 -300 0 0 0.3 0.3 {}
 T {M1 to M17, odd: 240/3 on pg like P2, so W/L 80 holds V_SG near 1.10 V at ss_cold, and 720 um2 of gate each for copy mismatch} -20 -250 0 0 0.2 0.2 {}
 T {The layout draws each copy as 16 fingers of 15/3 to meet the latch-up rule, and LVS merges them back into one device} -20 -220 0 0 0.2 0.2 {}
-T {M2 to M18, even: 60/1 cascodes like P2c, on pc for the eight outputs and on pcal for ical} -20 -190 0 0 0.2 0.2 {}
+T {M2 to M18, even: 60/1 cascodes like P2c, on pc} -20 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=3 W=240 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
@@ -109,20 +109,14 @@ C {lab_pin.sym} 2420 0 0 1 {name=l59 lab=vdd}
 N 2420 30 2420 110 {lab=s8}
 C {lab_pin.sym} 2420 70 0 1 {name=l60 lab=s8}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 140 0 0 {name=M18 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 140 0 0 {name=l61 lab=pcal}
+C {lab_pin.sym} 2380 140 0 0 {name=l61 lab=pc}
 C {lab_pin.sym} 2420 140 0 1 {name=l62 lab=vdd}
-C {lab_pin.sym} 2420 170 0 1 {name=l63 lab=ical}
+C {lab_pin.sym} 2420 170 0 1 {name=l63 lab=ical_sw}
 T {ical switch} 2780 -300 0 0 0.3 0.3 {}
-T {pcal follows pc while cal_en is high and sits at vdd otherwise} 2780 -250 0 0 0.2 0.2 {}
+T {M19 joins ical to its pin while cal_soft is high. Every gate stays on pg or pc, so switching ical moves no gate charge onto them} 2780 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 140 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 140 0 0 {name=l64 lab=cal_en}
+C {lab_pin.sym} 2780 140 0 0 {name=l64 lab=cal_soft}
 C {lab_pin.sym} 2820 140 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 2820 170 0 1 {name=l66 lab=pc}
-T {M19: 1/0.15 pass. pc sits low, so an NMOS passes it} 2880 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 2780 0 0 0 {name=l68 lab=cal_en}
-C {lab_pin.sym} 2820 0 0 1 {name=l69 lab=vdd}
-T {M20: 1/0.15 pull-up, turns ical off while cal_en is low} 2880 -20 0 0 0.2 0.2 {}
-N 2820 30 2820 110 {lab=pcal}
-C {lab_pin.sym} 2820 70 0 1 {name=l70 lab=pcal}
+C {lab_pin.sym} 2820 170 0 1 {name=l66 lab=ical}
+T {M19: 1/0.15 NMOS, since the pin sits near 0.5 V. With rext's 50 kohm below it, ical fades in and out as cal_soft ramps through about 0.6 to 1.1 V} 2880 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 110 0 1 {name=l67 lab=ical_sw}

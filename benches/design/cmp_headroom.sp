@@ -8,7 +8,8 @@ rext rext_drive rext 50k
 vcal cal_en 0 {vdd}
 ibias pg 0 10u
 xreference pg pg vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=240 nf=8 ad=34.8 as=34.8 pd=249 ps=249 nrd=0.0012 nrs=0.0012
-xpreamp vdd 0 rext vref pg cal_en outp outm cmp_preamp
+xramp vdd 0 pg cal_en cal_soft cal_ramp
+xpreamp vdd 0 rext vref pg cal_soft outp outm cmp_preamp
 xlatch vdd 0 outp outm 0 cal_en cmp cmp_latch
 
 .control

@@ -18,7 +18,8 @@ xreference pg pg vdd_reference vdd_reference sky130_fd_pr__pfet_01v8 L=3 W=240 n
 
 xdrivers vdd_drivers 0 clk clk_buf cal_en_in cal_en 0 0 0 0 0 0 0 code0 code1 code2 code3 code4 code5 code6
 + 0 ready cmp cmp_out 0 run_out 0 por_n_out 0 vdd_ok_out 0 vdd_high_out drivers
-xpreamp vdd_preamp 0 rext vref pg cal_en outp outm cmp_preamp
+xramp vdd_preamp 0 pg cal_en cal_soft cal_ramp
+xpreamp vdd_preamp 0 rext vref pg cal_soft outp outm cmp_preamp
 xlatch vdd_latch 0 outp outm clk_buf cal_en cmp cmp_latch
 
 .options trtol=1

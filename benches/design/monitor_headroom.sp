@@ -33,6 +33,7 @@ xdrivers vdd 0 clk_in clk_buf cal_en_in cal_en
 + ready_in ready cmp cmp_out run run_out
 + logic_low por_n_out logic_low vdd_ok_out logic_low vdd_high_out drivers
 
+xramp vdd 0 pg cal_en cal_soft cal_ramp
 xdut vdd 0 code0 code1 code2 code3 code4 code5 code6 cal_en run pg
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 ical bias_loop
 
@@ -42,7 +43,7 @@ vmcal ical rext 0
 rext rext 0 50k
 vref_source vref_drive 0 0.5
 rref vref_drive vref 1k
-xpreamp vdd 0 rext vref pg cal_en pre_p pre_m cmp_preamp
+xpreamp vdd 0 rext vref pg cal_soft pre_p pre_m cmp_preamp
 
 * next stage's mirror on every output
 vm0 iout0 d0 0

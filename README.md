@@ -6,7 +6,8 @@ current whose gm is 1/R_S, where R_S is a string of res_high_po units that a 7-b
 shortens. At every power-up a ninth copy of the current is steered into an off-chip 50 kohm
 precision resistor, a comparator weighs its drop against a 0.5 V reference, and a SAR
 controller finds the code at which the two agree. The controller then raises ready, holds
-the code, and switches the comparator and the calibration copy off. Eight cascoded PMOS
+the code, and switches the comparator and the calibration copy off, each over a ramp of
+several microseconds so that its charge does not kick the outputs. Eight cascoded PMOS
 outputs carry the trimmed current to the amplifier channels. A supply monitor with a bias of
 its own resets the controller at power-up and lets it calibrate only while the supply and
 the reference leave the loop and the comparator enough headroom. After the first result a
@@ -23,6 +24,7 @@ high, whenever the supply changes band or the chip raises `recal`.
            │                 │    v
            │                 │  trim_array ─ rs ─ bias_core ─ pg, pc ─> mirror_bank ─> iout[7:0]
            │                 │                      ^  │                    └─ ical ─> rext
+           │                 │      cal_en, pg ─> cal_ramp ─> cal_soft (ical switch, preamp loads)
            ├──── run ────────┼─────────── startup (detector, injector)
            │                 │
            └── por_n, vdd_ok, vdd_high ┴─ supply_monitor <─ vdd, vref
@@ -55,7 +57,7 @@ non-inverting pair of inverters in `drivers`, so each keeps the level below.
 | net | from, to | active level and meaning |
 |---|---|---|
 | code0 to code6 | SAR to trim_array | high shorts the bit's segment, so the current rises with the code |
-| cal_en | SAR to comparator, mirror_bank and trim_array | high while calibrating, which turns on the comparator, ical and the half-LSB segment |
+| cal_en | SAR to trim_array and the two cal_ramp cells | high while calibrating, which puts the half-LSB segment in the string and, through the ramps, turns on the preamp and ical |
 | cmp | cmp_latch to SAR | high when rext is above vref, that is, the current is too high |
 | run | startup to SAR | high when the loop conducts, and a low run seen at two samples resets the SAR |
 | por_n | supply_monitor to SAR | low resets every flop of the SAR at once, ready's included, without a clock |
@@ -81,6 +83,19 @@ back to 64 at the next falling edge, and the search starts again once both are
 back. vdd_ok's fall reaches the controller through a synchroniser that it
 clears asynchronously, so no decision is kept from a comparator whose supply
 fell while the trial settled or the latch decided, the last decision included.
+
+cal_en puts the half-LSB segment into the string at once. The preamp and ical
+follow it through two copies of `cal_ramp`, each a capacitor that copies of the
+loop current charge and discharge, so they turn on and off over several
+microseconds. ical passes an NMOS switch between its cascode and the rext pin,
+and the preamp's load strings end in NMOS switches to vss. The gates of the
+preamp's tail, of the nine copies and of their cascodes never leave pg and pc,
+so switching moves only the channel charge of the tail and of ical's copy, and
+that reaches the loop slowly enough for it to follow. The ramp crosses the
+switches' range (about 0.6 to 1.1 V) in 6 to 11 us and reaches 1.5 V 14 to 27
+us after cal_en rises, before a pass first reads cmp, and it falls below 0.6 V
+12 to 25 us after cal_en falls (scratch runs of the ramp with the extracted
+loop at the five corners).
 
 After calibration the code is held. ready is the held state gated by vdd_ok, so
 ready reads low while vdd is below the monitor's trip and comes back with the
