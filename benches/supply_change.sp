@@ -19,7 +19,7 @@ bdip vdd base v = -(v(base) - 1.0) * min(max((v(timer) - 4.2) / 0.1, 0), 1) * mi
 alter @vrecal_level[pwl] = [ 0 0 825u 0 825.005u 1 855u 1 855.005u 0 ]
 save vdd ready timer xdut.vdd_ok xdut.vdd_high xdut.cal_en code0 code1 code2 code3 code4 code5 code6
 save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
-tran 20n 940u 0 100n
+tran 20n 970u 0 100n
 
 let points = length(time)
 let half = v(vdd) / 2
@@ -175,17 +175,18 @@ if smallest_step gt 0
   echo "move_steps = $&move_steps"
 end
 
-* outputs as 1 us means from the first ready, through each pass and for 20 us after it
-* A window runs from each rise of cal_en after the first ready to 20 us after the fall that
-* follows it, and the first one from ready itself. A pass still running at the end leaves the
-* figure out, so its row fails.
+* outputs as 1 us means from the first ready, through each pass and for 60 us after it
+* A window runs from each rise of cal_en after the first ready to 60 us after the fall that
+* follows it, by which time ical and the preamp are off, and the first one from ready itself.
+* A pass that the dip freezes ends its window at that fall. A pass still running at the end
+* leaves the figure out, so its row fails.
 let cal_high = xdut.cal_en gt half
 let cal_up = (cal_high[1,points-1] - cal_high[0,points-2]) gt 0
 let rises = mean(cal_up and (time[1,points-1] gt (ready_s + 1u))) * (points - 1)
 let edge_from = vector(rises + 1)
 let edge_to = vector(rises + 1)
 let edge_from[0] = ready_s
-let edge_to[0] = ready_s + 20u
+let edge_to[0] = ready_s + 60u
 let edge_complete = 1
 let edge_rise = ready_s + 1u
 let window = 1
@@ -196,8 +197,9 @@ while window le rises
   if edge_fall le edge_rise
     let edge_complete = 0
   end
+  meas tran ok_at_fall find xdut.vdd_ok at=$&edge_fall
   let edge_from[window] = edge_rise
-  let edge_to[window] = edge_fall + 20u
+  let edge_to[window] = edge_fall + 60u * (ok_at_fall gt 0.9)
   let edge_rise = edge_rise + 1u
   let window = window + 1
 end
@@ -206,7 +208,7 @@ let window_target = 0.5 / @rext[resistance]
 .include $ROOT/benches/include/edge_error.spice
 .control
 let recal_us = edge_from[rises] * 1e6
-let recal_end_us = (edge_to[rises] - 20u) * 1e6
+let recal_end_us = (edge_to[rises] - 60u) * 1e6
 echo "recal_pass_us = $&recal_us"
 echo "recal_pass_end_us = $&recal_end_us"
 echo "edge_windows = $&window"

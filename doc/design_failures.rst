@@ -564,4 +564,12 @@ raised once after the first ready:
 
 The design keeps the second fix in a form with one ramp polarity: the
 preamp's loads end in NMOS switches on cal_soft, which turn its tail off as
-gently as ical's switch, and the half-LSB segment stays on cal_en.
+gently as ical's switch, and the half-LSB segment stays on cal_en. The ramp
+falls at half the rate it rises, because at ss_hot its first form put the
+switches' opening where ``supply_change`` samples a period and
+``pass_output_move`` read 1.49 steps (``signoff sim`` at ss_hot). In the
+clean-clone run at 39050d2 the row reads 2.34%, 2.48%, 2.14%, 4.94% and 7.41%
+at tt, ss_cold, ss_hot, ff_cold and ff_hot, and stays open: at the fast
+corners a pass's last step crosses a carry (codes 56 to 55, 32 to 31), and the
+charge of four or six trim switches reaches rs on the same edge as the half-LSB
+segment's switch.

@@ -643,6 +643,27 @@ the supply monitor and the drivers from their schematics.
        moved vdd_high's band and started that pass at 480 and 510 us, before
        recal, which fell inside it and was ignored.
 
+Review of the tracking pass
+---------------------------
+
+The landed design was run on the extracted loop with the outputs read as 1 us
+means at the edges of cal_en.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 42
+     - cal_en edges pulled pg and pc: outputs 36% low over 1 us, ready high.
+     - high
+     - Gates stay on pg and pc, and ical and preamp switch on slow ramps.
+     - ``pass_edge_error``: 2.5% worst at tt and ss, 7.41% at ff_hot (open).
+
 Open after this build
 ---------------------
 
@@ -651,4 +672,5 @@ schematic, and the monitor's area goal stands open. The whole circuit has not
 been run from Verilator's random initial state, because ngspice's Verilator
 shim for d_cosim passes no run-time options to the model, so the power-up
 states are shown by the Icarus reset test only. Output noise is not measured
-yet.
+yet. The row ``pass_edge_error`` is open at ff_cold and ff_hot, where a pass's
+step across a carry kicks the string.

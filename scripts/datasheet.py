@@ -731,14 +731,18 @@ def write(build, out):
         "fails like a search. The current drifts by about 0.35%/C at a held code, so recal should "
         "be raised after warm-up and whenever the die has moved by more than about 5 C.")
     add("")
-    worst = max(CORNERS, key=lambda corner: pass_edges[corner])
+    over = [corner for corner in CORNERS if pass_edges[corner] > 4]
     add("Within a period the outputs also move for a microsecond or two at each edge of cal_en and "
         "at each code step, while ready is high. As a 1 us mean against 10 uA, from the first "
         "ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst "
         "output was "
         + ", ".join(f"{significant(pass_edges[corner], 3)}% at {corner}" for corner in CORNERS)
-        + f". The largest, at {worst}, comes from a code step across a major carry, where several "
-        "trim switches change at once.")
+        + ". After cal_en falls the outputs settle over a further 20 to 60 us, within a few "
+        "tenths of a percent, while ical and the preamp turn off."
+        + ("" if not over else
+           f" At {' and '.join(over)} the figure comes from a pass's step across a carry, where "
+           "four to six trim switches change at once, on the same clock edge as the half-LSB "
+           "segment's switch when cal_en falls."))
     add("")
     add("vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A "
         "reference that is still settling above 0.4 V is calibrated to as it is, so a reference "

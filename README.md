@@ -93,9 +93,10 @@ preamp's tail, of the nine copies and of their cascodes never leave pg and pc,
 so switching moves only the channel charge of the tail and of ical's copy, and
 that reaches the loop slowly enough for it to follow. The ramp crosses the
 switches' range (about 0.6 to 1.1 V) in 6 to 11 us and reaches 1.5 V 14 to 27
-us after cal_en rises, before a pass first reads cmp, and it falls below 0.6 V
-12 to 25 us after cal_en falls (scratch runs of the ramp with the extracted
-loop at the five corners).
+us after cal_en rises, before a pass first reads cmp. It falls at half that
+rate, below 0.6 V 19 to 56 us after cal_en falls, because nothing waits for
+the switches to open (scratch runs of the sign-off `supply_change` decks, cut
+at 420 us, at the five corners).
 
 After calibration the code is held. ready is the held state gated by vdd_ok, so
 ready reads low while vdd is below the monitor's trip and comes back with the
@@ -125,7 +126,15 @@ the first high reading steps back once and ends the pass. Either way the pass
 ends on the code that a full search would choose, with no limit on the number
 of steps. While cal_en is high the half-LSB segment is in the string, so every
 output sits half a step low for the pass's length even when the code does not
-move, and moves by at most one step a period otherwise.
+move, and moves by at most one step a period otherwise. Within a period, each
+edge of cal_en and each code step also moves every output for a microsecond or
+two. As a 1 us mean against 10 uA this stays within 2.5% at tt and the slow
+corners, but reaches 4.94% at ff_cold and 7.41% at ff_hot, where a pass's
+last step crosses a carry (codes 56 to 55 and 32 to 31). There four and six
+trim switches change at once, and their channel charge kicks rs on the same
+edge as the half-LSB segment's switch. After cal_en falls, the outputs also
+sit a few tenths of a percent off their held value until ical and the preamp
+are off.
 
 A fall of vdd_ok during a pass freezes it. The code goes back to where the pass
 started, cal_en falls and ready reads low, and the pass starts again from its
@@ -161,6 +170,11 @@ the sequence:
   than about 5 C since the last search or pass. Hold it high for at least two
   clock periods. A pass ends 6 or 7 periods plus one a step after recal rises, and the outputs
   sit half a step low while it runs.
+- ready does not cover the microsecond or two after each edge of cal_en and each
+  code step of a pass, when every output is off by up to 2.5% at tt and the slow
+  corners and up to 7.4% at ff_hot, as a 1 us mean. A pass that recal starts
+  can be kept about 60 us clear of a measurement, but one that a band change or
+  vdd_ok's return starts cannot, because no pin shows a pass under way.
 
 After a failed search the eight outputs carry the untrimmed mid-scale current
 (9.42 uA at tt in the schematic design run `code_sweep`), which can be off by
@@ -170,24 +184,24 @@ time as a board fault and not rely on the bias accuracy.
 ## Results
 
 Every figure below is from `signoff run signoff/bamboo_bias.toml` in the clean-clone run of
-`.ci/run` at commit 84a7687 unless the row says otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
-extracted layout, and the comparator, the supply monitor and the drivers from their schematics, which is why
+`.ci/run` at commit 39050d2 unless the row says otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
+extracted layout, and the comparator, the ramps of cal_en, the supply monitor and the drivers from their schematics, which is why
 signoff labels the rows "on the schematic". The limits are the specification's.
 
 | row | limit | figure | where |
 |---|---|---|---|
 | calibrated output error, typical | 4% | 0.31% | tt (code 69) |
 | calibrated output error, every corner | 4% | 0.77% worst | ff_hot (code 31) |
-| calibrated error with mismatch, 20 samples | 4% | 1.73% worst | tt |
+| calibrated error with mismatch, 20 samples | 4% | 2.60% worst | tt |
 | calibrated error, every corner (stretch) | 2% | 0.77% worst | ff_hot |
 | supply sensitivity S, held code | 0.06 | 0.0126 worst | ss_cold |
 | copy mismatch, 30 samples | 1% sigma | 0.47% worst | tt |
 | output compliance, 0 to 0.9 V | 1% | 0.037% | ss_cold |
 | time to ready from a 10 us ramp | 300 us | 160 us worst | ss_cold |
-| core start-up | 50 us | 21.0 us worst | ss_cold |
+| core start-up | 50 us | 21.1 us worst | ss_cold |
 | loop settling after a 1.62/1.98 V step | 10 us | 1.04 us worst | ss_cold |
-| supply current after calibration, less outputs | 60 uA | 32.5 uA | tt |
-| comparator offset, 30 samples | 2.5 mV sigma | 0.88 mV | tt |
+| supply current after calibration, less outputs | 60 uA | 32.6 uA | tt |
+| comparator offset, 30 samples | 2.5 mV sigma | 1.10 mV | tt |
 | model against transistors at codes 0, 64 and 127 | 1% | 0.70% worst | ss_cold (code 127) |
 | failed checks of the logic bench | 0 | 0 | 441 runs over the five corners' models |
 | outputs unknown after reset | 0 | 0 | Icarus, 100 power-ups from hostile states |
@@ -212,14 +226,14 @@ Rows of the project's own hold the cases that the design reviews added:
 | ready with the calibration pin open or shorted | at most 0.5 V | 83 uV worst | ff_hot |
 | code after a failed search | 64 | 64 | all corners |
 | cal_en after a failed search | at most 0.5 V | 83 uV worst | ff_hot |
-| start-up from pc and ng high at 1.98 V | 50 us, one run edge | 2.60 us, one edge | ss_cold |
-| ready during supply dips to 1.0 V and 1.45 V, from 2 us after the edge | at most 0.5 V | 0.15 mV worst | ff_hot, 1.45 V |
+| start-up from pc and ng high at 1.98 V | 50 us, one run edge | 2.70 us, one edge | ss_cold |
+| ready during supply dips to 1.0 V and 1.45 V, from 2 us after the edge | at most 0.5 V | 0.14 mV worst | ff_hot, 1.45 V |
 | ready high at the end on an output more than 4% off, after both dips | never | never | all corners, both depths |
-| worst output after both dips | 4% | 0.77% worst | ff_hot (code 31) |
+| worst output after both dips | 4% | 0.95% worst | ff_hot (code 31) |
 | calibrated 10 mV above vdd_ok's rising trip, then stepped to the corner's supply | 2% | 0.77% worst | ff_hot (trip 1.561 V) |
 | calibration to 34 kohm at ss_cold, against 0.5 V over the resistor | 4%, code 110 or more | 0.23%, code 113 | ss_cold |
 | calibration to 65 kohm at ff_hot, against 0.5 V over the resistor | 4%, code 10 or less | 0.13%, code 6 | ff_hot |
-| model's start-up time | at most 50 us | 21.0 us | ss_cold |
+| model's start-up time | at most 50 us | 21.1 us | ss_cold |
 | outputs ending wrong after power-up from hostile states | 0 | 0 | Icarus, 100 power-ups |
 | model against transistors at codes 0, 64 and 127 at the other supply ends | 1% | 0.55% worst | tt (code 127, 1.62 V) |
 
@@ -244,9 +258,10 @@ The tracking pass and recal have rows of the project's own, from the same run:
 | worst output after both passes and the dip | 2% | 0.77% worst | ff_hot (code 31) |
 | steps of the pass that recal starts after vref steps to 0.45 V | at least 5 | 7 least | ss_cold |
 | worst output against vref / 50 kohm after that pass | 2% | 0.44% worst | ff_cold |
-| worst output after vref returns and a second recal walks back | 2% | 0.77% worst | ff_hot |
+| worst output after vref returns and a second recal walks back | 2% | 1.14% worst | ff_hot |
 | worst output after a reference that settles 100 us behind the supply, and recal | 2% | 0.77% worst | ff_hot |
-| ready over vdd from the first ready to the end of `recal_walk` | at least 0.5 | 0.9999 least | ss_cold |
+| ready over vdd from the first ready to the end of `recal_walk` | at least 0.5 | 0.99996 least | ss_hot |
+| worst output as a 1 us mean with ready high, from the first ready through every pass of `supply_change` to 60 us after it | 4% | 7.41% worst, open | ff_hot (2.34% at tt) |
 | passes started by a 50 mV droop of 40 us at 1.8 V | 0 | 0 | all corners |
 
 `supply_change` ramps the supply across the band edge and back in 100 us each way,
@@ -257,13 +272,15 @@ and the first search decides on it:
 
 | corner | vdd_ok rises | ready | code found, error | first pass starts | code after it, error | walk |
 |---|---|---|---|---|---|---|
-| tt | 169 us, vref 0.399 V | 300 us | 63, 7.69% low | 580 us, recal | 69, 0.31% | 69 to 61 and back |
-| ss_cold | 146 us, vref 0.372 V | 280 us | 85, 8.50% low | 480 us, band | 91, 0.10% | 91 to 84 and back |
-| ss_hot | 140 us, vref 0.364 V | 280 us | 63, 12.1% low | 510 us, band | 72, 0.27% | 72 to 64 and back |
-| ff_cold | 212 us, vref 0.433 V | 350 us | 52, 3.88% low | 580 us, recal | 55, 0.51% | 55 to 46 and back |
-| ff_hot | 203 us, vref 0.428 V | 340 us | 27, 4.96% low | 580 us, recal | 31, 0.77% | 31 to 22 and back |
+| tt | 169 us, vref 0.399 V | 300 us | 63, 7.85% low | 580 us, recal | 69, 0.31% | 69 to 61 and back |
+| ss_cold | 146 us, vref 0.372 V | 280 us | 85, 9.07% low | 480 us, band | 91, 0.10% | 91 to 84 and back |
+| ss_hot | 140 us, vref 0.364 V | 280 us | 63, 12.2% low | 510 us, band | 72, 0.27% | 72 to 64 and back |
+| ff_cold | 212 us, vref 0.433 V | 350 us | 52, 3.99% low | 580 us, recal | 55, 0.51% | 55 to 46 and back |
+| ff_hot | 203 us, vref 0.428 V | 340 us | 27, 4.95% low | 580 us, recal | 31, 0.77% | 31 to 22 and back |
 
-At the slow corners the supply of 1.62 V lies under vdd_high's falling edge only
+The error of the code found is read from 5 to 20 us after ready, while ical and
+the preamp are still turning off, which moves it by up to 0.6% (ss_cold). At the
+slow corners the supply of 1.62 V lies under vdd_high's falling edge only
 once vref is close to 0.5 V, so the search latched the high band, and the
 settling reference then moved the band and started a pass before recal rose at
 560 us. recal fell inside that pass and was ignored. A pass ended 6 or 7 clock
@@ -292,7 +309,7 @@ output stays within 0.5% of its 1.62 V value down to 1.512 V, and at code 110 do
 about 10 mV higher.
 
 The whole circuit at tt, from `make calibrate JOBS=1` (the calibrate bench at its rows' seven
-corners and resistors one at a time, 256 s on this machine, whole circuit on transistors with the
+corners and resistors one at a time, 320 s on this machine, whole circuit on transistors with the
 four drawn blocks extracted and the SAR in d_cosim):
 
 | output | iout0 | iout1 | iout2 | iout3 | iout4 | iout5 | iout6 | iout7 |
@@ -351,10 +368,10 @@ extracted):
 | corner | own supply: codes 0, 64, 127 | other ends: codes 0, 64, 127 | untrimmed current at code 64 (model) | S | t_start |
 |---|---|---|---|---|---|
 | tt | 1.80 V: -0.17, 0.09, -0.09 | 1.62 V: -0.17, 0.08, -0.55. 1.98 V: -0.17, 0.11, -0.12 | 9.41 uA | 0.0086 | 16.7 us |
-| ss_cold | 1.62 V: -0.14, 0.12, -0.70 | 1.98 V: -0.13, 0.14, -0.31 | 6.93 uA | 0.0089 | 21.0 us |
+| ss_cold | 1.62 V: -0.14, 0.12, -0.70 | 1.98 V: -0.13, 0.14, -0.31 | 6.93 uA | 0.0089 | 21.1 us |
 | ss_hot | 1.62 V: -0.23, 0.16, -0.02 | 1.98 V: -0.19, 0.20, -0.17 | 8.98 uA | 0.0082 | 19.2 us |
 | ff_cold | 1.98 V: -0.15, 0.07, -0.10 | 1.62 V: -0.14, 0.02, -0.51 | 11.19 uA | 0.0093 | 14.4 us |
-| ff_hot | 1.98 V: -0.23, 0.07, -0.23 | 1.62 V: -0.36, -0.13, -0.42 | 15.27 uA | 0.0137 | 13.9 us |
+| ff_hot | 1.98 V: -0.23, 0.07, -0.23 | 1.62 V: -0.36, -0.13, -0.42 | 15.27 uA | 0.0137 | 14.0 us |
 
 At four of the five corners the largest error is at code 127 and 1.62 V, where the soft limit carries most of the
 current's compression.
@@ -408,8 +425,8 @@ The four blocks of the loop are drawn by one Magic script, `layout/draw.tcl`,
 which places the kit's own devices with Magic's sky130 generators and joins
 them with explicit paths. `make layout` writes `build/layout/BLOCK.gds` for
 each block, and `make plots` redraws the plots in `doc/` from those files. The
-comparator, the supply monitor, the drivers and the SAR are not drawn, and neither
-is the routing between the blocks. The whole circuit therefore runs on the four
+comparator, the ramps of cal_en, the supply monitor, the drivers and the SAR are not
+drawn, and neither is the routing between the blocks. The whole circuit therefore runs on the four
 extracted blocks joined by ideal wires, and only the comparator's and the
 monitor's nets keep an estimated load in `spice/bamboo_bias.spice`.
 
@@ -418,7 +435,7 @@ monitor's nets keep an estimated load in `spice/bamboo_bias.spice`.
 | bias_core | 4,804 | 6,000 | 13 | 709 | N1 and N2 as 2 + 8 units of 1.5/4 in one row (D N2 N2 N1 N2 N2 N2 N2 N1 N2 N2 D). P1, P2 and P3 as 20 pairs of 15/3 fingers in one row, mirrored about the middle, with a dummy finger at each end. Cascodes beside the devices they serve |
 | startup | 1,375 | 2,500 | 30 | 249 | The 0.5/20 stack M2 to M9 and the veto's sink M53 folded into nine rows in one ring |
 | trim_array | 4,473 | 6,000 | 67 | 389 | res_high_po units in four rows with a dummy at each end, each segment's switch at the end of its row |
-| mirror_bank | 10,684 | 16,000 | 20 | 2,383 | Nine copies of 16 fingers of 15/3 in four rows, two drains a row each, placed mirror-wise and with the middle rows reversed, so every copy shares the array's centroid. Dummies at both ends, cascodes above |
+| mirror_bank | 10,684 | 16,000 | 19 | 2,381 | Nine copies of 16 fingers of 15/3 in four rows, two drains a row each, placed mirror-wise and with the middle rows reversed, so every copy shares the array's centroid. Dummies at both ends, cascodes above |
 
 Every block has no DRC error in Magic's full rules or the kit's KLayout deck,
 and its layout matches its schematic in Netgen (`signoff run

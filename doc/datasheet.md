@@ -4,13 +4,15 @@ scripts/datasheet.py wrote this datasheet from the sign-off runs named in it, so
 
 bamboo-bias is a 10 uA constant-gm bias generator in SKY130, delivered as hard IP. A beta multiplier sets a current whose gm is 1/R_S, where R_S is a string of res_high_po units that a 7-bit trim code shortens, so a higher code gives more current. Eight cascoded PMOS outputs carry the current to the amplifier channels.
 
-The current is trimmed once at every power-up. A ninth copy is steered into the off-chip 50 kohm resistor on rext, and a comparator weighs its drop against the 0.5 V on vref. A SAR controller clocked by clk starts from code 64, decides one bit per clock period and so finds the code at which the two agree. It then raises ready, holds the code and switches the comparator and the calibration copy off. In the calibrate run at tt the search ended at code 69 with ready 150 us after the start of the supply ramp, and the worst output was 0.305% from 10 uA.
+The current is trimmed once at every power-up. A ninth copy is steered into the off-chip 50 kohm resistor on rext, and a comparator weighs its drop against the 0.5 V on vref. A SAR controller clocked by clk starts from code 64, decides one bit per clock period and so finds the code at which the two agree. It then raises ready, holds the code and switches the comparator and the calibration copy off, each over a ramp of several microseconds, so that their gates' charge does not reach the outputs' bias at once. In the calibrate run at tt the search ended at code 69 with ready 150 us after the start of the supply ramp, and the worst output was 0.305% from 10 uA.
 
 A search that ends at code 0 or 127 has failed, which happens when the rext pin is open or shorted. ready then stays low, the code returns to 64 and the comparator and the calibration copy are switched off, until the loop stops or the power-on reset acts. The chip should treat ready still low after the search time as a board fault.
 
 A supply monitor with a bias of its own holds every flop of the controller in reset until the supply has passed about 1.2 V, without a clock, and lets it calibrate only while the supply is above its trip (about 1.56 V rising and 1.51 V falling) and vref is above about 0.4 V. ready therefore reads low during a supply dip below the trip. A dip during the search starts it again, and a dip after calibration leaves the code as it was, so ready comes back with it. The clock may start after the supply.
 
 After the first result a tracking pass trims the code again, with ready held high. It starts when the supply crosses the monitor's band edge (about 1.70 V rising and 1.64 V falling) and stays across it for four clock periods, when vdd_ok returns after a dip, and on a rising edge of recal. The pass raises cal_en, waits four periods and then moves the code one step a period until cmp changes sign, so the outputs sit half a step low while it runs and move by at most one step a period. A pass that would reach code 0 or 127 fails like a search. The current drifts by about 0.35%/C at a held code, so recal should be raised after warm-up and whenever the die has moved by more than about 5 C.
+
+Within a period the outputs also move for a microsecond or two at each edge of cal_en and at each code step, while ready is high. As a 1 us mean against 10 uA, from the first ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst output was 2.34% at tt, 2.48% at ss_cold, 2.14% at ss_hot, 4.94% at ff_cold, 7.41% at ff_hot. The largest, at ff_hot, comes from a code step across a major carry, where several trim switches change at once.
 
 vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A reference that is still settling above 0.4 V is calibrated to as it is, so a reference that can settle after the supply needs recal once it has settled.
 
@@ -48,19 +50,19 @@ The rows below are those of the locked limits and of the project's own configura
 
 | row | limit | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|
-| `calibrated_typical` | at most 4 | 0.3054 % | tt | 3.695 % | met on the schematic | extracted and schematic, `calibrate` |
+| `calibrated_typical` | at most 4 | 0.3055 % | tt | 3.695 % | met on the schematic | extracted and schematic, `calibrate` |
 | `calibrated` | at most 4 | 0.7668 % | ff_hot | 3.233 % | met on the schematic | extracted and schematic, `calibrate` |
-| `calibrated_mismatch` | at most 4 | 1.73 % | tt sample 15 | 2.27 % | met on the schematic | extracted and schematic, `calibrate` |
+| `calibrated_mismatch` | at most 4 | 2.597 % | tt sample 5 | 1.403 % | met on the schematic | extracted and schematic, `calibrate` |
 | `calibrated_stretch` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic (stretch) | extracted and schematic, `calibrate` |
 | `supply_sensitivity` | at most 0.06 | 0.01259 | ss_cold | 0.04741 | met on the schematic | extracted and schematic, `supply` |
-| `copy_mismatch` | at most 1 | 0.4722 % | tt sample 23 | 0.5278 % | met on the schematic | extracted and schematic, `mirror` |
+| `copy_mismatch` | at most 1 | 0.4736 % | tt sample 30 | 0.5264 % | met on the schematic | extracted and schematic, `mirror` |
 | `output_compliance` | at most 1 | 0.03723 % | ss_cold | 0.9628 % | met on the schematic | extracted and schematic, `compliance` |
 | `ready_time` | at most 300 | 160 us | ss_cold | 140 us | met on the schematic | extracted and schematic, `calibrate` |
-| `core_startup` | at most 50 | 21.04 us | ss_cold | 28.96 us | met on the schematic | extracted and schematic, `startup` |
+| `core_startup` | at most 50 | 21.08 us | ss_cold | 28.92 us | met on the schematic | extracted and schematic, `startup` |
 | `loop_stability` | at most 10 | 1.035 us | ss_cold | 8.965 us | met on the schematic | extracted and schematic, `stability` |
-| `supply_current` | at most 60 | 32.49 uA | tt | 27.51 uA | met on the schematic | extracted and schematic, `calibrate` |
+| `supply_current` | at most 60 | 32.59 uA | tt | 27.41 uA | met on the schematic | extracted and schematic, `calibrate` |
 | `model_agreement` | at most 1 | 0.702 % | ss_cold | 0.298 % | met on the schematic | model against extracted and schematic, `model` |
-| `comparator_offset` | at most 2.5 | 0.8788 mV | tt, sigma of 30 samples | 1.621 mV | met on the schematic | schematic, `comparator` |
+| `comparator_offset` | at most 2.5 | 1.103 mV | tt, sigma of 30 samples | 1.397 mV | met on the schematic | schematic, `comparator` |
 | `logic_bench` | at most 0 | 0 | tt | 0 | met | RTL around the model, `sar_bench` |
 | `logic_reset` | at most 0 | 0 | tt | 0 | met | RTL in Icarus, `sar_reset` |
 | `flow_setup_slack` | at least 0 | 97.28 ns | tt | 97.28 ns | met | routed logic, `flow` |
@@ -78,8 +80,8 @@ The rows below are those of the locked limits and of the project's own configura
 | `failed_search_shorted_ready` | at most 0.5 | 83.1 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_shorted` |
 | `failed_search_shorted_code` | at least 64, at most 64 | 64 | tt | 0 | met on the schematic | extracted and schematic, `pin_shorted` |
 | `failed_search_shorted_cal_en` | at most 0.5 | 82.8 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_shorted` |
-| `startup_from_partial_state` | at most 50 | 2.596 us | ss_cold vdd=1.98 | 47.4 us | met | extracted, `startup_partial` |
-| `startup_from_partial_state_run_edges` | at least 1, at most 1 | 1 | ss_cold vdd=1.98 | 0 | met | extracted, `startup_partial` |
+| `startup_from_partial_state` | at most 50 | 2.698 us | ss_cold vdd=1.98 | 47.3 us | met on the schematic | extracted and schematic, `startup_partial` |
+| `startup_from_partial_state_run_edges` | at least 1, at most 1 | 1 | ss_cold vdd=1.98 | 0 | met on the schematic | extracted and schematic, `startup_partial` |
 | `monitor_ok_rise` | at least 1.4, at most 1.62 | 1.564 V | ss_cold | 56 mV | met on the schematic | schematic, `monitor` |
 | `monitor_ok_rise_mismatch` | at least 1.4, at most 1.62 | 1.573 V | tt sample 23 | 47.3 mV | met on the schematic | schematic, `monitor` |
 | `monitor_ok_fall` | at least 1.46 | 1.507 V | ss_hot | 46.8 mV | met on the schematic | schematic, `monitor` |
@@ -91,10 +93,10 @@ The rows below are those of the locked limits and of the project's own configura
 | `monitor_por_rise` | at least 1, at most 1.4 | 1.257 V | ff_cold | 0.1428 V | met on the schematic | schematic, `monitor` |
 | `monitor_por_fall` | at most 0.9 | 0.7547 V | ff_cold | 0.1453 V | met on the schematic | schematic, `monitor` |
 | `monitor_current` | at most 2 | 1.784 uA | ff_hot | 0.2155 uA | met on the schematic | schematic, `monitor` |
-| `dip_ready_low` | at most 0.5 | 0.146 mV | ff_hot dip=1.45 | 0.4999 V | met on the schematic | extracted and schematic, `supply_dip` |
+| `dip_ready_low` | at most 0.5 | 0.136 mV | ff_hot dip=1.45 | 0.4999 V | met on the schematic | extracted and schematic, `supply_dip` |
 | `dip_calibrated_before_second` | at least 1 | 1 | tt dip=1.0 | 0 | met on the schematic | extracted and schematic, `supply_dip` |
 | `dip_no_wrong_ready` | at most 0 | 0 | tt dip=1.0 | 0 | met on the schematic | extracted and schematic, `supply_dip` |
-| `dip_final_error` | at most 4 | 0.7668 % | ff_hot dip=1.0 | 3.233 % | met on the schematic | extracted and schematic, `supply_dip` |
+| `dip_final_error` | at most 4 | 0.9504 % | ff_hot dip=1.0 | 3.05 % | met on the schematic | extracted and schematic, `supply_dip` |
 | `calibrated_at_trip` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `at_trip` |
 | `at_trip_ready_held` | at least 1 | 1 | tt | 0 | met on the schematic | extracted and schematic, `at_trip` |
 | `high_code_reached` | at most 4 | 0.2336 % | ss_cold rcal=34000 | 3.766 % | met on the schematic | extracted and schematic, `calibrate` |
@@ -105,20 +107,25 @@ The rows below are those of the locked limits and of the project's own configura
 | `trim_applied_mirror` | at least 0, at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `mirror` |
 | `trim_applied_compliance` | at least 0, at most 0 | 0 | ss_cold | 0 | met on the schematic | extracted and schematic, `compliance` |
 | `trim_applied_loop_gain` | at least 0, at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `loop_gain` |
-| `model_startup` | at most 50 | 21.04 us | ss_cold | 28.96 us | met on the schematic | model against extracted and schematic, `model` |
+| `model_startup` | at most 50 | 21.08 us | ss_cold | 28.92 us | met on the schematic | model against extracted and schematic, `model` |
 | `model_agreement_ends` | at most 1 | 0.552 % | tt | 0.448 % | met on the schematic | model against extracted and schematic, `model` |
 | `logic_reset_wrong` | at most 0 | 0 | tt | 0 | met | RTL in Icarus, `sar_reset` |
 | `pass_count` | at least 2, at most 2 | 2 | tt | 0 | met on the schematic | extracted and schematic, `supply_change` |
 | `pass_dip_landed` | at least 1 | 1 | tt | 0 | met on the schematic | extracted and schematic, `supply_change` |
-| `pass_output_move` | at most 1.5 | 1.051 | ff_hot | 0.4493 | met on the schematic | extracted and schematic, `supply_change` |
-| `pass_ready_held` | at least 0.5 | 0.999 | ss_hot | 0.499 | met on the schematic | extracted and schematic, `supply_change` |
+| `pass_output_move` | at most 1.5 | 1.05 | ff_hot | 0.4495 | met on the schematic | extracted and schematic, `supply_change` |
+| `pass_ready_held` | at least 0.5 | 0.9989 | ss_hot | 0.4989 | met on the schematic | extracted and schematic, `supply_change` |
 | `pass_final_error` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `supply_change` |
 | `recal_walk_steps` | at least 5 | 7 | ss_cold | 2 | met on the schematic | extracted and schematic, `recal_walk` |
 | `recal_walk_error` | at most 2 | 0.4437 % | ff_cold | 1.556 % | met on the schematic | extracted and schematic, `recal_walk` |
-| `recal_walk_back_error` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `recal_walk` |
-| `recal_walk_ready_held` | at least 0.5 | 0.9999 | ss_cold | 0.4999 | met on the schematic | extracted and schematic, `recal_walk` |
-| `late_vref_recal_error` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `recal_walk` |
+| `recal_walk_back_error` | at most 2 | 1.142 % | ff_hot | 0.858 % | met on the schematic | extracted and schematic, `recal_walk` |
+| `recal_walk_ready_held` | at least 0.5 | 1 | ss_hot | 0.5 | met on the schematic | extracted and schematic, `recal_walk` |
+| `late_vref_recal_error` | at most 2 | 0.767 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `recal_walk` |
 | `droop_no_pass` | at most 0 | 0 | tt vdd=1.8 | 0 | met on the schematic | extracted and schematic, `droop` |
+| `pass_edge_error` | at most 4 | 7.412 % | ff_hot | -3.412 % | missed on the schematic | extracted and schematic, `supply_change` |
+
+These rows are open, for the reason given in `signoff/pending`:
+
+- `pass_edge_error`: each edge of cal_en moves pg and pc, because the comparator's tail gate and the ical cascode's gate swing between vdd and the bias nets, so every output dips or jumps for a few microseconds with ready high.
 
 ### Blocks alone
 
@@ -127,7 +134,7 @@ Each drawn block also has a row of its own, run with only that block extracted a
 | configuration | row | limit | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
 | `bias_core` | `supply_sensitivity` | at most 0.06 | 0.01293 | ss_cold | 0.04707 | met | extracted and schematic, `supply` |
-| `startup` | `core_startup` | at most 50 | 20.48 us | ss_cold | 29.52 us | met | extracted and schematic, `startup` |
+| `startup` | `core_startup` | at most 50 | 20.53 us | ss_cold | 29.47 us | met | extracted and schematic, `startup` |
 | `trim_array` | `supply_sensitivity` | at most 0.06 | 0.01135 | ss_cold | 0.04865 | met | extracted and schematic, `supply` |
 | `mirror_bank` | `output_compliance` | at most 1 | 0.03984 % | ss_cold | 0.9602 % | met | extracted and schematic, `compliance` |
 
@@ -206,6 +213,7 @@ Each drawn block also has a row of its own, run with only that block extracted a
 | `recal_walk_ready_held` | lowest level of ready over vdd from the first ready through the pass after the late reference and both walks |
 | `late_vref_recal_error` | worst output's distance from 10 uA when vref rises after the supply with a 100 us time constant and recal follows once it has settled, or a pass that the settling reference started has ended |
 | `droop_no_pass` | passes started by a 50 mV droop of 40 us on a 1.8 V supply after ready |
+| `pass_edge_error` | worst output's distance from 10 uA as a mean over any 1 us with ready high and the supply at 1.61 V or more, from the first ready and from each rise of cal_en until 20 us after its fall, through the band passes, vdd_ok's return and recal |
 | `supply_sensitivity` (`bias_core`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the core drawn and extracted |
 | `core_startup` (`startup`) | from the start of a 10 us supply ramp until the loop carries 90% of its final current, with the start-up block drawn and extracted |
 | `supply_sensitivity` (`trim_array`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the trim array drawn and extracted |
@@ -215,35 +223,35 @@ Each drawn block also has a row of its own, run with only that block extracted a
 
 | configuration | bench | runs | extracted | schematic |
 |---|---|---|---|---|
-| `bamboo_bias` | `at_trip` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
-| `bamboo_bias` | `calibrate` | 27 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
-| `bamboo_bias` | `comparator` | 30 |  | drivers, cmp_preamp, cmp_latch |
-| `bamboo_bias` | `compliance` | 1 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `droop` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `at_trip` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `calibrate` | 27 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `comparator` | 30 |  | drivers, cal_ramp, cmp_preamp, cmp_latch |
+| `bamboo_bias` | `compliance` | 1 | bias_core, startup, trim_array, mirror_bank | drivers, cal_ramp |
+| `bamboo_bias` | `droop` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers |
 | `bamboo_bias` | `loop_gain` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `mirror` | 35 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `model` | 5 | bias_core, startup, trim_array, mirror_bank | drivers, supply_monitor |
+| `bamboo_bias` | `mirror` | 35 | bias_core, startup, trim_array, mirror_bank | drivers, cal_ramp |
+| `bamboo_bias` | `model` | 5 | bias_core, startup, trim_array, mirror_bank | cal_ramp, drivers, supply_monitor |
 | `bamboo_bias` | `monitor` | 35 |  | supply_monitor |
-| `bamboo_bias` | `pin_open` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
-| `bamboo_bias` | `pin_shorted` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
-| `bamboo_bias` | `recal_walk` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
-| `bamboo_bias` | `stability` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `stalled_ramp` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
-| `bamboo_bias` | `startup` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `startup_partial` | 1 | bias_core, startup, trim_array, mirror_bank |  |
-| `bamboo_bias` | `supply` | 5 | bias_core, startup, trim_array, mirror_bank | drivers |
-| `bamboo_bias` | `supply_change` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
-| `bamboo_bias` | `supply_dip` | 10 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cmp_preamp, cmp_latch, drivers |
-| `bias_core` | `supply` | 3 | bias_core | startup, trim_array, mirror_bank, drivers |
-| `mirror_bank` | `compliance` | 1 | mirror_bank | bias_core, startup, trim_array, drivers |
-| `startup` | `startup` | 3 | startup | bias_core, trim_array, mirror_bank, drivers |
-| `trim_array` | `supply` | 3 | trim_array | bias_core, startup, mirror_bank, drivers |
+| `bamboo_bias` | `pin_open` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `pin_shorted` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `recal_walk` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `stability` | 5 | bias_core, startup, trim_array, mirror_bank | drivers, cal_ramp |
+| `bamboo_bias` | `stalled_ramp` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `startup` | 5 | bias_core, startup, trim_array, mirror_bank | drivers, cal_ramp |
+| `bamboo_bias` | `startup_partial` | 1 | bias_core, startup, trim_array, mirror_bank | cal_ramp |
+| `bamboo_bias` | `supply` | 5 | bias_core, startup, trim_array, mirror_bank | drivers, cal_ramp |
+| `bamboo_bias` | `supply_change` | 5 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers |
+| `bamboo_bias` | `supply_dip` | 10 | bias_core, startup, trim_array, mirror_bank | supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers |
+| `bias_core` | `supply` | 3 | bias_core | startup, trim_array, mirror_bank, cal_ramp, drivers |
+| `mirror_bank` | `compliance` | 1 | mirror_bank | bias_core, startup, trim_array, cal_ramp, drivers |
+| `startup` | `startup` | 3 | startup | bias_core, trim_array, mirror_bank, cal_ramp, drivers |
+| `trim_array` | `supply` | 3 | trim_array | bias_core, startup, mirror_bank, cal_ramp, drivers |
 
 ## Trim law
 
 ![output current against code](datasheet_code.png)
 
-The lines are the real-number model's law at the five corners and the points are the transistor circuit at the same corner, filled where the model was fitted (its knots, codes 8 to 120 in steps of 16) and open where it is checked (codes 0, 64 and 127). Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, files `law.csv` and `checks.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers, supply_monitor from the schematic.
+The lines are the real-number model's law at the five corners and the points are the transistor circuit at the same corner, filled where the model was fitted (its knots, codes 8 to 120 in steps of 16) and open where it is checked (codes 0, 64 and 127). Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, files `law.csv` and `checks.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and cal_ramp, drivers, supply_monitor from the schematic.
 
 Error of the model against the transistors in percent, from `checks.csv` of the same runs:
 
@@ -273,7 +281,7 @@ Parameters of the model at each corner (`model_params.txt` in the same folders):
 | compression_slope | 0.426357 | 0.419182 | 0.461568 | 0.43633 | 0.469414 |
 | compression_floor | 1.02105 | 1.10743 | 0.949962 | 1.06911 | 0.952443 |
 | s | 0.00855101 | 0.00885341 | 0.00822221 | 0.00925285 | 0.0136814 |
-| t_start_us | 16.7023 | 21.04 | 19.1981 | 14.3721 | 13.9292 |
+| t_start_us | 16.7297 | 21.0839 | 19.2341 | 14.3909 | 14.0241 |
 | por_rise | 1.22584 | 1.254 | 1.18246 | 1.2558 | 1.15842 |
 | por_fall | 0.675153 | 0.753649 | 0.514229 | 0.753081 | 0.53028 |
 | por_delay_us | 9.184 | 11.02 | 11.093 | 7.657 | 7.949 |
@@ -287,36 +295,36 @@ Parameters of the model at each corner (`model_params.txt` in the same folders):
 
 ![output current against supply](datasheet_supply.png)
 
-The supply bench finds each corner's trim code with a DC search and then sweeps the supply from 1.62 V to 1.98 V with the code held. The curves are the mean of the eight outputs at that code. Run: bamboo_bias, bench supply, corners tt (code 69), ss_cold (code 91), ss_hot (code 72), ff_cold (code 55), ff_hot (code 31), files `supply_codeN.txt` in `build/signoff/bamboo_bias/spec/supply/CORNER`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
+The supply bench finds each corner's trim code with a DC search and then sweeps the supply from 1.62 V to 1.98 V with the code held. The curves are the mean of the eight outputs at that code. Run: bamboo_bias, bench supply, corners tt (code 69), ss_cold (code 91), ss_hot (code 72), ff_cold (code 55), ff_hot (code 31), files `supply_codeN.txt` in `build/signoff/bamboo_bias/spec/supply/CORNER`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers, cal_ramp from the schematic.
 
 ## Temperature
 
 ![output current against temperature](datasheet_temperature.png)
 
-The current at code 64 is swept over temperature at each corner's process and supply, for the transistors (lines), with the model at the corner's own temperature (squares), since it is fitted there alone. Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, file `temp.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers, supply_monitor from the schematic.
+The current at code 64 is swept over temperature at each corner's process and supply, for the transistors (lines), with the model at the corner's own temperature (squares), since it is fitted there alone. Run: bamboo_bias, bench model, corners tt, ss_cold, ss_hot, ff_cold, ff_hot, file `temp.csv` in `build/signoff/bamboo_bias/spec/model/CORNER`. The points simulate bias_core, startup, trim_array, mirror_bank extracted from the layout and cal_ramp, drivers, supply_monitor from the schematic.
 
 ## Calibration
 
 ![calibration at tt](datasheet_calibration.png)
 
-The supply ramps to 1.8 V in 10 us. Once run and the monitor's vdd_ok are up the SAR tries one bit a clock period, and cmp is high while rext is above vref, that is, while the current is too high. After ready the bench steps the supply to 1.98 V, to 1.62 V in 1 us and back, and the code must hold. The bottom panel shows cmp, cal_en and ready scaled to the supply. Run: bamboo_bias, bench calibrate, corner tt, file `calibrate_wave.txt` in `build/signoff/bamboo_bias/spec/calibrate/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and supply_monitor, cmp_preamp, cmp_latch, drivers from the schematic, with the SAR in d_cosim.
+The supply ramps to 1.8 V in 10 us. Once run and the monitor's vdd_ok are up the SAR tries one bit a clock period, and cmp is high while rext is above vref, that is, while the current is too high. After ready the bench steps the supply to 1.98 V, to 1.62 V in 1 us and back, and the code must hold. The bottom panel shows cmp, cal_en and ready scaled to the supply. Run: bamboo_bias, bench calibrate, corner tt, file `calibrate_wave.txt` in `build/signoff/bamboo_bias/spec/calibrate/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and supply_monitor, cal_ramp, cmp_preamp, cmp_latch, drivers from the schematic, with the SAR in d_cosim.
 
 ## Start-up
 
 ![start-up at tt](datasheet_startup.png)
 
-The loop starts from the zero state on a 10 us supply ramp with code 64 held. At tt the slowest output reached 90% of its final current after 16.7 us, and run rose once. Run: bamboo_bias, bench startup, corner tt, file `startup_wave.txt` in `build/signoff/bamboo_bias/spec/startup/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers from the schematic.
+The loop starts from the zero state on a 10 us supply ramp with code 64 held. At tt the slowest output reached 90% of its final current after 16.73 us, and run rose once. Run: bamboo_bias, bench startup, corner tt, file `startup_wave.txt` in `build/signoff/bamboo_bias/spec/startup/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers, cal_ramp from the schematic.
 
 ## Layout
 
-The four blocks of the loop are drawn by `layout/draw.tcl`. The comparator, the drivers and the SAR are not drawn, and neither is the routing between the blocks. Area, DRC and LVS are from `report.json` of each block's configuration. The pictures are drawn from `build/layout/BLOCK.gds` by `doc/layout_png.py` (`make plots`).
+The four blocks of the loop are drawn by `layout/draw.tcl`. The comparator, the ramps of cal_en, the supply monitor, the drivers and the SAR are not drawn, and neither is the routing between the blocks. Area, DRC and LVS are from `report.json` of each block's configuration. The pictures are drawn from `build/layout/BLOCK.gds` by `doc/layout_png.py` (`make plots`).
 
 | block | area (um²) | DRC | LVS |
 |---|---|---|---|
 | bias_core | 4,804 | pass, no violation | pass, 13 devices and 9 ports match |
 | startup | 1,375 | pass, no violation | pass, 30 devices and 6 ports match |
 | trim_array | 4,473 | pass, no violation | pass, 67 devices and 11 ports match |
-| mirror_bank | 10,684 | pass, no violation | pass, 20 devices and 14 ports match |
+| mirror_bank | 10,684 | pass, no violation | pass, 19 devices and 14 ports match |
 
 ![bias_core](layout_bias_core.png)
 
