@@ -568,8 +568,9 @@ gently as ical's switch, and the half-LSB segment stays on cal_en. The ramp
 falls at half the rate it rises, because at ss_hot its first form put the
 switches' opening where ``supply_change`` samples a period and
 ``pass_output_move`` read 1.49 steps (``signoff sim`` at ss_hot). In the
-clean-clone run at 39050d2 the row reads 2.34%, 2.48%, 2.14%, 4.94% and 7.41%
+clean-clone run at f48fdd6 the row reads 2.34%, 2.48%, 2.14%, 4.94% and 7.41%
 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and stays open: at the fast
 corners a pass's last step crosses a carry (codes 56 to 55, 32 to 31), and the
 charge of four or six trim switches reaches rs on the same edge as the half-LSB
-segment's switch.
+segment's switch. The ramps themselves still leave a dip of 1.3% to 2.5% as a
+1 us mean, 16 to 52 us after cal_en falls, as ical and the preamp switch off.

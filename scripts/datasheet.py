@@ -737,8 +737,8 @@ def write(build, out):
         "ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst "
         "output was "
         + ", ".join(f"{significant(pass_edges[corner], 3)}% at {corner}" for corner in CORNERS)
-        + ". After cal_en falls the outputs settle over a further 20 to 60 us, within a few "
-        "tenths of a percent, while ical and the preamp turn off."
+        + ". Between 16 and 52 us after cal_en falls, while ical and the preamp switch off, every "
+        "output also dips by 1.3% to 2.5% of its held value for a few microseconds."
         + ("" if not over else
            f" At {' and '.join(over)} the figure comes from a pass's step across a carry, where "
            "four to six trim switches change at once, on the same clock edge as the half-LSB "

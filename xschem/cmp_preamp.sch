@@ -77,7 +77,7 @@ C {lab_pin.sym} 140 970 0 1 {name=l37 lab=foot_m}
 C {lab_pin.sym} 100 1000 0 0 {name=l38 lab=cal_soft}
 C {lab_pin.sym} 140 1030 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 140 1000 0 1 {name=l40 lab=vss}
-T {load switch, 1/0.15, under 2 kohm against the string's 165 kohm. cal_soft ramps over microseconds and the load string sets the current as the switch closes, so the tail's channel charge reaches pg slowly enough for the loop to follow} -300 1060 0 0 0.2 0.2 {}
+T {load switch, 1/0.15, under 2 kohm against the string's 165 kohm. cal_soft ramps over microseconds and the load string sets the current as the switch closes, so the tail's channel charge reaches pg over microseconds rather than at once} -300 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 970 0 1 {name=l41 lab=foot_p}
 C {lab_pin.sym} 500 1000 0 0 {name=l42 lab=cal_soft}

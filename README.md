@@ -91,7 +91,7 @@ microseconds. ical passes an NMOS switch between its cascode and the rext pin,
 and the preamp's load strings end in NMOS switches to vss. The gates of the
 preamp's tail, of the nine copies and of their cascodes never leave pg and pc,
 so switching moves only the channel charge of the tail and of ical's copy, and
-that reaches the loop slowly enough for it to follow. The ramp crosses the
+that reaches the loop over microseconds rather than at once. The ramp crosses the
 switches' range (about 0.6 to 1.1 V) in 6 to 11 us and reaches 1.5 V 14 to 27
 us after cal_en rises, before a pass first reads cmp. It falls at half that
 rate, below 0.6 V 19 to 56 us after cal_en falls, because nothing waits for
@@ -132,9 +132,10 @@ two. As a 1 us mean against 10 uA this stays within 2.5% at tt and the slow
 corners, but reaches 4.94% at ff_cold and 7.41% at ff_hot, where a pass's
 last step crosses a carry (codes 56 to 55 and 32 to 31). There four and six
 trim switches change at once, and their channel charge kicks rs on the same
-edge as the half-LSB segment's switch. After cal_en falls, the outputs also
-sit a few tenths of a percent off their held value until ical and the preamp
-are off.
+edge as the half-LSB segment's switch. Between 16 and 52 us after cal_en
+falls, while ical and the preamp switch off, every output also dips by 1.3% to
+2.5% of its held value for a few microseconds, as a 1 us mean (waveforms of the
+sign-off `supply_change` and `recal_walk` runs).
 
 A fall of vdd_ok during a pass freezes it. The code goes back to where the pass
 started, cal_en falls and ready reads low, and the pass starts again from its
@@ -170,8 +171,9 @@ the sequence:
   than about 5 C since the last search or pass. Hold it high for at least two
   clock periods. A pass ends 6 or 7 periods plus one a step after recal rises, and the outputs
   sit half a step low while it runs.
-- ready does not cover the microsecond or two after each edge of cal_en and each
-  code step of a pass, when every output is off by up to 2.5% at tt and the slow
+- ready does not cover the transients of a pass. For a microsecond or two at
+  each edge of cal_en and each code step, and for a few microseconds 16 to 52
+  us after cal_en falls, every output is off by up to 2.5% at tt and the slow
   corners and up to 7.4% at ff_hot, as a 1 us mean. A pass that recal starts
   can be kept about 60 us clear of a measurement, but one that a band change or
   vdd_ok's return starts cannot, because no pin shows a pass under way.
@@ -184,7 +186,7 @@ time as a board fault and not rely on the bias accuracy.
 ## Results
 
 Every figure below is from `signoff run signoff/bamboo_bias.toml` in the clean-clone run of
-`.ci/run` at commit 39050d2 unless the row says otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
+`.ci/run` at commit f48fdd6 unless the row says otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
 extracted layout, and the comparator, the ramps of cal_en, the supply monitor and the drivers from their schematics, which is why
 signoff labels the rows "on the schematic". The limits are the specification's.
 
@@ -462,8 +464,8 @@ Two commands do all the set-up work:
 | `make test` | builds everything, runs the unit tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/`, and writes the datasheet |
 
 `.ci/run` installs the Debian packages the build uses and calls `make test`, which prints the
-open items first. In a fresh clone with an empty HOME it took 1081 s on this machine's 8 cores
-at commit 84a7687 and 1117 s (19 minutes) at 5af282a, with the same figures. Other targets:
+open items first. In a fresh clone with an empty HOME it took 1098 s (18 minutes) on this
+machine's 8 cores at commit f48fdd6. Other targets:
 
 | target | what it does |
 |---|---|

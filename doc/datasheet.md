@@ -12,7 +12,7 @@ A supply monitor with a bias of its own holds every flop of the controller in re
 
 After the first result a tracking pass trims the code again, with ready held high. It starts when the supply crosses the monitor's band edge (about 1.70 V rising and 1.64 V falling) and stays across it for four clock periods, when vdd_ok returns after a dip, and on a rising edge of recal. The pass raises cal_en, waits four periods and then moves the code one step a period until cmp changes sign, so the outputs sit half a step low while it runs and move by at most one step a period. A pass that would reach code 0 or 127 fails like a search. The current drifts by about 0.35%/C at a held code, so recal should be raised after warm-up and whenever the die has moved by more than about 5 C.
 
-Within a period the outputs also move for a microsecond or two at each edge of cal_en and at each code step, while ready is high. As a 1 us mean against 10 uA, from the first ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst output was 2.34% at tt, 2.48% at ss_cold, 2.14% at ss_hot, 4.94% at ff_cold, 7.41% at ff_hot. The largest, at ff_hot, comes from a code step across a major carry, where several trim switches change at once.
+Within a period the outputs also move for a microsecond or two at each edge of cal_en and at each code step, while ready is high. As a 1 us mean against 10 uA, from the first ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst output was 2.34% at tt, 2.48% at ss_cold, 2.14% at ss_hot, 4.94% at ff_cold, 7.41% at ff_hot. Between 16 and 52 us after cal_en falls, while ical and the preamp switch off, every output also dips by 1.3% to 2.5% of its held value for a few microseconds. At ff_cold and ff_hot the figure comes from a pass's step across a carry, where four to six trim switches change at once, on the same clock edge as the half-LSB segment's switch when cal_en falls.
 
 vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A reference that is still settling above 0.4 V is calibrated to as it is, so a reference that can settle after the supply needs recal once it has settled.
 
@@ -125,7 +125,7 @@ The rows below are those of the locked limits and of the project's own configura
 
 These rows are open, for the reason given in `signoff/pending`:
 
-- `pass_edge_error`: each edge of cal_en moves pg and pc, because the comparator's tail gate and the ical cascode's gate swing between vdd and the bias nets, so every output dips or jumps for a few microseconds with ready high.
+- `pass_edge_error`: met at tt, ss_cold and ss_hot (2.1% to 2.5% as a 1 us mean), but 4.94% at ff_cold and 7.41% at ff_hot: there a pass's last step crosses a carry (codes 56 to 55, 32 to 31), four and six trim switches change at once and their channel charge kicks rs on the same edge as the half-LSB segment's switch; the three attempts in the design failure notes left it there.
 
 ### Blocks alone
 
@@ -213,7 +213,7 @@ Each drawn block also has a row of its own, run with only that block extracted a
 | `recal_walk_ready_held` | lowest level of ready over vdd from the first ready through the pass after the late reference and both walks |
 | `late_vref_recal_error` | worst output's distance from 10 uA when vref rises after the supply with a 100 us time constant and recal follows once it has settled, or a pass that the settling reference started has ended |
 | `droop_no_pass` | passes started by a 50 mV droop of 40 us on a 1.8 V supply after ready |
-| `pass_edge_error` | worst output's distance from 10 uA as a mean over any 1 us with ready high and the supply at 1.61 V or more, from the first ready and from each rise of cal_en until 20 us after its fall, through the band passes, vdd_ok's return and recal |
+| `pass_edge_error` | worst output's distance from 10 uA as a mean over any 1 us with ready high and the supply at 1.61 V or more, from the first ready and from each rise of cal_en until 60 us after its fall, through the band passes, vdd_ok's return and recal |
 | `supply_sensitivity` (`bias_core`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the core drawn and extracted |
 | `core_startup` (`startup`) | from the start of a 10 us supply ramp until the loop carries 90% of its final current, with the start-up block drawn and extracted |
 | `supply_sensitivity` (`trim_array`) | S = (dI/I)/(dVDD/VDD) from 1.62 V to 1.98 V with the code held, worst output and code, with the trim array drawn and extracted |
