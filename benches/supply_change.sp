@@ -23,6 +23,8 @@ tran 20n 970u 0 100n
 
 let points = length(time)
 let half = v(vdd) / 2
+* the band passes and the dip are over by band_end, before recal
+let band_end = 820u
 meas tran ready_s when v(ready)=0.9 rise=1
 
 * passes completed: cal_en falling with vdd_ok high from 1 us after the first ready until recal
@@ -31,7 +33,7 @@ let cal_before = xdut.cal_en[0,points-2]
 let cal_after = xdut.cal_en[1,points-1]
 let half_after = half[1,points-1]
 let ok_after = xdut.vdd_ok[1,points-1] gt half_after
-let late = (time[1,points-1] gt (ready_s + 1u)) and (time[1,points-1] lt 820u)
+let late = (time[1,points-1] gt (ready_s + 1u)) and (time[1,points-1] lt band_end)
 let ends = (cal_before gt half_after) and (cal_after le half_after) and ok_after and late
 let passes = mean(ends) * length(ends)
 
@@ -151,14 +153,14 @@ while (period lt periods) and (smallest_step gt 0)
   let period = period + 1
 end
 
-meas tran last_end when xdut.cal_en=0.9 fall=last to=820u
-let window_from = 800u
-let window_to = 820u
+meas tran last_end when xdut.cal_en=0.9 fall=last to=$&band_end
+let window_from = band_end - 20u
+let window_to = band_end
 .endc
 .include $ROOT/benches/include/output_currents.spice
 .control
 let ready_us = ready_s * 1e6
-meas tran last_pass when xdut.cal_en=0.9 rise=last to=820u
+meas tran last_pass when xdut.cal_en=0.9 rise=last to=$&band_end
 let pass_us = last_pass * 1e6
 let pass_end_us = last_end * 1e6
 echo "ready_us = $&ready_us"

@@ -738,7 +738,8 @@ def write(build, out):
         "output was "
         + ", ".join(f"{significant(pass_edges[corner], 3)}% at {corner}" for corner in CORNERS)
         + ". Between 16 and 52 us after cal_en falls, while ical and the preamp switch off, every "
-        "output also dips by 1.3% to 2.5% of its held value for a few microseconds."
+        "output also dips by 1.3% to 2.5% of its held value for a few microseconds, as a 1 us mean "
+        "(read from the waveforms of the `supply_change` and `recal_walk` runs)."
         + ("" if not over else
            f" At {' and '.join(over)} the figure comes from a pass's step across a carry, where "
            "four to six trim switches change at once, on the same clock edge as the half-LSB "

@@ -96,7 +96,7 @@ switches' range (about 0.6 to 1.1 V) in 6 to 11 us and reaches 1.5 V 14 to 27
 us after cal_en rises, before a pass first reads cmp. It falls at half that
 rate, below 0.6 V 19 to 56 us after cal_en falls, because nothing waits for
 the switches to open (scratch runs of the sign-off `supply_change` decks, cut
-at 420 us, at the five corners).
+at 420 us, at the five corners, with the four drawn blocks extracted).
 
 After calibration the code is held. ready is the held state gated by vdd_ok, so
 ready reads low while vdd is below the monitor's trip and comes back with the
@@ -135,7 +135,8 @@ trim switches change at once, and their channel charge kicks rs on the same
 edge as the half-LSB segment's switch. Between 16 and 52 us after cal_en
 falls, while ical and the preamp switch off, every output also dips by 1.3% to
 2.5% of its held value for a few microseconds, as a 1 us mean (waveforms of the
-sign-off `supply_change` and `recal_walk` runs).
+sign-off `supply_change` and `recal_walk` runs, with the four drawn blocks
+extracted).
 
 A fall of vdd_ok during a pass freezes it. The code goes back to where the pass
 started, cal_en falls and ready reads low, and the pass starts again from its
