@@ -621,9 +621,9 @@ the supply monitor and the drivers from their schematics.
        ``inverted_code_msb`` and ``monitor_divider_top`` were refreshed against
        the new sheets and change the netlists exactly as before.
    * - 40
-     - The current drifts about 0.35%/C at a held code, so a part trimmed at
-       power-up and warmed by 10 C is 3.5% off with ready high, with no way
-       to ask for a new trim.
+     - The current drifts by 0.35%/C to 0.43%/C at a held code over the
+       corners, so a part trimmed at power-up and warmed by 10 C is up to
+       4.2% off with ready high, with no way to ask for a new trim.
      - high
      - A ``recal`` input whose rising edge after ready starts a pass. The
        README and the datasheet tell the integrator to raise it after warm-up

@@ -531,6 +531,28 @@ def load_model(build):
     return model
 
 
+def held_drift(model):
+    # rise over each sweep at code 64, and its largest 5 and 10 C steps as
+    # (% of the current where trimmed, temperature trimmed at, warmer or cooler)
+    drift = {}
+    for corner in CORNERS:
+        rows = sorted(model[corner]["temp"], key=lambda row: row["temp_c"])
+        cold, hot = rows[0], rows[-1]
+        rise = (hot["i_transistor_ua"] / cold["i_transistor_ua"] - 1) * 100
+        steps = {}
+        for span in (5, 10):
+            pairs = [(abs(run["i_transistor_ua"] / trim["i_transistor_ua"] - 1) * 100, trim["temp_c"],
+                      "warmer" if run["temp_c"] > trim["temp_c"] else "cooler")
+                     for trim in rows for run in rows
+                     if abs(abs(run["temp_c"] - trim["temp_c"]) - span) < 0.01]
+            if not pairs:
+                raise InputError(f"the temperature sweep at {corner} holds no two points {span} C apart")
+            steps[span] = max(pairs)
+        drift[corner] = {"rise_pct": rise, "per_c": rise / (hot["temp_c"] - cold["temp_c"]),
+                         "from_c": cold["temp_c"], "to_c": hot["temp_c"], "steps": steps}
+    return drift
+
+
 def load_supply(build):
     supply = {}
     for corner in CORNERS:
@@ -728,8 +750,30 @@ def write(build, out):
         "on a rising edge of recal. The pass raises cal_en, waits four periods and then moves the "
         "code one step a period until cmp changes sign, so the outputs sit half a step low while "
         "it runs and move by at most one step a period. A pass that would reach code 0 or 127 "
-        "fails like a search. The current drifts by about 0.35%/C at a held code, so recal should "
-        "be raised after warm-up and whenever the die has moved by more than about 5 C.")
+        "fails like a search.")
+    add("")
+    drift = held_drift(model)
+    spans = {(drift[corner]["from_c"], drift[corner]["to_c"]) for corner in CORNERS}
+    if len(spans) != 1:
+        raise InputError("the temperature sweeps at code 64 do not all span the same temperatures")
+    (cold, hot), = spans
+    slopes = [drift[corner]["per_c"] for corner in CORNERS]
+    worst = max(CORNERS, key=lambda corner: drift[corner]["steps"][10][0])
+    step10, trimmed10, way10 = drift[worst]["steps"][10]
+    step5, trimmed5, way5 = drift[worst]["steps"][5]
+    # corners whose sweeps are the same (shared process, resistor corner and supply) tie
+    tied = [corner for corner in CORNERS if abs(drift[corner]["steps"][10][0] - step10) < 0.05]
+    add(f"At a held code the current moves with temperature by {min(slopes):.2f}%/C to "
+        f"{max(slopes):.2f}%/C of its value at {significant(cold)} C over the five corners: in the "
+        f"sweep at code 64 (Temperature, below) it moved from {significant(cold)} to "
+        f"{significant(hot)} C by "
+        + ", ".join(f"{drift[corner]['rise_pct']:+.1f}% at {corner}" for corner in CORNERS)
+        + f". The largest step is at {' and '.join(tied)}: a part trimmed at {significant(trimmed10)} C and run "
+        f"10 C {way10} is {step10:.1f}% off"
+        + (", past the 4% allowed to a calibrated output before any calibration error," if step10 > 4 else ",")
+        + f" and one trimmed at {significant(trimmed5)} C and run 5 C {way5} is {step5:.1f}% off. "
+        "recal should therefore be raised after warm-up and whenever the die has moved by more "
+        "than about 5 C.")
     add("")
     over = [corner for corner in CORNERS if pass_edges[corner] > 4]
     add("Within a period the outputs also move for a microsecond or two at each edge of cal_en and "

@@ -105,12 +105,17 @@ that the loop has stopped, and it clears the held code and starts a new search,
 while a dip of run that one sample sees is ignored, so a legal supply step does
 not erase the trim.
 
-The held code is right only at the supply and temperature it was found at. The
-current drifts by about 0.35%/C at a held code (+29.6% from 0 to 85 C at
-ss_cold, in the model bench's temperature runs at code 64 on the extracted
-loop), so a part trimmed cold and run 10 C warmer is 3.5% off. A tracking pass
-trims it back without dropping ready. Three events start one after the first
-result:
+The held code is right only at the supply and temperature it was found at. At a
+held code the current rises with temperature by 0.35%/C to 0.43%/C of its 0 C
+value over the five corners: from 0 to 85 C it rose by 29.6% at ss_cold and
+ss_hot, 32.4% at tt and 36.5% at ff_cold and ff_hot (the model bench's
+temperature runs at code 64 on the extracted loop, in the sign-off run named
+under Results; the two corners of a process share its resistor corner and
+supply, so they give one sweep). The step is largest at the cold end: at ff a
+part trimmed at 0 C and run 10 C warmer is 4.2% off, past the specification's
+4% before any calibration error, and 5 C warmer it is 2.1% off (1.8% at ss). A
+tracking pass trims it back without dropping ready. Three events start one
+after the first result:
 
 | event | seen by the SAR as |
 |---|---|

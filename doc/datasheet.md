@@ -10,7 +10,9 @@ A search that ends at code 0 or 127 has failed, which happens when the rext pin 
 
 A supply monitor with a bias of its own holds every flop of the controller in reset until the supply has passed about 1.2 V, without a clock, and lets it calibrate only while the supply is above its trip (about 1.56 V rising and 1.51 V falling) and vref is above about 0.4 V. ready therefore reads low during a supply dip below the trip. A dip during the search starts it again, and a dip after calibration leaves the code as it was, so ready comes back with it. The clock may start after the supply.
 
-After the first result a tracking pass trims the code again, with ready held high. It starts when the supply crosses the monitor's band edge (about 1.70 V rising and 1.64 V falling) and stays across it for four clock periods, when vdd_ok returns after a dip, and on a rising edge of recal. The pass raises cal_en, waits four periods and then moves the code one step a period until cmp changes sign, so the outputs sit half a step low while it runs and move by at most one step a period. A pass that would reach code 0 or 127 fails like a search. The current drifts by about 0.35%/C at a held code, so recal should be raised after warm-up and whenever the die has moved by more than about 5 C.
+After the first result a tracking pass trims the code again, with ready held high. It starts when the supply crosses the monitor's band edge (about 1.70 V rising and 1.64 V falling) and stays across it for four clock periods, when vdd_ok returns after a dip, and on a rising edge of recal. The pass raises cal_en, waits four periods and then moves the code one step a period until cmp changes sign, so the outputs sit half a step low while it runs and move by at most one step a period. A pass that would reach code 0 or 127 fails like a search.
+
+At a held code the current moves with temperature by 0.35%/C to 0.43%/C of its value at 0 C over the five corners: in the sweep at code 64 (Temperature, below) it moved from 0 to 85 C by +32.4% at tt, +29.6% at ss_cold, +29.6% at ss_hot, +36.5% at ff_cold, +36.5% at ff_hot. The largest step is at ff_cold and ff_hot: a part trimmed at 0 C and run 10 C warmer is 4.2% off, past the 4% allowed to a calibrated output before any calibration error, and one trimmed at 0 C and run 5 C warmer is 2.1% off. recal should therefore be raised after warm-up and whenever the die has moved by more than about 5 C.
 
 Within a period the outputs also move for a microsecond or two at each edge of cal_en and at each code step, while ready is high. As a 1 us mean against 10 uA, from the first ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst output was 2.34% at tt, 2.48% at ss_cold, 2.14% at ss_hot, 4.94% at ff_cold, 7.41% at ff_hot. Between 16 and 52 us after cal_en falls, while ical and the preamp switch off, every output also dips by 1.3% to 2.5% of its held value for a few microseconds, as a 1 us mean (read from the waveforms of the `supply_change` and `recal_walk` runs). At ff_cold and ff_hot the figure comes from a pass's step across a carry, where four to six trim switches change at once, on the same clock edge as the half-LSB segment's switch when cal_en falls.
 
