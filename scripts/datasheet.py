@@ -197,6 +197,13 @@ def load_config(name):
             "library": config.get("library", {})}
 
 
+def row_max(config, name):
+    maxima = [spec["max"] for spec in config["specs"] if spec["name"] == name and "max" in spec]
+    if len(maxima) != 1:
+        raise InputError(f"signoff/{config['name']}.toml gives no single upper limit for row {name}")
+    return maxima[0]
+
+
 def join_rows(config, build):
     """Pairs every [[spec]] with its row of signoff's table, which is keyed by the row's about text."""
     folder = build / config["name"]
@@ -762,6 +769,7 @@ def write(build, out):
     step10, trimmed10, way10 = drift[worst]["steps"][10]
     step5, trimmed5, way5 = drift[worst]["steps"][5]
     # corners whose sweeps are the same (shared process, resistor corner and supply) tie
+    calibrated_max = row_max(top, "calibrated")
     tied = [corner for corner in CORNERS if abs(drift[corner]["steps"][10][0] - step10) < 0.05]
     add(f"At a held code the current moves with temperature by {min(slopes):.2f}%/C to "
         f"{max(slopes):.2f}%/C of its value at {significant(cold)} C over the five corners: in the "
@@ -770,12 +778,13 @@ def write(build, out):
         + ", ".join(f"{drift[corner]['rise_pct']:+.1f}% at {corner}" for corner in CORNERS)
         + f". The largest step is at {' and '.join(tied)}: a part trimmed at {significant(trimmed10)} C and run "
         f"10 C {way10} is {step10:.1f}% off"
-        + (", past the 4% allowed to a calibrated output before any calibration error," if step10 > 4 else ",")
+        + (f", past the {significant(calibrated_max)}% allowed to a calibrated output before any "
+           "calibration error," if step10 > calibrated_max else ",")
         + f" and one trimmed at {significant(trimmed5)} C and run 5 C {way5} is {step5:.1f}% off. "
         "recal should therefore be raised after warm-up and whenever the die has moved by more "
         "than about 5 C.")
     add("")
-    over = [corner for corner in CORNERS if pass_edges[corner] > 4]
+    over = [corner for corner in CORNERS if pass_edges[corner] > row_max(top, "pass_edge_error")]
     add("Within a period the outputs also move for a microsecond or two at each edge of cal_en and "
         "at each code step, while ready is high. As a 1 us mean against 10 uA, from the first "
         "ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst "
