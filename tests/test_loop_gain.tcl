@@ -2,9 +2,6 @@
 
 set loop_root [file dirname [file dirname [file normalize [info script]]]]
 set loop_deck [file join $loop_root tests cases loop_gain_known.sp]
-set loop_out [file join $loop_root build tests loop_gain]
-file delete -force $loop_out
-file mkdir $loop_out
 
 # Two real poles: A0 = gm (Ro || R2) Rin / (R3 + Rin), p1 = 1 / ((Ro || R2) Co), p2 = 1 / ((R3 || Rin) C3)
 proc loop_known {gm} {
