@@ -574,3 +574,70 @@ corners a pass's last step crosses a carry (codes 56 to 55, 32 to 31), and the
 charge of four or six trim switches reaches rs on the same edge as the half-LSB
 segment's switch. The ramps themselves still leave a dip of 1.3% to 2.5% as a
 1 us mean, 16 to 52 us after cal_en falls, as ical and the preamp switch off.
+
+Trim switches that kicked the string at a carry
+-----------------------------------------------
+
+Every code switch in trim_array is 100/0.15 with its gate driven rail to rail,
+so it holds about 0.2 pC of channel charge. A code step gives that charge to
+the string from each switch that turns off and takes it from each one that
+turns on, and the net of several switches reached pg through N2 within
+nanoseconds. At the fast corners a pass's two steps cross a carry (31 to 32
+and back at ff_hot, 55 to 56 and back at ff_cold), and the step back falls on
+cal_en's edge, where the half-LSB segment's switch adds its own charge. None
+of the three fixes above touched these switches.
+
+The design run ``code_kick`` holds the loop behind its drivers at code A with
+cal_en high, steps to A + 1, steps back on cal_en's fall and raises cal_en
+again, and gives each event's worst 1 us mean of the outputs against the
+current that the event settles to. On the extracted loop of 8b12eb2 at ff_hot,
+with the switches alone, it read, for the step up, the step back and cal_en's
+rise:
+
+=====  ======  =========  ==========
+code   up (%)  back (%)   rise (%)
+=====  ======  =========  ==========
+31     6.28    7.03       3.55
+55     2.06    4.15       2.66
+63     1.49    4.84       2.35
+69     0.69    1.37       2.11
+91     0.22    1.23       1.28
+=====  ======  =========  ==========
+
+Each switch now has a dummy on each of its string terminals, drain and source
+tied to that terminal, gated by the inverted bit from an inverter in
+trim_array, and the half-LSB switch has two 80/0.15 dummies gated by cal_en
+itself. A dummy turns on as its switch turns off and takes back the charge that
+the switch gives, so a step puts little net charge on the string. Bit 6 has no
+dummy on its vss side. Dummies of half the switch (50/0.15) took back too
+much: in ``code_kick`` on the schematic at the five corners the worst step
+read 3.57% (63 to 64 at ff_cold), against 2.45% with 40/0.15 and 1.98% with
+35/0.15, but 35/0.15 read up to 1.91% on the steps at code 31, where 40/0.15
+read at most 1.02%. The design keeps 40/0.15. For the half-LSB switch's
+dummies, 60/0.15 did worse than 80/0.15 at ff_hot and ss_cold and 100/0.15
+came within 0.04% of it at worst, and with none at all cal_en's rise read 3.4%
+and 3.5% there. The same run on the redrawn, extracted loop at ff_hot read:
+
+=====  ======  =========  ==========
+code   up (%)  back (%)   rise (%)
+=====  ======  =========  ==========
+31     0.32    0.69       0.79
+55     0.34    0.45       0.66
+63     1.31    0.75       0.61
+69     0.70    0.39       0.57
+91     0.72    0.18       0.29
+=====  ======  =========  ==========
+
+A step now leaves each switch's small residue, so a step that changes bits both
+ways no longer cancels in part as it did: 91 to 92 reads 0.72% against 0.22%.
+The step from 63 to 64 stays the largest, because bit 6's switch has one
+terminal on vss, where most of its charge goes while it conducts; without bit
+6's dummy the step back from 64 read more (2.6% against 2.0%, schematic, half-size
+dummies). The held currents moved by 0.01%.
+
+The first drawing of the dummies put their guard rings edge to edge with the
+switch's, which left the two taps 0.26 um apart against the 0.27 um rule;
+each ring now shares its outer tap with the next device's. The bit inverters'
+nfet sources met vss only through the substrate, which LVS refuses, so a
+metal3 rail on each side joins them to the vss line and to the top row's vss
+pad.

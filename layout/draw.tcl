@@ -265,13 +265,46 @@ proc trim_slot_x {n slot} {
     return [expr {($slot - ($n - 1) / 2.0) * 3.33}]
 }
 
+# bit inverter: nfet at xn, pfet 4 um further in direction dir, drains facing each other,
+# as the cal_en inverter is drawn; the input is the gate join at yp + 1.14, the output the drain join
+proc trim_inverter {nname pname xn yp dir} {
+    set xp [expr {$xn + 4.0 * $dir}]
+    set yn [expr {$yp + 0.52}]
+    device $nname sky130_fd_pr__nfet_01v8 $xn $yn w 1 l 0.15 nf 1 guard 1 botc 0
+    device $pname sky130_fd_pr__pfet_01v8 $xp $yp w 2 l 0.15 nf 1 guard 1 botc 0
+
+    # sources to the rings, on the outer stripes
+    set x0 [expr {$xn - $dir * 0.365}]
+    set x1 [expr {$xn - $dir * 0.075}]
+    rect metal1 [expr {min($x0, $x1)}] [expr {$yn - 1.275}] [expr {max($x0, $x1)}] [expr {$yn - 0.5}]
+    via viali [expr {$xn - $dir * 0.22}] [expr {$yn - 1.13}]
+    # the nfet's ring up to the vss rail on metal3, since the substrate alone does not join it
+    via_pad via1 [expr {$xn - $dir * 0.22}] [expr {$yn - 1.13}]
+    via_pad via2 [expr {$xn - $dir * 0.22}] [expr {$yn - 1.13}]
+    set x0 [expr {$xp + $dir * 0.075}]
+    set x1 [expr {$xp + $dir * 0.365}]
+    rect metal1 [expr {min($x0, $x1)}] [expr {$yp - 1.8}] [expr {max($x0, $x1)}] [expr {$yp - 1.0}]
+    via viali [expr {$xp + $dir * 0.22}] [expr {$yp - 1.655}]
+
+    # gates and drains
+    hwire metal1 [expr {$yp + 1.14}] [expr {$xn - $dir * 0.145}] [expr {$xp + $dir * 0.145}] 0.23
+    hwire metal1 [expr {$yp + 0.3}] [expr {$xn + $dir * 0.22}] [expr {$xp - $dir * 0.22}] 0.3
+
+    # n-well ring up to the vdd rail on metal3
+    set xv [expr {$xp + $dir * 0.79}]
+    via viali $xv $yp
+    via_pad via1 $xv $yp
+    via_pad via2 $xv $yp
+}
+
 proc draw_trim_array {} {
     set row_pitch 12.0
     set pad 3.6725
     set bus 1.2
     set edge 32.6
-    set left -49.63
-    set right 43.87
+    set left -59.8
+    set right 54.4
+    set vdd_taps {}
 
     # unit rows from the bottom, each unit {top bottom}, with a vss dummy at both ends
     set rows [list \
@@ -308,18 +341,20 @@ proc draw_trim_array {} {
         incr r
     }
 
-    # switches: name row side fingers gate, then {slot side} reached by the upper and lower bus
+    # switches: name row side fingers gate, then {slot side} reached by the upper and lower bus,
+    # then the dummies on the upper and lower bus (none on vss), their fingers, finger width and
+    # gate, and the bit inverter's nfet and pfet
     set switches {
-        M8 0 left 32 cal_en_b {1 top} {1 bottom}
-        M7 1 left 20 code0 {1 top} {1 bottom}
-        M6 2 left 20 code1 {1 top} {1 bottom}
-        M5 3 left 20 code2 {1 top} {1 bottom}
-        M4 0 right 20 code3 {17 top} {17 bottom}
-        M1 1 right 20 code6 {16 top} {9 top}
-        M2 2 right 20 code5 {14 bottom} {17 bottom}
-        M3 3 right 20 code4 {7 top} {6 top}
+        M8 0 left 32 cal_en_b {1 top} {1 bottom} {M25 M24} 8 10 cal_en {}
+        M7 1 left 20 code0 {1 top} {1 bottom} {M23 M22} 8 5 code0_b {M27 M26}
+        M6 2 left 20 code1 {1 top} {1 bottom} {M21 M20} 8 5 code1_b {M29 M28}
+        M5 3 left 20 code2 {1 top} {1 bottom} {M19 M18} 8 5 code2_b {M31 M30}
+        M4 0 right 20 code3 {17 top} {17 bottom} {M17 M16} 8 5 code3_b {M33 M32}
+        M1 1 right 20 code6 {16 top} {9 top} {M11} 8 5 code6_b {M39 M38}
+        M2 2 right 20 code5 {14 bottom} {17 bottom} {M12 M13} 8 5 code5_b {M37 M36}
+        M3 3 right 20 code4 {7 top} {6 top} {M14 M15} 8 5 code4_b {M35 M34}
     }
-    foreach {name r side nf gate upper lower} $switches {
+    foreach {name r side nf gate upper lower dummies dnf dw dgate inverter} $switches {
         set y [expr {$r * $row_pitch}]
         set span [expr {0.24 * $nf}]
         set dir [expr {$side eq "left" ? -1 : 1}]
@@ -344,21 +379,76 @@ proc draw_trim_array {} {
             via via1 $xs $ys
             rect metal1 [expr {$xs - 0.16}] [expr {$ys - 0.13}] [expr {$xs + 0.16}] [expr {$ys + 0.13}]
         }
-        foreach reach [list $upper $lower] dy [list $bus -$bus] {
+
+        # dummies outward of the switch, each ring's outer tap shared with the next device's, every
+        # stripe on the dummy's own bus
+        set dspan [expr {0.24 * $dnf}]
+        set dedge [expr {$outer + $dir * 0.355}]
+        set bus_end(upper) $outer
+        set bus_end(lower) $outer
+        set first_stripe {}
+        foreach dummy $dummies bus_name {upper lower} dy [list $bus -$bus] {
+            if {$dummy eq ""} {
+                continue
+            }
+            set cd [expr {$dedge + $dir * ($dspan + 0.785)}]
+            device $dummy sky130_fd_pr__nfet_01v8 $cd $y w $dw l 0.15 nf $dnf guard 1
+            set dedge [expr {$cd + $dir * ($dspan + 0.355)}]
+            for {set i 0} {$i <= $dnf} {incr i} {
+                set xs [expr {$cd - $dspan + 0.48 * $i}]
+                via via1 $xs [expr {$y + $dy}]
+                rect metal1 [expr {$xs - 0.16}] [expr {$y + $dy - 0.13}] [expr {$xs + 0.16}] [expr {$y + $dy + 0.13}]
+            }
+            set bus_end($bus_name) [expr {$cd + $dir * $dspan}]
+            if {$first_stripe eq ""} {
+                set first_stripe [expr {$cd - $dir * $dspan}]
+            }
+            set dummy_outer [expr {$cd + $dir * $dspan}]
+        }
+        foreach reach [list $upper $lower] dy [list $bus -$bus] bus_name {upper lower} {
             lassign $reach slot pad_side
             set x [trim_slot_x $size($r) $slot]
             set yb [expr {$y + $dy}]
             set yp [expr {$y + ($pad_side eq "top" ? $pad : -$pad)}]
-            hwire metal2 $yb $outer $x 0.6
+            hwire metal2 $yb $bus_end($bus_name) $x 0.6
             vwire metal2 $x $yb $yp 0.6
             via_pad via1 $x $yp
         }
 
-        # code pins at the block side
-        if {$gate ne "cal_en_b"} {
+        # dummy gate strips joined on the outer side
+        set gy [expr {$dw / 2.0 + 0.38}]
+        set djoin [expr {$dummy_outer + $dir * 0.42}]
+        set strip_end $djoin
+        if {$inverter ne ""} {
+            # bit inverter over the gap above the row, nfet inward; its output comes down to the top strip
+            set xn [expr {$dir * 49.0}]
+            set yi [expr {$y + 6.0}]
+            lassign $inverter nname pname
+            trim_inverter $nname $pname $xn $yi $dir
+            set xb [expr {$xn + $dir * 1.6}]
+            vwire metal1 $xb [expr {$yi + 0.3}] [expr {$y + $gy}] 0.3
+            if {$dir * ($xb - $strip_end) > 0} {
+                set strip_end $xb
+            }
+        }
+        hwire metal1 [expr {$y + $gy}] $first_stripe $strip_end 0.44
+        hwire metal1 [expr {$y - $gy}] $first_stripe $djoin 0.44
+        vwire metal1 $djoin [expr {$y - $gy}] [expr {$y + $gy}] 0.2
+        set dgate_x($name) $djoin
+        set dgate_y($name) [expr {$y + $gy}]
+
+        # code pin at the block side on metal2, down to the inverter's gate and the switch's top strip
+        if {$inverter ne ""} {
             set xe [expr {$side eq "left" ? $left : $right}]
-            hwire metal1 [expr {$y + 2.88}] $outer $xe 0.44
-            pin $gate metal1 [expr {$xe - 0.3}] [expr {$y + 2.66}] [expr {$xe + 0.3}] [expr {$y + 3.1}]
+            set xs [expr {$dir * 43.0}]
+            set yc [expr {$yi + 1.14}]
+            hwire metal2 $yc $xs $xe 0.3
+            via_pad via1 [expr {$xn + $dir * 1.0}] $yc
+            vwire metal2 $xs [expr {$y + 2.88}] $yc 0.3
+            via_pad via1 $xs [expr {$y + 2.88}]
+            pin $gate metal2 [expr {min($xe, $xe - $dir * 0.6)}] [expr {$yc - 0.15}] [expr {max($xe, $xe - $dir * 0.6)}] [expr {$yc + 0.15}]
+            lappend vdd_taps [list [expr {$xn + $dir * 4.79}] $yi]
+            lappend vss_taps($side) [list [expr {$xn - $dir * 0.22}] [expr {$yi - 0.61}]]
         }
     }
 
@@ -459,10 +549,55 @@ proc draw_trim_array {} {
     hwire metal3 [expr {$yp + 0.3}] $xg -25.8 0.4
 
     # inverter pins
-    vwire metal1 -26.0 [expr {$yp + 1.14}] 41.8 0.3
+    vwire metal1 -26.0 [expr {$yp + 1.14}] 42.3 0.3
     pin cal_en metal1 -26.15 41.4 -25.85 42.0
     via viali [expr {$xp + 0.79}] $yp
-    pin vdd metal1 [expr {$xp + 0.6}] [expr {$yp - 0.5}] [expr {$xp + 1.2}] 42.0
+    pin vdd metal1 [expr {$xp + 0.6}] [expr {$yp - 0.5}] [expr {$xp + 1.2}] 43.3
+
+    # cal_en over the top on metal4 and down the left side to the gates of M8's dummies
+    set yt 42.3
+    set xd $dgate_x(M8)
+    foreach type {via1 via2 via3} {
+        via_pad $type -26.0 $yt
+        via_pad $type $xd $yt
+    }
+    rect metal3 -26.25 [expr {$yt - 0.25}] -25.75 [expr {$yt + 0.25}]
+    hwire metal4 $yt -26.0 $xd 0.6
+    vwire metal3 $xd $dgate_y(M8) $yt 0.4
+    via_pad via1 $xd $dgate_y(M8)
+    via_pad via2 $xd $dgate_y(M8)
+
+    # vss rails on metal3 beside the bit inverters: the right one meets the vss line from M1, the
+    # left one reaches the top row's vss pad over metal4
+    foreach side {left right} {
+        set ys {}
+        foreach tap $vss_taps($side) {
+            lassign $tap x y
+            lappend ys $y
+        }
+        vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+        set rail($side) [list $x [tcl::mathfunc::max {*}$ys]]
+    }
+    via_pad via2 [lindex $rail(right) 0] [expr {$row_pitch - $bus}]
+    lassign $rail(left) x y
+    set xr [trim_slot_x 9 0]
+    via_pad via3 $x $y
+    hwire metal4 $y $x $xr 0.4
+    foreach type {via1 via2 via3} {
+        via_pad $type $xr $y
+    }
+    rect metal3 [expr {$xr - 0.25}] [expr {$y - 0.25}] [expr {$xr + 0.25}] [expr {$y + 0.25}]
+
+    # vdd rails on metal3 down each side to the bit inverters, joined over the top
+    set yv 43.3
+    foreach tap $vdd_taps {
+        lassign $tap x y
+        vwire metal3 $x $y $yv 0.4
+    }
+    lassign [lindex $vdd_taps 0] xv
+    hwire metal3 $yv [expr {-abs($xv)}] [expr {abs($xv)}] 0.5
+    via_pad via1 [expr {$xp + 0.9}] $yv
+    via_pad via2 [expr {$xp + 0.9}] $yv
 }
 
 # Bias core, pfet mirror row on top with the cascodes and the nfet pair below it

@@ -792,11 +792,12 @@ def write(build, out):
         + ", ".join(f"{significant(pass_edges[corner], 3)}% at {corner}" for corner in CORNERS)
         + ". Between 16 and 52 us after cal_en falls, while ical and the preamp switch off, every "
         "output also dips by 1.3% to 2.5% of its held value for a few microseconds, as a 1 us mean "
-        "(read from the waveforms of the `supply_change` and `recal_walk` runs)."
+        "(read from the waveforms of the `supply_change` and `recal_walk` runs of the clean-clone "
+        "sign-off at f48fdd6, before the trim switches had their dummies; no code step falls in "
+        "that time)."
         + ("" if not over else
-           f" At {' and '.join(over)} the figure comes from a pass's step across a carry, where "
-           "four to six trim switches change at once, on the same clock edge as the half-LSB "
-           "segment's switch when cal_en falls."))
+           f" At {' and '.join(over)} the figure is over the row's "
+           f"{significant(row_max(top, 'pass_edge_error'))}% limit."))
     add("")
     add("vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A "
         "reference that is still settling above 0.4 V is calibrated to as it is, so a reference "

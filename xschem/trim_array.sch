@@ -270,3 +270,162 @@ C {lab_pin.sym} 3120 770 0 1 {name=l127 lab=vss}
 T {M10: 1/0.15 pull-down} 3220 720 0 0 0.2 0.2 {}
 N 3120 630 3120 710 {lab=cal_en_b}
 C {lab_pin.sym} 3120 670 0 1 {name=l128 lab=cal_en_b}
+T {Charge-cancelling dummies} -20 1500 0 0 0.3 0.3 {}
+T {Beside each code switch, a dummy on each of its string terminals with drain and source tied to that terminal, gated by the inverted bit. A switch that turns off gives part of its channel and overlap charge to each terminal, and the dummy there turns on and takes it back, so a code step puts little net charge on the string. Bit 6 has none on its vss side, where charge does nothing} -20 1540 0 0 0.2 0.2 {}
+T {Bit 6} -20 1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=M11 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=l129 lab=t1}
+C {lab_pin.sym} -20 1700 0 0 {name=l130 lab=code6_b}
+C {lab_pin.sym} 20 1700 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 20 1730 0 1 {name=l132 lab=t1}
+T {M11 to M23: 40/0.15 in 5 um fingers. In the design run code_kick on the schematic at the five corners, 40 left a smaller kick than 50 (half the switch), which took back too much, and than 35} -20 1780 0 0 0.2 0.2 {}
+T {Bit 5} 400 1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1700 0 0 {name=M12 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1670 0 1 {name=l133 lab=t2}
+C {lab_pin.sym} 400 1700 0 0 {name=l134 lab=code5_b}
+C {lab_pin.sym} 440 1700 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 440 1730 0 1 {name=l136 lab=t2}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1700 0 0 {name=M13 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1670 0 1 {name=l137 lab=t1}
+C {lab_pin.sym} 600 1700 0 0 {name=l138 lab=code5_b}
+C {lab_pin.sym} 640 1700 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 640 1730 0 1 {name=l140 lab=t1}
+T {Bit 4} 820 1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1700 0 0 {name=M14 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1670 0 1 {name=l141 lab=t3}
+C {lab_pin.sym} 820 1700 0 0 {name=l142 lab=code4_b}
+C {lab_pin.sym} 860 1700 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 860 1730 0 1 {name=l144 lab=t3}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1700 0 0 {name=M15 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1670 0 1 {name=l145 lab=t2}
+C {lab_pin.sym} 1020 1700 0 0 {name=l146 lab=code4_b}
+C {lab_pin.sym} 1060 1700 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1060 1730 0 1 {name=l148 lab=t2}
+T {Bit 3} 1240 1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1700 0 0 {name=M16 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1670 0 1 {name=l149 lab=t4}
+C {lab_pin.sym} 1240 1700 0 0 {name=l150 lab=code3_b}
+C {lab_pin.sym} 1280 1700 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1280 1730 0 1 {name=l152 lab=t4}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1700 0 0 {name=M17 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1670 0 1 {name=l153 lab=t3}
+C {lab_pin.sym} 1440 1700 0 0 {name=l154 lab=code3_b}
+C {lab_pin.sym} 1480 1700 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1480 1730 0 1 {name=l156 lab=t3}
+T {Bit 2} 1660 1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1700 0 0 {name=M18 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1670 0 1 {name=l157 lab=t5}
+C {lab_pin.sym} 1660 1700 0 0 {name=l158 lab=code2_b}
+C {lab_pin.sym} 1700 1700 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 1700 1730 0 1 {name=l160 lab=t5}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1700 0 0 {name=M19 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1670 0 1 {name=l161 lab=t4}
+C {lab_pin.sym} 1860 1700 0 0 {name=l162 lab=code2_b}
+C {lab_pin.sym} 1900 1700 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1900 1730 0 1 {name=l164 lab=t4}
+T {Bit 1} 2080 1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1700 0 0 {name=M20 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1670 0 1 {name=l165 lab=t6}
+C {lab_pin.sym} 2080 1700 0 0 {name=l166 lab=code1_b}
+C {lab_pin.sym} 2120 1700 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 2120 1730 0 1 {name=l168 lab=t6}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1700 0 0 {name=M21 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1670 0 1 {name=l169 lab=t5}
+C {lab_pin.sym} 2280 1700 0 0 {name=l170 lab=code1_b}
+C {lab_pin.sym} 2320 1700 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 2320 1730 0 1 {name=l172 lab=t5}
+T {Bit 0} 2500 1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 1700 0 0 {name=M22 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 1670 0 1 {name=l173 lab=t7}
+C {lab_pin.sym} 2500 1700 0 0 {name=l174 lab=code0_b}
+C {lab_pin.sym} 2540 1700 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 2540 1730 0 1 {name=l176 lab=t7}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 1700 0 0 {name=M23 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 1670 0 1 {name=l177 lab=t6}
+C {lab_pin.sym} 2700 1700 0 0 {name=l178 lab=code0_b}
+C {lab_pin.sym} 2740 1700 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 2740 1730 0 1 {name=l180 lab=t6}
+T {Half-LSB segment} 2920 1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 1700 0 0 {name=M24 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2960 1670 0 1 {name=l181 lab=t8}
+C {lab_pin.sym} 2920 1700 0 0 {name=l182 lab=cal_en}
+C {lab_pin.sym} 2960 1700 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 2960 1730 0 1 {name=l184 lab=t8}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 1700 0 0 {name=M25 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3160 1670 0 1 {name=l185 lab=t7}
+C {lab_pin.sym} 3120 1700 0 0 {name=l186 lab=cal_en}
+C {lab_pin.sym} 3160 1700 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 3160 1730 0 1 {name=l188 lab=t7}
+T {M24, M25: 80/0.15, half of M8, gated by cal_en itself. In code_kick at ff_hot and ss_cold, 60 did worse and 100 no better} 2920 1780 0 0 0.2 0.2 {}
+T {Bit inverters} -20 1900 0 0 0.3 0.3 {}
+T {2/0.15 over 1/0.15, as the cal_en inverter: each drives 100 um of dummy gate about as fast as the drivers' output stage drives the switch's} -20 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=M26 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} -20 2100 0 0 {name=l190 lab=code0}
+C {lab_pin.sym} 20 2100 0 1 {name=l191 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2200 0 0 {name=l192 lab=code0}
+C {lab_pin.sym} 20 2200 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 20 2230 0 1 {name=l194 lab=vss}
+N 20 2130 20 2170 {lab=code0_b}
+C {lab_pin.sym} 20 2150 0 1 {name=l195 lab=code0_b}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2100 0 0 {name=M28 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2070 0 1 {name=l196 lab=vdd}
+C {lab_pin.sym} 280 2100 0 0 {name=l197 lab=code1}
+C {lab_pin.sym} 320 2100 0 1 {name=l198 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2200 0 0 {name=l199 lab=code1}
+C {lab_pin.sym} 320 2200 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 320 2230 0 1 {name=l201 lab=vss}
+N 320 2130 320 2170 {lab=code1_b}
+C {lab_pin.sym} 320 2150 0 1 {name=l202 lab=code1_b}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=M30 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 580 2100 0 0 {name=l204 lab=code2}
+C {lab_pin.sym} 620 2100 0 1 {name=l205 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 2200 0 0 {name=l206 lab=code2}
+C {lab_pin.sym} 620 2200 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 620 2230 0 1 {name=l208 lab=vss}
+N 620 2130 620 2170 {lab=code2_b}
+C {lab_pin.sym} 620 2150 0 1 {name=l209 lab=code2_b}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2100 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2070 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 880 2100 0 0 {name=l211 lab=code3}
+C {lab_pin.sym} 920 2100 0 1 {name=l212 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 2200 0 0 {name=l213 lab=code3}
+C {lab_pin.sym} 920 2200 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 920 2230 0 1 {name=l215 lab=vss}
+N 920 2130 920 2170 {lab=code3_b}
+C {lab_pin.sym} 920 2150 0 1 {name=l216 lab=code3_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1180 2100 0 0 {name=l218 lab=code4}
+C {lab_pin.sym} 1220 2100 0 1 {name=l219 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 2200 0 0 {name=l220 lab=code4}
+C {lab_pin.sym} 1220 2200 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 1220 2230 0 1 {name=l222 lab=vss}
+N 1220 2130 1220 2170 {lab=code4_b}
+C {lab_pin.sym} 1220 2150 0 1 {name=l223 lab=code4_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2100 0 0 {name=M36 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2070 0 1 {name=l224 lab=vdd}
+C {lab_pin.sym} 1480 2100 0 0 {name=l225 lab=code5}
+C {lab_pin.sym} 1520 2100 0 1 {name=l226 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2200 0 0 {name=l227 lab=code5}
+C {lab_pin.sym} 1520 2200 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 1520 2230 0 1 {name=l229 lab=vss}
+N 1520 2130 1520 2170 {lab=code5_b}
+C {lab_pin.sym} 1520 2150 0 1 {name=l230 lab=code5_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2100 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2070 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 1780 2100 0 0 {name=l232 lab=code6}
+C {lab_pin.sym} 1820 2100 0 1 {name=l233 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 2200 0 0 {name=l234 lab=code6}
+C {lab_pin.sym} 1820 2200 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 1820 2230 0 1 {name=l236 lab=vss}
+N 1820 2130 1820 2170 {lab=code6_b}
+C {lab_pin.sym} 1820 2150 0 1 {name=l237 lab=code6_b}
