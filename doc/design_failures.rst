@@ -635,6 +635,18 @@ terminal on vss, where most of its charge goes while it conducts; without bit
 6's dummy the step back from 64 read more (2.6% against 2.0%, schematic, half-size
 dummies). The held currents moved by 0.01%.
 
+In the whole circuit, the clean-clone sign-off at 8650de6 reads
+``pass_edge_error`` 2.35%, 2.47%, 1.86%, 2.89% and 2.46% at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, so the row is met and off the pending list. The
+loop's settling after the 1.62/1.98 V steps (``loop_stability``) went from
+1.04 to 2.03 us at ss_cold, against 10 us. The dummies' gates follow vdd as the
+switches' do, so a supply step now moves the gate charge of every bit, set or
+not, which is the likely cause; no run has separated it. The extra devices
+also lengthen the extracted runs: ``supply_change`` at ff_hot took 6.6 minutes
+against 4.2 before, each run alone on this machine, and a clean-clone
+``.ci/run`` 3576 s at 8650de6 against 2431 s at 8b12eb2, both over the 30
+minutes that the plan allows.
+
 The first drawing of the dummies put their guard rings edge to edge with the
 switch's, which left the two taps 0.26 um apart against the 0.27 um rule;
 each ring now shares its outer tap with the next device's. The bit inverters'

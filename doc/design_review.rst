@@ -662,7 +662,13 @@ means at the edges of cal_en.
      - cal_en edges pulled pg and pc: outputs 36% low over 1 us, ready high.
      - high
      - Gates stay on pg and pc, and ical and preamp switch on slow ramps.
-     - ``pass_edge_error``: 2.5% worst at tt and ss, 7.41% at ff_hot (open).
+     - ``pass_edge_error`` at 8650de6: at most 2.47% at tt and the slow corners.
+   * - 43
+     - A pass's steps across a carry put the trim switches' charge on rs:
+       7.41% at ff_hot, ready high.
+     - high
+     - 40/0.15 dummies on each switch terminal, gated by the inverted bit.
+     - ``pass_edge_error`` at 8650de6: 2.46% at ff_hot, 2.89% at ff_cold.
 
 Open after this build
 ---------------------
@@ -672,5 +678,4 @@ schematic, and the monitor's area goal stands open. The whole circuit has not
 been run from Verilator's random initial state, because ngspice's Verilator
 shim for d_cosim passes no run-time options to the model, so the power-up
 states are shown by the Icarus reset test only. Output noise is not measured
-yet. The row ``pass_edge_error`` is open at ff_cold and ff_hot, where a pass's
-step across a carry kicks the string.
+yet.

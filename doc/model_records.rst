@@ -41,20 +41,21 @@ is 1.0% to 1.7%, so the output lands within about half of that from 10 uA.
 =======  ====  ===========  =========  ==============  =============  ====================  ======================  =========
 corner   code  output (uA)  error (%)  least step (%)  most step (%)  most, codes 21 to 97  below / above code (%)  monotonic
 =======  ====  ===========  =========  ==============  =============  ====================  ======================  =========
-tt       69    10.035       0.35       0.77            2.53           2.33                  1.24 / 1.36             yes
-ss_cold  91    10.014       0.14       0.73            2.41           2.24                  1.45 / 1.73             yes
-ss_hot   72    10.021       0.21       0.76            2.67           2.62                  1.73 / 1.36             yes
-ff_cold  55    9.952        -0.48      0.80            2.39           2.15                  1.13 / 1.37             yes
-ff_hot   31    9.933        -0.67      0.84            2.80           2.70                  1.01 / 1.65             yes
+tt       69    10.035       0.35       0.78            2.51           2.32                  1.25 / 1.36             yes
+ss_cold  91    10.013       0.13       0.73            2.42           2.25                  1.45 / 1.73             yes
+ss_hot   72    10.022       0.22       0.76            2.66           2.62                  1.72 / 1.37             yes
+ff_cold  55    9.952        -0.48      0.80            2.39           2.16                  1.12 / 1.37             yes
+ff_hot   31    9.934        -0.66      0.84            2.79           2.69                  1.02 / 1.64             yes
 =======  ====  ===========  =========  ==============  =============  ====================  ======================  =========
 
 Calibration yield
 -----------------
 
-Each draw takes a comparator offset with a sigma of 0.918 mV, which is the
-sign-off comparator run (30 samples at tt), and a gain error for the
-calibration copy and for each of the eight outputs with a sigma of 0.48% per
-copy, which is the worst sample of the sign-off mirror run. The search is the
+Each draw takes a comparator offset with a sigma of 0.918 mV, from an earlier
+sign-off comparator run (30 samples at tt; the run at 8650de6 gives 1.10 mV),
+and a gain error for the calibration copy and for each of the eight outputs
+with a sigma of 0.48% per copy, the worst sample of the sign-off mirror run at
+f48fdd6 (0.58% at 8650de6, whose mismatch draws differ). The search is the
 SAR's own, MSB first, on the calibration copy with its drawn gain error. A
 search that ends at code 0 or 127 counts as failed and leaves code 64. A draw is within 4% when all eight
 outputs are within 4% of 10 uA. The resistor is exactly 50 kohm and the supply
@@ -62,7 +63,7 @@ is the corner's own. Each corner runs 10,000 draws from a fixed seed of
 ``$dist_normal``.
 
 Every draw at every corner is within 4%, and no search fails. The 2% share is
-lowest at ss_hot, where code 72 sits between steps of 1.73% and 1.36%, so a
+lowest at ss_hot, where code 72 sits between steps of 1.72% and 1.37%, so a
 draw that lands one code off is already 1.5% to 1.6% out before the output's
 own mismatch. The worst draw at each corner is one or two codes from the
 corner's nominal code, and its worst output adds its own mismatch to that.
@@ -71,10 +72,10 @@ corner's nominal code, and its worst output adds its own mismatch to that.
 corner   seed  draws   within 4% (%)   within 2% (%)   worst (%)      failed searches  codes
 =======  ====  ======  ==============  ==============  =============  ===============  ========
 tt       1     10,000  100.00          95.57           -3.48          0                67 to 70
-ss_cold  2     10,000  100.00          92.35           3.42           0                90 to 92
-ss_hot   3     10,000  100.00          81.83           -3.38          0                71 to 73
-ff_cold  4     10,000  100.00          95.34           3.22           0                54 to 57
-ff_hot   5     10,000  100.00          94.66           -3.53          0                30 to 33
+ss_cold  2     10,000  100.00          92.34           3.42           0                90 to 92
+ss_hot   3     10,000  100.00          81.94           -3.36          0                71 to 73
+ff_cold  4     10,000  100.00          95.36           3.22           0                54 to 57
+ff_hot   5     10,000  100.00          94.63           -3.52          0                30 to 33
 =======  ====  ======  ==============  ==============  =============  ===============  ========
 
 Logic bench

@@ -97,8 +97,7 @@ foreach a $carries
   let run_mean = (charge[steps, points - 1] - charge[0, last]) / (time[steps, points - 1] - time[0, last])
   let start = time[0, last]
 
-  * held currents: the last microsecond before each event, and the end of the run
-  let held_a = run_mean[floor(99u / (time[1] - time[0]))]
+  * held currents: the last microsecond before the step back and before cal_en rises, and the end
   let held_b = run_mean[floor(149u / (time[1] - time[0]))]
   let held_low = run_mean[floor(249u / (time[1] - time[0]))]
   let held_end = run_mean[last]
@@ -115,7 +114,7 @@ foreach a $carries
   let in_rise = (start ge 250u)
   let kick_rise = vecmax(100 * abs(run_mean - held_end) / held_end * in_rise)
   let held_ua = held_low * 1e6
-  echo "code_$a = $&held_ua uA"
+  echo "held_ua_$a = $&held_ua"
   echo "kick_up_$a = $&kick_up"
   echo "kick_down_$a = $&kick_down"
   echo "kick_after_$a = $&kick_after"

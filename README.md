@@ -98,6 +98,17 @@ rate, below 0.6 V 19 to 56 us after cal_en falls, because nothing waits for
 the switches to open (scratch runs of the sign-off `supply_change` decks, cut
 at 420 us, at the five corners, with the four drawn blocks extracted).
 
+Each trim switch holds about 0.2 pC of channel charge, which a code step would
+otherwise hand to the string at once. Beside each 100/0.15 switch, a 40/0.15
+dummy on each of its string terminals, with drain and source tied to that
+terminal and its gate on the inverted bit from an inverter in trim_array, takes
+back that charge as the switch gives it. The half-LSB segment's 160/0.15 switch
+has two 80/0.15 dummies on cal_en itself, and bit 6's switch has none on its
+vss side. In the design run `code_kick` (the extracted loop behind its drivers
+at ff_hot), a pass's two steps across the carries at codes 31, 55, 63, 69 and
+91 and the edges of cal_en move the outputs' 1 us mean by at most 1.31% of the
+current they settle to, at the step from 63 to 64.
+
 After calibration the code is held. ready is the held state gated by vdd_ok, so
 ready reads low while vdd is below the monitor's trip and comes back with the
 same code once vdd_ok returns. A low run seen at two samples in a row means
@@ -133,15 +144,13 @@ of steps. While cal_en is high the half-LSB segment is in the string, so every
 output sits half a step low for the pass's length even when the code does not
 move, and moves by at most one step a period otherwise. Within a period, each
 edge of cal_en and each code step also moves every output for a microsecond or
-two. As a 1 us mean against 10 uA this stays within 2.5% at tt and the slow
-corners, but reaches 4.94% at ff_cold and 7.41% at ff_hot, where a pass's
-last step crosses a carry (codes 56 to 55 and 32 to 31). There four and six
-trim switches change at once, and their channel charge kicks rs on the same
-edge as the half-LSB segment's switch. Between 16 and 52 us after cal_en
-falls, while ical and the preamp switch off, every output also dips by 1.3% to
-2.5% of its held value for a few microseconds, as a 1 us mean (waveforms of the
-sign-off `supply_change` and `recal_walk` runs, with the four drawn blocks
-extracted).
+two, and between 16 and 52 us after cal_en falls, while ical and the preamp
+switch off, every output dips for a few microseconds. As a 1 us mean against
+10 uA, from the first ready through every pass of `supply_change`, the worst
+output stays within 2.89% (ff_cold, row `pass_edge_error`). The dip alone was
+1.3% to 2.5% of the held value as a 1 us mean in the waveforms of the sign-off
+`supply_change` and `recal_walk` runs at f48fdd6, before the trim switches had
+their dummies; no code step falls in that time.
 
 A fall of vdd_ok during a pass freezes it. The code goes back to where the pass
 started, cal_en falls and ready reads low, and the pass starts again from its
@@ -177,12 +186,13 @@ the sequence:
   than about 5 C since the last search or pass. Hold it high for at least two
   clock periods. A pass ends 6 or 7 periods plus one a step after recal rises, and the outputs
   sit half a step low while it runs.
-- ready does not cover the transients of a pass. For a microsecond or two at
-  each edge of cal_en and each code step, and for a few microseconds 16 to 52
-  us after cal_en falls, every output is off by up to 2.5% at tt and the slow
-  corners and up to 7.4% at ff_hot, as a 1 us mean. A pass that recal starts
-  can be kept about 60 us clear of a measurement, but one that a band change or
-  vdd_ok's return starts cannot, because no pin shows a pass under way.
+- ready covers the transients of a pass within the specification's 4%. For a
+  microsecond or two at each edge of cal_en and each code step, and for a few
+  microseconds 16 to 52 us after cal_en falls, every output moves by up to
+  2.89% as a 1 us mean against 10 uA (ff_cold). A measurement that needs
+  better can be kept about 60 us clear of a pass that recal starts, but not of
+  one that a band change or vdd_ok's return starts, because no pin shows a
+  pass under way.
 
 After a failed search the eight outputs carry the untrimmed mid-scale current
 (9.42 uA at tt in the schematic design run `code_sweep`), which can be off by
@@ -192,22 +202,22 @@ time as a board fault and not rely on the bias accuracy.
 ## Results
 
 Every figure below is from `signoff run signoff/bamboo_bias.toml` in the clean-clone run of
-`.ci/run` at commit f48fdd6 unless the row says otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
+`.ci/run` at commit 8650de6 unless the row says otherwise. bias_core, startup, trim_array and mirror_bank are simulated from their
 extracted layout, and the comparator, the ramps of cal_en, the supply monitor and the drivers from their schematics, which is why
 signoff labels the rows "on the schematic". The limits are the specification's.
 
 | row | limit | figure | where |
 |---|---|---|---|
 | calibrated output error, typical | 4% | 0.31% | tt (code 69) |
-| calibrated output error, every corner | 4% | 0.77% worst | ff_hot (code 31) |
-| calibrated error with mismatch, 20 samples | 4% | 2.60% worst | tt |
-| calibrated error, every corner (stretch) | 2% | 0.77% worst | ff_hot |
+| calibrated output error, every corner | 4% | 0.76% worst | ff_hot (code 31) |
+| calibrated error with mismatch, 20 samples | 4% | 1.70% worst | tt |
+| calibrated error, every corner (stretch) | 2% | 0.76% worst | ff_hot |
 | supply sensitivity S, held code | 0.06 | 0.0126 worst | ss_cold |
-| copy mismatch, 30 samples | 1% sigma | 0.47% worst | tt |
+| copy mismatch, 30 samples | 1% sigma | 0.58% worst | tt |
 | output compliance, 0 to 0.9 V | 1% | 0.037% | ss_cold |
 | time to ready from a 10 us ramp | 300 us | 160 us worst | ss_cold |
 | core start-up | 50 us | 21.1 us worst | ss_cold |
-| loop settling after a 1.62/1.98 V step | 10 us | 1.04 us worst | ss_cold |
+| loop settling after a 1.62/1.98 V step | 10 us | 2.03 us worst | ss_cold |
 | supply current after calibration, less outputs | 60 uA | 32.6 uA | tt |
 | comparator offset, 30 samples | 2.5 mV sigma | 1.10 mV | tt |
 | model against transistors at codes 0, 64 and 127 | 1% | 0.70% worst | ss_cold (code 127) |
@@ -216,6 +226,11 @@ signoff labels the rows "on the schematic". The limits are the specification's.
 | setup slack of the routed SAR, slow and fast, 5% derate | 0 ns | 97.3 ns | sky130hd, slow Liberty |
 | hold slack of the routed SAR | 0 ns | 0.115 ns | sky130hd, fast Liberty |
 | routing violations of the SAR | 0 | 0 | sky130hd, detailed routing |
+
+The rows with mismatch moved more than the rest against the run at f48fdd6 (copy
+mismatch 0.47% to 0.58%, calibrated error 2.60% to 1.70%), although only the trim
+array changed; the likely cause is that its new devices shift which draws of the
+fixed seed the other devices get, which was not checked.
 
 The calibrated codes are 69, 91, 72, 55 and 31 at tt, ss_cold, ss_hot, ff_cold and
 ff_hot. The same corners on the schematic gave 69, 90, 71, 56 and 32, so the layout moves
@@ -234,16 +249,16 @@ Rows of the project's own hold the cases that the design reviews added:
 | ready with the calibration pin open or shorted | at most 0.5 V | 83 uV worst | ff_hot |
 | code after a failed search | 64 | 64 | all corners |
 | cal_en after a failed search | at most 0.5 V | 83 uV worst | ff_hot |
-| start-up from pc and ng high at 1.98 V | 50 us, one run edge | 2.70 us, one edge | ss_cold |
-| ready during supply dips to 1.0 V and 1.45 V, from 2 us after the edge | at most 0.5 V | 0.14 mV worst | ff_hot, 1.45 V |
+| start-up from pc and ng high at 1.98 V | 50 us, one run edge | 2.67 us, one edge | ss_cold |
+| ready during supply dips to 1.0 V and 1.45 V, from 2 us after the edge | at most 0.5 V | 0.09 mV worst | ff_hot, 1.45 V |
 | ready high at the end on an output more than 4% off, after both dips | never | never | all corners, both depths |
-| worst output after both dips | 4% | 0.95% worst | ff_hot (code 31) |
-| calibrated 10 mV above vdd_ok's rising trip, then stepped to the corner's supply | 2% | 0.77% worst | ff_hot (trip 1.561 V) |
+| worst output after both dips | 4% | 0.94% worst | ff_hot (code 31) |
+| calibrated 10 mV above vdd_ok's rising trip, then stepped to the corner's supply | 2% | 0.76% worst | ff_hot (trip 1.561 V) |
 | calibration to 34 kohm at ss_cold, against 0.5 V over the resistor | 4%, code 110 or more | 0.23%, code 113 | ss_cold |
-| calibration to 65 kohm at ff_hot, against 0.5 V over the resistor | 4%, code 10 or less | 0.13%, code 6 | ff_hot |
+| calibration to 65 kohm at ff_hot, against 0.5 V over the resistor | 4%, code 10 or less | 0.15%, code 6 | ff_hot |
 | model's start-up time | at most 50 us | 21.1 us | ss_cold |
 | outputs ending wrong after power-up from hostile states | 0 | 0 | Icarus, 100 power-ups |
-| model against transistors at codes 0, 64 and 127 at the other supply ends | 1% | 0.55% worst | tt (code 127, 1.62 V) |
+| model against transistors at codes 0, 64 and 127 at the other supply ends | 1% | 0.54% worst | tt (code 127, 1.62 V) |
 
 The core's loop never reaches 0 dB, so its phase margin is reported as 180
 degrees. The supply dips are 40 us long with 1 us edges, one during the search
@@ -263,13 +278,13 @@ The tracking pass and recal have rows of the project's own, from the same run:
 | cal_en high as that dip starts | yes | yes | all corners |
 | largest move of an output from one clock period to the next while ready is high | 1.5 steps | 1.05 steps worst | ff_hot (codes 31 and 32) |
 | ready over vdd wherever vdd_ok is high after the first ready | at least 0.5 | 0.999 least | ss_hot |
-| worst output after both passes and the dip | 2% | 0.77% worst | ff_hot (code 31) |
+| worst output after both passes and the dip | 2% | 0.76% worst | ff_hot (code 31) |
 | steps of the pass that recal starts after vref steps to 0.45 V | at least 5 | 7 least | ss_cold |
 | worst output against vref / 50 kohm after that pass | 2% | 0.44% worst | ff_cold |
-| worst output after vref returns and a second recal walks back | 2% | 1.14% worst | ff_hot |
-| worst output after a reference that settles 100 us behind the supply, and recal | 2% | 0.77% worst | ff_hot |
-| ready over vdd from the first ready to the end of `recal_walk` | at least 0.5 | 0.99996 least | ss_hot |
-| worst output as a 1 us mean with ready high, from the first ready through every pass of `supply_change` to 60 us after it | 4% | 7.41% worst, open | ff_hot (2.34% at tt) |
+| worst output after vref returns and a second recal walks back | 2% | 1.13% worst | ff_hot |
+| worst output after a reference that settles 100 us behind the supply, and recal | 2% | 0.76% worst | ff_hot |
+| ready over vdd from the first ready to the end of `recal_walk` | at least 0.5 | 0.99992 least | ss_cold |
+| worst output as a 1 us mean with ready high, from the first ready through every pass of `supply_change` to 60 us after it | 4% | 2.89% worst | ff_cold (2.46% at ff_hot, 2.35% at tt) |
 | passes started by a 50 mV droop of 40 us at 1.8 V | 0 | 0 | all corners |
 
 `supply_change` ramps the supply across the band edge and back in 100 us each way,
@@ -284,7 +299,7 @@ and the first search decides on it:
 | ss_cold | 146 us, vref 0.372 V | 280 us | 85, 9.07% low | 480 us, band | 91, 0.10% | 91 to 84 and back |
 | ss_hot | 140 us, vref 0.364 V | 280 us | 63, 12.2% low | 510 us, band | 72, 0.27% | 72 to 64 and back |
 | ff_cold | 212 us, vref 0.433 V | 350 us | 52, 3.99% low | 580 us, recal | 55, 0.51% | 55 to 46 and back |
-| ff_hot | 203 us, vref 0.428 V | 340 us | 27, 4.95% low | 580 us, recal | 31, 0.77% | 31 to 22 and back |
+| ff_hot | 203 us, vref 0.428 V | 340 us | 27, 4.94% low | 580 us, recal | 31, 0.76% | 31 to 22 and back |
 
 The error of the code found is read from 5 to 20 us after ready, while ical and
 the preamp are still turning off, which moves it by up to 0.6% (ss_cold). At the
@@ -442,7 +457,7 @@ monitor's nets keep an estimated load in `spice/bamboo_bias.spice`.
 |---|---|---|---|---|---|
 | bias_core | 4,804 | 6,000 | 13 | 709 | N1 and N2 as 2 + 8 units of 1.5/4 in one row (D N2 N2 N1 N2 N2 N2 N2 N1 N2 N2 D). P1, P2 and P3 as 20 pairs of 15/3 fingers in one row, mirrored about the middle, with a dummy finger at each end. Cascodes beside the devices they serve |
 | startup | 1,375 | 2,500 | 30 | 249 | The 0.5/20 stack M2 to M9 and the veto's sink M53 folded into nine rows in one ring |
-| trim_array | 4,473 | 6,000 | 67 | 389 | res_high_po units in four rows with a dummy at each end, each segment's switch at the end of its row |
+| trim_array | 5,723 | 6,000 | 96 | 537 | res_high_po units in four rows with a dummy at each end, each segment's switch at the end of its row with its two dummies outward of it, and each bit's inverter over the gap above its row |
 | mirror_bank | 10,684 | 16,000 | 19 | 2,381 | Nine copies of 16 fingers of 15/3 in four rows, two drains a row each, placed mirror-wise and with the middle rows reversed, so every copy shares the array's centroid. Dummies at both ends, cascodes above |
 
 Every block has no DRC error in Magic's full rules or the kit's KLayout deck,
@@ -470,8 +485,11 @@ Two commands do all the set-up work:
 | `make test` | builds everything, runs the unit tests (`tclsh tests/run.tcl`), then `signoff run` on each configuration in `signoff/`, and writes the datasheet |
 
 `.ci/run` installs the Debian packages the build uses and calls `make test`, which prints the
-open items first. In a fresh clone with an empty HOME it took 1098 s (18 minutes) on this
-machine's 8 cores at commit f48fdd6. Other targets:
+open items first. In a fresh clone with an empty HOME it took 3576 s (60 minutes) on this
+machine's 8 cores at commit 8650de6, against 2431 s (41 minutes) for the commit before it,
+8b12eb2, run the same way on the same day. The trim array's dummies and bit inverters add 134
+devices to its extracted netlist and about 54% to the CPU time of the sign-off, and both runs
+are over the 30 minutes that the plan allows CI. Other targets:
 
 | target | what it does |
 |---|---|

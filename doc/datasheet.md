@@ -4,7 +4,7 @@ scripts/datasheet.py wrote this datasheet from the sign-off runs named in it, so
 
 bamboo-bias is a 10 uA constant-gm bias generator in SKY130, delivered as hard IP. A beta multiplier sets a current whose gm is 1/R_S, where R_S is a string of res_high_po units that a 7-bit trim code shortens, so a higher code gives more current. Eight cascoded PMOS outputs carry the current to the amplifier channels.
 
-The current is trimmed once at every power-up. A ninth copy is steered into the off-chip 50 kohm resistor on rext, and a comparator weighs its drop against the 0.5 V on vref. A SAR controller clocked by clk starts from code 64, decides one bit per clock period and so finds the code at which the two agree. It then raises ready, holds the code and switches the comparator and the calibration copy off, each over a ramp of several microseconds, so that their gates' charge does not reach the outputs' bias at once. In the calibrate run at tt the search ended at code 69 with ready 150 us after the start of the supply ramp, and the worst output was 0.305% from 10 uA.
+The current is trimmed once at every power-up. A ninth copy is steered into the off-chip 50 kohm resistor on rext, and a comparator weighs its drop against the 0.5 V on vref. A SAR controller clocked by clk starts from code 64, decides one bit per clock period and so finds the code at which the two agree. It then raises ready, holds the code and switches the comparator and the calibration copy off, each over a ramp of several microseconds, so that their gates' charge does not reach the outputs' bias at once. In the calibrate run at tt the search ended at code 69 with ready 150 us after the start of the supply ramp, and the worst output was 0.306% from 10 uA.
 
 A search that ends at code 0 or 127 has failed, which happens when the rext pin is open or shorted. ready then stays low, the code returns to 64 and the comparator and the calibration copy are switched off, until the loop stops or the power-on reset acts. The chip should treat ready still low after the search time as a board fault.
 
@@ -14,7 +14,7 @@ After the first result a tracking pass trims the code again, with ready held hig
 
 At a held code the current moves with temperature by 0.35%/C to 0.43%/C of its value at 0 C over the five corners: in the sweep at code 64 (Temperature, below) it moved from 0 to 85 C by +32.4% at tt, +29.6% at ss_cold, +29.6% at ss_hot, +36.5% at ff_cold, +36.5% at ff_hot. The largest step is at ff_cold and ff_hot: a part trimmed at 0 C and run 10 C warmer is 4.2% off, past the 4% allowed to a calibrated output before any calibration error, and one trimmed at 0 C and run 5 C warmer is 2.1% off. recal should therefore be raised after warm-up and whenever the die has moved by more than about 5 C.
 
-Within a period the outputs also move for a microsecond or two at each edge of cal_en and at each code step, while ready is high. As a 1 us mean against 10 uA, from the first ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst output was 2.34% at tt, 2.48% at ss_cold, 2.14% at ss_hot, 4.94% at ff_cold, 7.41% at ff_hot. Between 16 and 52 us after cal_en falls, while ical and the preamp switch off, every output also dips by 1.3% to 2.5% of its held value for a few microseconds, as a 1 us mean (read from the waveforms of the `supply_change` and `recal_walk` runs). At ff_cold and ff_hot the figure comes from a pass's step across a carry, where four to six trim switches change at once, on the same clock edge as the half-LSB segment's switch when cal_en falls.
+Within a period the outputs also move for a microsecond or two at each edge of cal_en and at each code step, while ready is high. As a 1 us mean against 10 uA, from the first ready through every pass of the `supply_change` runs (row `pass_edge_error`), the worst output was 2.35% at tt, 2.47% at ss_cold, 1.86% at ss_hot, 2.89% at ff_cold, 2.46% at ff_hot. Between 16 and 52 us after cal_en falls, while ical and the preamp switch off, every output also dips by 1.3% to 2.5% of its held value for a few microseconds, as a 1 us mean (read from the waveforms of the `supply_change` and `recal_walk` runs of the clean-clone sign-off at f48fdd6, before the trim switches had their dummies; no code step falls in that time).
 
 vref must be within 0.5% of 0.5 V whenever the supply is above the monitor's trip. A reference that is still settling above 0.4 V is calibrated to as it is, so a reference that can settle after the supply needs recal once it has settled.
 
@@ -52,18 +52,18 @@ The rows below are those of the locked limits and of the project's own configura
 
 | row | limit | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|
-| `calibrated_typical` | at most 4 | 0.3055 % | tt | 3.695 % | met on the schematic | extracted and schematic, `calibrate` |
-| `calibrated` | at most 4 | 0.7668 % | ff_hot | 3.233 % | met on the schematic | extracted and schematic, `calibrate` |
-| `calibrated_mismatch` | at most 4 | 2.597 % | tt sample 5 | 1.403 % | met on the schematic | extracted and schematic, `calibrate` |
-| `calibrated_stretch` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic (stretch) | extracted and schematic, `calibrate` |
+| `calibrated_typical` | at most 4 | 0.3056 % | tt | 3.694 % | met on the schematic | extracted and schematic, `calibrate` |
+| `calibrated` | at most 4 | 0.7561 % | ff_hot | 3.244 % | met on the schematic | extracted and schematic, `calibrate` |
+| `calibrated_mismatch` | at most 4 | 1.699 % | tt sample 13 | 2.301 % | met on the schematic | extracted and schematic, `calibrate` |
+| `calibrated_stretch` | at most 2 | 0.7561 % | ff_hot | 1.244 % | met on the schematic (stretch) | extracted and schematic, `calibrate` |
 | `supply_sensitivity` | at most 0.06 | 0.01259 | ss_cold | 0.04741 | met on the schematic | extracted and schematic, `supply` |
-| `copy_mismatch` | at most 1 | 0.4736 % | tt sample 30 | 0.5264 % | met on the schematic | extracted and schematic, `mirror` |
+| `copy_mismatch` | at most 1 | 0.5794 % | tt sample 7 | 0.4206 % | met on the schematic | extracted and schematic, `mirror` |
 | `output_compliance` | at most 1 | 0.03723 % | ss_cold | 0.9628 % | met on the schematic | extracted and schematic, `compliance` |
 | `ready_time` | at most 300 | 160 us | ss_cold | 140 us | met on the schematic | extracted and schematic, `calibrate` |
-| `core_startup` | at most 50 | 21.08 us | ss_cold | 28.92 us | met on the schematic | extracted and schematic, `startup` |
-| `loop_stability` | at most 10 | 1.035 us | ss_cold | 8.965 us | met on the schematic | extracted and schematic, `stability` |
+| `core_startup` | at most 50 | 21.12 us | ss_cold | 28.88 us | met on the schematic | extracted and schematic, `startup` |
+| `loop_stability` | at most 10 | 2.025 us | ss_cold | 7.975 us | met on the schematic | extracted and schematic, `stability` |
 | `supply_current` | at most 60 | 32.59 uA | tt | 27.41 uA | met on the schematic | extracted and schematic, `calibrate` |
-| `model_agreement` | at most 1 | 0.702 % | ss_cold | 0.298 % | met on the schematic | model against extracted and schematic, `model` |
+| `model_agreement` | at most 1 | 0.7037 % | ss_cold | 0.2963 % | met on the schematic | model against extracted and schematic, `model` |
 | `comparator_offset` | at most 2.5 | 1.103 mV | tt, sigma of 30 samples | 1.397 mV | met on the schematic | schematic, `comparator` |
 | `logic_bench` | at most 0 | 0 | tt | 0 | met | RTL around the model, `sar_bench` |
 | `logic_reset` | at most 0 | 0 | tt | 0 | met | RTL in Icarus, `sar_reset` |
@@ -75,14 +75,14 @@ The rows below are those of the locked limits and of the project's own configura
 | `ready_low_on_stalled_supply` | at most 0.7 | 36.5 uV | ff_hot | 0.7 V | met on the schematic | extracted and schematic, `stalled_ramp` |
 | `core_loop_gain` | at most -3 | -3.132 dB | ss_hot | 0.1318 dB | met on the schematic | extracted and schematic, `loop_gain` |
 | `core_loop_phase_margin` | at least 60 | 180 deg | tt | 120 deg | met on the schematic | extracted and schematic, `loop_gain` |
-| `bias_loop_phase_margin` | at least 60 | 85.29 deg | ff_cold | 25.29 deg | met on the schematic | extracted and schematic, `loop_gain` |
+| `bias_loop_phase_margin` | at least 60 | 85.3 deg | ff_cold | 25.3 deg | met on the schematic | extracted and schematic, `loop_gain` |
 | `failed_search_open_ready` | at most 0.5 | 83.1 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_open` |
 | `failed_search_open_code` | at least 64, at most 64 | 64 | tt | 0 | met on the schematic | extracted and schematic, `pin_open` |
 | `failed_search_open_cal_en` | at most 0.5 | 82.8 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_open` |
 | `failed_search_shorted_ready` | at most 0.5 | 83.1 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_shorted` |
 | `failed_search_shorted_code` | at least 64, at most 64 | 64 | tt | 0 | met on the schematic | extracted and schematic, `pin_shorted` |
 | `failed_search_shorted_cal_en` | at most 0.5 | 82.8 uV | ff_hot | 0.4999 V | met on the schematic | extracted and schematic, `pin_shorted` |
-| `startup_from_partial_state` | at most 50 | 2.698 us | ss_cold vdd=1.98 | 47.3 us | met on the schematic | extracted and schematic, `startup_partial` |
+| `startup_from_partial_state` | at most 50 | 2.671 us | ss_cold vdd=1.98 | 47.33 us | met on the schematic | extracted and schematic, `startup_partial` |
 | `startup_from_partial_state_run_edges` | at least 1, at most 1 | 1 | ss_cold vdd=1.98 | 0 | met on the schematic | extracted and schematic, `startup_partial` |
 | `monitor_ok_rise` | at least 1.4, at most 1.62 | 1.564 V | ss_cold | 56 mV | met on the schematic | schematic, `monitor` |
 | `monitor_ok_rise_mismatch` | at least 1.4, at most 1.62 | 1.573 V | tt sample 23 | 47.3 mV | met on the schematic | schematic, `monitor` |
@@ -95,39 +95,35 @@ The rows below are those of the locked limits and of the project's own configura
 | `monitor_por_rise` | at least 1, at most 1.4 | 1.257 V | ff_cold | 0.1428 V | met on the schematic | schematic, `monitor` |
 | `monitor_por_fall` | at most 0.9 | 0.7547 V | ff_cold | 0.1453 V | met on the schematic | schematic, `monitor` |
 | `monitor_current` | at most 2 | 1.784 uA | ff_hot | 0.2155 uA | met on the schematic | schematic, `monitor` |
-| `dip_ready_low` | at most 0.5 | 0.136 mV | ff_hot dip=1.45 | 0.4999 V | met on the schematic | extracted and schematic, `supply_dip` |
+| `dip_ready_low` | at most 0.5 | 86.2 uV | ff_hot dip=1.45 | 0.4999 V | met on the schematic | extracted and schematic, `supply_dip` |
 | `dip_calibrated_before_second` | at least 1 | 1 | tt dip=1.0 | 0 | met on the schematic | extracted and schematic, `supply_dip` |
 | `dip_no_wrong_ready` | at most 0 | 0 | tt dip=1.0 | 0 | met on the schematic | extracted and schematic, `supply_dip` |
-| `dip_final_error` | at most 4 | 0.9504 % | ff_hot dip=1.0 | 3.05 % | met on the schematic | extracted and schematic, `supply_dip` |
-| `calibrated_at_trip` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `at_trip` |
+| `dip_final_error` | at most 4 | 0.9404 % | ff_hot dip=1.0 | 3.06 % | met on the schematic | extracted and schematic, `supply_dip` |
+| `calibrated_at_trip` | at most 2 | 0.7561 % | ff_hot | 1.244 % | met on the schematic | extracted and schematic, `at_trip` |
 | `at_trip_ready_held` | at least 1 | 1 | tt | 0 | met on the schematic | extracted and schematic, `at_trip` |
 | `high_code_reached` | at most 4 | 0.2336 % | ss_cold rcal=34000 | 3.766 % | met on the schematic | extracted and schematic, `calibrate` |
 | `high_code_value` | at least 110 | 113 | ss_cold rcal=34000 | 3 | met on the schematic | extracted and schematic, `calibrate` |
-| `low_code_reached` | at most 4 | 0.1337 % | ff_hot rcal=65000 | 3.866 % | met on the schematic | extracted and schematic, `calibrate` |
+| `low_code_reached` | at most 4 | 0.1471 % | ff_hot rcal=65000 | 3.853 % | met on the schematic | extracted and schematic, `calibrate` |
 | `low_code_value` | at most 10 | 6 | ff_hot rcal=65000 | 4 | met on the schematic | extracted and schematic, `calibrate` |
 | `trim_applied_supply` | at least 0, at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `supply` |
 | `trim_applied_mirror` | at least 0, at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `mirror` |
 | `trim_applied_compliance` | at least 0, at most 0 | 0 | ss_cold | 0 | met on the schematic | extracted and schematic, `compliance` |
 | `trim_applied_loop_gain` | at least 0, at most 0 | 0 | tt | 0 | met on the schematic | extracted and schematic, `loop_gain` |
-| `model_startup` | at most 50 | 21.08 us | ss_cold | 28.92 us | met on the schematic | model against extracted and schematic, `model` |
-| `model_agreement_ends` | at most 1 | 0.552 % | tt | 0.448 % | met on the schematic | model against extracted and schematic, `model` |
+| `model_startup` | at most 50 | 21.12 us | ss_cold | 28.88 us | met on the schematic | model against extracted and schematic, `model` |
+| `model_agreement_ends` | at most 1 | 0.5428 % | tt | 0.4572 % | met on the schematic | model against extracted and schematic, `model` |
 | `logic_reset_wrong` | at most 0 | 0 | tt | 0 | met | RTL in Icarus, `sar_reset` |
 | `pass_count` | at least 2, at most 2 | 2 | tt | 0 | met on the schematic | extracted and schematic, `supply_change` |
 | `pass_dip_landed` | at least 1 | 1 | tt | 0 | met on the schematic | extracted and schematic, `supply_change` |
 | `pass_output_move` | at most 1.5 | 1.05 | ff_hot | 0.4495 | met on the schematic | extracted and schematic, `supply_change` |
 | `pass_ready_held` | at least 0.5 | 0.9989 | ss_hot | 0.4989 | met on the schematic | extracted and schematic, `supply_change` |
-| `pass_final_error` | at most 2 | 0.7668 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `supply_change` |
+| `pass_final_error` | at most 2 | 0.7561 % | ff_hot | 1.244 % | met on the schematic | extracted and schematic, `supply_change` |
 | `recal_walk_steps` | at least 5 | 7 | ss_cold | 2 | met on the schematic | extracted and schematic, `recal_walk` |
-| `recal_walk_error` | at most 2 | 0.4437 % | ff_cold | 1.556 % | met on the schematic | extracted and schematic, `recal_walk` |
-| `recal_walk_back_error` | at most 2 | 1.142 % | ff_hot | 0.858 % | met on the schematic | extracted and schematic, `recal_walk` |
-| `recal_walk_ready_held` | at least 0.5 | 1 | ss_hot | 0.5 | met on the schematic | extracted and schematic, `recal_walk` |
-| `late_vref_recal_error` | at most 2 | 0.767 % | ff_hot | 1.233 % | met on the schematic | extracted and schematic, `recal_walk` |
+| `recal_walk_error` | at most 2 | 0.4436 % | ff_cold | 1.556 % | met on the schematic | extracted and schematic, `recal_walk` |
+| `recal_walk_back_error` | at most 2 | 1.131 % | ff_hot | 0.8693 % | met on the schematic | extracted and schematic, `recal_walk` |
+| `recal_walk_ready_held` | at least 0.5 | 0.9999 | ss_cold | 0.4999 | met on the schematic | extracted and schematic, `recal_walk` |
+| `late_vref_recal_error` | at most 2 | 0.7563 % | ff_hot | 1.244 % | met on the schematic | extracted and schematic, `recal_walk` |
 | `droop_no_pass` | at most 0 | 0 | tt vdd=1.8 | 0 | met on the schematic | extracted and schematic, `droop` |
-| `pass_edge_error` | at most 4 | 7.412 % | ff_hot | -3.412 % | missed on the schematic | extracted and schematic, `supply_change` |
-
-These rows are open, for the reason given in `signoff/pending`:
-
-- `pass_edge_error`: met at tt, ss_cold and ss_hot (2.1% to 2.5% as a 1 us mean), but 4.94% at ff_cold and 7.41% at ff_hot: there a pass's last step crosses a carry (codes 56 to 55, 32 to 31), four and six trim switches change at once and their channel charge kicks rs on the same edge as the half-LSB segment's switch; the three attempts in the design failure notes left it there.
+| `pass_edge_error` | at most 4 | 2.891 % | ff_cold | 1.109 % | met on the schematic | extracted and schematic, `supply_change` |
 
 ### Blocks alone
 
@@ -136,7 +132,7 @@ Each drawn block also has a row of its own, run with only that block extracted a
 | configuration | row | limit | worst | where | margin | status | source |
 |---|---|---|---|---|---|---|---|
 | `bias_core` | `supply_sensitivity` | at most 0.06 | 0.01293 | ss_cold | 0.04707 | met | extracted and schematic, `supply` |
-| `startup` | `core_startup` | at most 50 | 20.53 us | ss_cold | 29.47 us | met | extracted and schematic, `startup` |
+| `startup` | `core_startup` | at most 50 | 20.44 us | ss_cold | 29.56 us | met | extracted and schematic, `startup` |
 | `trim_array` | `supply_sensitivity` | at most 0.06 | 0.01135 | ss_cold | 0.04865 | met | extracted and schematic, `supply` |
 | `mirror_bank` | `output_compliance` | at most 1 | 0.03984 % | ss_cold | 0.9602 % | met | extracted and schematic, `compliance` |
 
@@ -261,9 +257,9 @@ Error of the model against the transistors in percent, from `checks.csv` of the 
 |---|---|---|---|
 | tt | -0.17 | 0.09 | -0.09 |
 | ss_cold | -0.14 | 0.12 | -0.70 |
-| ss_hot | -0.23 | 0.16 | -0.02 |
+| ss_hot | -0.23 | 0.16 | -0.01 |
 | ff_cold | -0.15 | 0.07 | -0.10 |
-| ff_hot | -0.23 | 0.07 | -0.23 |
+| ff_hot | -0.23 | 0.07 | -0.22 |
 
 Parameters of the model at each corner (`model_params.txt` in the same folders):
 
@@ -272,18 +268,18 @@ Parameters of the model at each corner (`model_params.txt` in the same folders):
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | vdd | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
 | temp | 27 | 0 | 85 | 0 | 85 |
-| r_zero | 20983.1 | 23496.4 | 24431.3 | 17830.3 | 18536.9 |
-| r_step | 86.5 180.3 368.3 744.6 1497.2 3002.6 6013.6 | 96.4 201.3 411.8 833.2 1676.1 3362 6734.1 | 98.5 207.5 426.3 864.4 1740.8 3493.7 7000.1 | 74.9 154.6 314.4 634.2 1273.7 2552.9 5111.2 | 74.4 157 323 655.3 1320.1 2649.8 5309.2 |
-| r_half | 42.4 | 47.2 | 48.1 | 36.9 | 36.3 |
+| r_zero | 20983.2 | 23496.3 | 24430 | 17830.2 | 18536 |
+| r_step | 86.6 180.4 368.4 744.7 1497.3 3002.7 6013.6 | 96.3 201.3 411.8 833.1 1676 3361.9 6734.1 | 98.6 207.6 426.4 864.4 1740.7 3493.4 6999.2 | 74.8 154.6 314.4 634.1 1273.7 2552.8 5111.2 | 74.5 157.1 323.1 655.4 1320.1 2649.6 5308.6 |
+| r_half | 42.4 | 47.2 | 48 | 36.9 | 36.2 |
 | knot_code | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 | 8 24 40 56 72 88 104 120 |
-| knot_r | 20238.5 18741.3 17235.9 15738.7 14224.9 12727.7 11222.3 9725.1 | 22663.2 20987.1 19301.2 17625.1 15929.1 14253 12567.1 10891 | 23566.9 21826.1 20073.2 18332.4 16566.8 14826 13073.1 11332.3 | 17196.1 15922.4 14643.2 13369.5 12084.9 10811.2 9532 8258.3 | 17881.6 16561.5 15231.8 13911.7 12572.4 11252.3 9922.6 8602.5 |
-| knot_i | 5.20701e-06 6.01126e-06 7.06886e-06 8.48527e-06 1.04738e-05 1.33077e-05 1.75612e-05 2.41752e-05 | 3.98065e-06 4.55682e-06 5.30462e-06 6.29374e-06 7.66384e-06 9.60002e-06 1.24917e-05 1.69917e-05 | 4.92788e-06 5.68752e-06 6.69705e-06 8.06963e-06 1.00407e-05 1.29252e-05 1.73806e-05 2.44666e-05 | 6.15418e-06 7.1248e-06 8.39556e-06 1.00877e-05 1.24371e-05 1.57493e-05 2.06557e-05 2.82184e-05 | 7.85863e-06 9.22362e-06 1.10657e-05 1.35813e-05 1.71889e-05 2.23444e-05 3.01024e-05 4.21394e-05 |
+| knot_r | 20238.5 18741.2 17235.8 15738.5 14224.9 12727.6 11222.2 9724.9 | 22663.2 20987.2 19301.3 17625.3 15929.1 14253.1 12567.2 10891.2 | 23565.6 21824.9 20072.2 18331.5 16566.4 14825.7 13073 11332.3 | 17196.1 15922.4 14643.3 13369.6 12084.9 10811.2 9532.1 8258.4 | 17880.6 16560.5 15231 13910.9 12572 11251.9 9922.4 8602.3 |
+| knot_i | 5.20702e-06 6.01128e-06 7.06887e-06 8.48528e-06 1.04738e-05 1.33077e-05 1.75612e-05 2.41752e-05 | 3.98066e-06 4.55683e-06 5.30463e-06 6.29375e-06 7.66384e-06 9.60002e-06 1.24917e-05 1.69917e-05 | 4.92873e-06 5.68837e-06 6.69786e-06 8.07042e-06 1.00412e-05 1.29257e-05 1.73809e-05 2.44668e-05 | 6.15419e-06 7.12481e-06 8.39558e-06 1.00878e-05 1.24371e-05 1.57493e-05 2.06557e-05 2.82184e-05 | 7.85965e-06 9.22465e-06 1.10667e-05 1.35822e-05 1.71896e-05 2.23449e-05 3.01027e-05 4.21394e-05 |
 | knot_supply | 1.98 | 1.98 | 1.98 | 1.98 | 1.98 |
-| compression_n | 11.284 | 13.5952 | 9.616 | 11.1933 | 10.3933 |
-| compression_slope | 0.426357 | 0.419182 | 0.461568 | 0.43633 | 0.469414 |
-| compression_floor | 1.02105 | 1.10743 | 0.949962 | 1.06911 | 0.952443 |
-| s | 0.00855101 | 0.00885341 | 0.00822221 | 0.00925285 | 0.0136814 |
-| t_start_us | 16.7297 | 21.0839 | 19.2341 | 14.3909 | 14.0241 |
+| compression_n | 11.2689 | 13.5964 | 9.59582 | 11.1974 | 10.3937 |
+| compression_slope | 0.426722 | 0.419145 | 0.462184 | 0.436154 | 0.469389 |
+| compression_floor | 1.02143 | 1.10739 | 0.950551 | 1.06891 | 0.952424 |
+| s | 0.00850324 | 0.00885341 | 0.00817189 | 0.00925285 | 0.0136808 |
+| t_start_us | 16.7931 | 21.1234 | 19.1246 | 14.4502 | 13.9413 |
 | por_rise | 1.22584 | 1.254 | 1.18246 | 1.2558 | 1.15842 |
 | por_fall | 0.675153 | 0.753649 | 0.514229 | 0.753081 | 0.53028 |
 | por_delay_us | 9.184 | 11.02 | 11.093 | 7.657 | 7.949 |
@@ -315,7 +311,7 @@ The supply ramps to 1.8 V in 10 us. Once run and the monitor's vdd_ok are up the
 
 ![start-up at tt](datasheet_startup.png)
 
-The loop starts from the zero state on a 10 us supply ramp with code 64 held. At tt the slowest output reached 90% of its final current after 16.73 us, and run rose once. Run: bamboo_bias, bench startup, corner tt, file `startup_wave.txt` in `build/signoff/bamboo_bias/spec/startup/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers, cal_ramp from the schematic.
+The loop starts from the zero state on a 10 us supply ramp with code 64 held. At tt the slowest output reached 90% of its final current after 16.79 us, and run rose once. Run: bamboo_bias, bench startup, corner tt, file `startup_wave.txt` in `build/signoff/bamboo_bias/spec/startup/tt`. It simulates bias_core, startup, trim_array, mirror_bank extracted from the layout and drivers, cal_ramp from the schematic.
 
 ## Layout
 
@@ -325,7 +321,7 @@ The four blocks of the loop are drawn by `layout/draw.tcl`. The comparator, the 
 |---|---|---|---|
 | bias_core | 4,804 | pass, no violation | pass, 13 devices and 9 ports match |
 | startup | 1,375 | pass, no violation | pass, 30 devices and 6 ports match |
-| trim_array | 4,473 | pass, no violation | pass, 67 devices and 11 ports match |
+| trim_array | 5,723 | pass, no violation | pass, 96 devices and 11 ports match |
 | mirror_bank | 10,684 | pass, no violation | pass, 19 devices and 14 ports match |
 
 ![bias_core](layout_bias_core.png)
