@@ -342,19 +342,19 @@ proc draw_trim_array {} {
     }
 
     # switches: name row side fingers gate, then {slot side} reached by the upper and lower bus,
-    # then the dummies on the upper and lower bus (none on vss), their fingers, finger width and
-    # gate, and the bit inverter's nfet and pfet
+    # then the dummies on the upper and lower bus (none on vss), their fingers and finger width,
+    # and the bit inverter's nfet and pfet, whose output gates the dummies (cal_en for M8's)
     set switches {
-        M8 0 left 32 cal_en_b {1 top} {1 bottom} {M25 M24} 8 10 cal_en {}
-        M7 1 left 20 code0 {1 top} {1 bottom} {M23 M22} 8 5 code0_b {M27 M26}
-        M6 2 left 20 code1 {1 top} {1 bottom} {M21 M20} 8 5 code1_b {M29 M28}
-        M5 3 left 20 code2 {1 top} {1 bottom} {M19 M18} 8 5 code2_b {M31 M30}
-        M4 0 right 20 code3 {17 top} {17 bottom} {M17 M16} 8 5 code3_b {M33 M32}
-        M1 1 right 20 code6 {16 top} {9 top} {M11} 8 5 code6_b {M39 M38}
-        M2 2 right 20 code5 {14 bottom} {17 bottom} {M12 M13} 8 5 code5_b {M37 M36}
-        M3 3 right 20 code4 {7 top} {6 top} {M14 M15} 8 5 code4_b {M35 M34}
+        M8 0 left 32 cal_en_b {1 top} {1 bottom} {M25 M24} 8 10 {}
+        M7 1 left 20 code0 {1 top} {1 bottom} {M23 M22} 8 5 {M27 M26}
+        M6 2 left 20 code1 {1 top} {1 bottom} {M21 M20} 8 5 {M29 M28}
+        M5 3 left 20 code2 {1 top} {1 bottom} {M19 M18} 8 5 {M31 M30}
+        M4 0 right 20 code3 {17 top} {17 bottom} {M17 M16} 8 5 {M33 M32}
+        M1 1 right 20 code6 {16 top} {9 top} {M11} 8 5 {M39 M38}
+        M2 2 right 20 code5 {14 bottom} {17 bottom} {M12 M13} 8 5 {M37 M36}
+        M3 3 right 20 code4 {7 top} {6 top} {M14 M15} 8 5 {M35 M34}
     }
-    foreach {name r side nf gate upper lower dummies dnf dw dgate inverter} $switches {
+    foreach {name r side nf gate upper lower dummies dnf dw inverter} $switches {
         set y [expr {$r * $row_pitch}]
         set span [expr {0.24 * $nf}]
         set dir [expr {$side eq "left" ? -1 : 1}]
